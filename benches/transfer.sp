@@ -1,0 +1,55 @@
+yelta transfer: bridge swept -20 to +20 mV, gain and worst error at OUT, closed-loop bandwidth
+.include ip/core.spice
+.include ip/yelta.spice
+
+* supply
+vdd vdd 0 {vdd}
+
+* bridge: four 5 kohm arms on a supply of their own, imbalanced by vin
+vbr vbr 0 {vdd}
+rb1 vbr bp 5k
+rb2 bp 0 5k
+rb3 vbr bn 5k
+rb4 bn 0 5k
+vin inp bp dc 0 ac 0.5
+ein inn bn inp bp -1
+
+* reference through 50 ohm, bias current beside 10 Mohm
+vref refs 0 {vdd/2}
+rref refs ref 50
+ibias 0 ibias 5u
+rbias ibias 0 10meg
+
+* normal mode, TM held low through 1 kohm
+vtm tms 0 0
+rtm tms tm 1k
+
+* loads: the ADC's 2 pF, the tester on TEST
+xcl out 0 cap_cmim w=36.5u l=36.5u
+rtest test 0 1g
+ctest test 0 10p
+
+xdut vdd 0 inp inn ref ibias tm out test yelta
+
+.option reltol=1e-6 vntol=1e-10
+.control
+save v(out) v(ref) v(inp) v(inn)
+dc vin -10m 10m 2.5m
+let vdiff = v(inp) - v(inn)
+let err = v(out) - v(ref) - 10*vdiff
+let worst_error_mv = 1000*vecmax(abs(err))
+let n = length(vdiff) - 1
+let gain_vv = (v(out)[n] - v(out)[0]) / (vdiff[n] - vdiff[0])
+let out_low_mv = 1000*(v(out)[0] - v(ref)[0])
+let out_high_mv = 1000*(v(out)[n] - v(ref)[n])
+print gain_vv worst_error_mv out_low_mv out_high_mv
+
+ac dec 20 1k 100meg
+let g = abs(v(out) - v(ref))
+meas ac g0 find g at=1k
+let g3 = g0/sqrt(2)
+meas ac f3 when g=g3 fall=1
+let bw_khz = f3/1000
+print bw_khz
+.endc
+.end
