@@ -1,0 +1,42 @@
+yelta supply: VDD and IBIAS current in normal mode, bridge balanced, after the supply settles
+.include ip/core.spice
+.include ip/yelta.spice
+
+* supply ramps in 1 us, then settles
+vdd vdd 0 pwl(0 0 1u {vdd})
+
+* bridge balanced
+vbr vbr 0 {vdd}
+rb1 vbr inp 5k
+rb2 inp 0 5k
+rb3 vbr inn 5k
+rb4 inn 0 5k
+
+* reference, bias through a probe at the pin, normal mode
+vref refs 0 {vdd/2}
+rref refs ref 50
+ibias 0 ibs 5u
+rbias ibs 0 10meg
+vpin ibs ibias 0
+vtm tms 0 0
+rtm tms tm 1k
+
+* loads
+xcl out 0 cap_cmim w=36.5u l=36.5u
+rtest test 0 1g
+ctest test 0 10p
+
+xdut vdd 0 inp inn ref ibias tm out test yelta
+
+.option method=gear reltol=1e-4
+.control
+save i(vdd) i(vpin)
+tran 10n 40u
+meas tran ivdd avg i(vdd) from=36u to=40u
+meas tran ipin avg i(vpin) from=36u to=40u
+let idd_ua = 1e6*(ipin - ivdd)
+let ivdd_ua = -1e6*ivdd
+let ibias_ua = 1e6*ipin
+print idd_ua ivdd_ua ibias_ua
+.endc
+.end
