@@ -1,4 +1,6 @@
 * yelta_bias: the 5 uA reference diode for the tails and the stage-2 sinks
+* Ports: VDD, VSS supply; IBIAS takes 5 uA from outside (about 0.4 V); NB the tail and sink
+* bias, 1:1 of each Un unit. VDD is unused: the pin keeps the block's port order of the plan
 .subckt yelta_bias VDD VSS IBIAS NB
 
 * one Un unit, the device that every tail and sink unit copies at 1:1

@@ -1,21 +1,28 @@
 * yelta_stage2: half-circuit output stage, N = 8 copies of the O1 half of yelta_dda
+* Ports: VDD, VSS supply; NB the bias of yelta_bias; REF VDD/2, the MN8 gates and CT's rest;
+* O1 from yelta_dda; OUT REF +- 200 mV into 2 pF and the divider; TON, TONB from yelta_testmode
 .subckt yelta_stage2 VDD VSS NB REF O1 OUT TON TONB
 
-* MP5, 8 Up: the load's density, so VSG(MP5) = VSG(MP4) and O1 rests at D1
-xmp5 OUT O1 VDD VDD sg13_lv_pmos w=640u l=8u ng=64
+* MP5, 8 Up (60/6 um, 10/6 um fingers): the load's density, so VSG(MP5) = VSG(MP4) and O1
+* rests at D1; N = 8 gives 80 uA and A2 near 100 into the divider, while the gate current of
+* each Up into O1 adds input offset: N = 12 read -42 uV at ff_hot, N = 8 -12.5 uV
+xmp5 OUT O1 VDD VDD sg13_lv_pmos w=480u l=6u ng=48
 
-* MN8, 16 Uin with its gate at REF: S8 sits at the pair sources
-xmn8 OUT REF S8 VSS sg13_lv_nmos w=1280u l=2u ng=128
+* MN8, 16 Uin (100/8 um, 10/8 um fingers) with its gate at REF: S8 sits at the pair sources
+xmn8 OUT REF S8 VSS sg13_lv_nmos w=1600u l=8u ng=160
 
-* MN7, 16 Un: VDS(MN7) = VDS(tail), so the sink matches the tails
+* MN7, 16 Un (30/10 um, 10/10 um fingers): VDS(MN7) = VDS(tail), so the sink matches the tails
 xmn7 S8 NB VSS VSS sg13_lv_nmos w=480u l=10u ng=48
 
-* miller compensation, CC = 4.5 pF with RZ = 2 kohm in series (zero beyond the crossing)
-xrz OUT CZ VSS rppd w=2u l=14u
+* miller compensation, CC = 4.5 pF: GBW = gmB/CC near 5 MHz at tt; MP5's gate (about 22 pF on O1)
+* keeps p2 low, and the first full run read 67.7 deg at gain 10 at ff_cold (limit 55);
+* RZ = 21 squares, about 5.5 kohm, puts the zero beyond the crossings of both modes
+xrz OUT CZ VSS rppd w=2u l=42u
 xcc O1 CZ cap_cmim w=55u l=55u
 
-* CT = 7 pF joins CC in test mode; its free plate rests on REF otherwise
-xct O1 CX cap_cmim w=68u l=68u
+* CT = 18 pF joins CC in test mode, for the tester's 10 pF behind TG_X: the follower's GBW falls to
+* about a fifth (82 deg at ff_cold in the first full run); its free plate rests on REF otherwise
+xct O1 CX cap_cmim w=110u l=110u
 xsn1 CX TON CZ VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xsp1 CX TONB CZ VDD sg13_lv_pmos w=10u l=0.5u ng=2
 xsn2 CX TONB REF VSS sg13_lv_nmos w=10u l=0.5u ng=2
