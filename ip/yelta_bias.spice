@@ -1,7 +1,7 @@
 * yelta_bias: the 5 uA reference diode for the tails and the stage-2 sinks
-* Ports: VDD, VSS supply; IBIAS takes 5 uA from outside (about 0.4 V); NB the tail and sink
-* bias, 1:1 of each Un unit. VDD is unused: the pin keeps the block's port order of the plan
 .subckt yelta_bias VDD VSS IBIAS NB
+
+* vdd unused, kept for the port order of the other blocks
 
 * one Un unit, the device that every tail and sink unit copies at 1:1
 xmn0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=30u l=10u ng=3

@@ -1,6 +1,4 @@
 * yelta_dda: two nmos pairs on one pmos mirror; INP and REF pull O1, INN and FB pull D1
-* Ports: VDD, VSS supply; NB the bias of yelta_bias; INP, INN the bridge (VDD/2 +- 10 mV);
-* FB the divider tap or OUT; REF VDD/2 from outside; O1 the output node, to stage 2 and CC
 .subckt yelta_dda VDD VSS NB INP INN FB REF O1
 
 * pair A, Uin = 100/8 um at 5 uA: L = 8 um for gm/gds near 44 (A1 above 20),

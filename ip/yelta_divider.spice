@@ -1,6 +1,4 @@
 * yelta_divider: gain setting feedback divider, R2 = 9 Ru from OUT to TAP, R1 = Ru from TAP to REF
-* Ports: OUT from stage 2; TAP to TG_N of yelta_testmode; REF the foot, VDD/2 from outside;
-* VSS the rppd bodies
 .subckt yelta_divider OUT TAP REF VSS
 
 * Ru = 1.2/90 um rppd, 19.4 kohm, 108 um2 for rsh matching; the divider

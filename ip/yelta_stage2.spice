@@ -1,6 +1,4 @@
 * yelta_stage2: half-circuit output stage, N = 8 copies of the O1 half of yelta_dda
-* Ports: VDD, VSS supply; NB the bias of yelta_bias; REF VDD/2, the MN8 gates and CT's rest;
-* O1 from yelta_dda; OUT REF +- 200 mV into 2 pF and the divider; TON, TONB from yelta_testmode
 .subckt yelta_stage2 VDD VSS NB REF O1 OUT TON TONB
 
 * MP5, 8 Up (60/6 um, 10/6 um fingers): the load's density, so VSG(MP5) = VSG(MP4) and O1

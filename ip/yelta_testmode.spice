@@ -1,6 +1,4 @@
 * yelta_testmode: TM decode and the three transmission gates of the feedback and test paths
-* Ports: VDD, VSS supply; TM 0 or VDD, static, open reads 0; TAP of the divider; OUT;
-* FB to the pair-B gate; TEST the follower output to the tester; TON, TONB to stage 2's CT switch
 .subckt yelta_testmode VDD VSS TM TAP OUT FB TEST TON TONB
 
 * weak pull-down, four 0.3/10 um in series, 1.2 uA at TM = VDD: TM left open selects normal mode
