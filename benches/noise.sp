@@ -72,25 +72,5 @@ let vn_bias_nv = 1e9*sqrt(bias)/gain
 let vn_other_nv = 1e9*sqrt(other)/gain
 print vn_pair_a_nv vn_pair_b_nv vn_loads_nv vn_tails_nv vn_stage2_nv
 print vn_divider_nv vn_tg_n_nv vn_bias_nv vn_other_nv
-
-* operating point: least drain-source voltage of the four inputs, least tail voltage
-save v(xdut.xcore.xdda.d1) v(xdut.xcore.o1) v(xdut.xcore.xdda.sa) v(xdut.xcore.xdda.sb)
-op
-let d1 = v(xdut.xcore.xdda.d1)
-let o1 = v(xdut.xcore.o1)
-let sa = v(xdut.xcore.xdda.sa)
-let sb = v(xdut.xcore.xdda.sb)
-let drain_low = d1 - (d1 - o1)*(o1 lt d1)
-let source_high = sa + (sb - sa)*(sb gt sa)
-let source_low = sa - (sa - sb)*(sb lt sa)
-let vds_in_mv = 1000*(drain_low - source_high)
-let vds_tail_mv = 1000*source_low
-print vds_in_mv vds_tail_mv
-
-* first-stage gain, O1 against the sum of both pairs' inputs, in the closed loop at 10 Hz
-save v(xdut.xcore.o1) v(inp) v(inn) v(xdut.fb) v(ref)
-ac lin 1 10 10
-let a1_vv = abs(v(xdut.xcore.o1)/(v(inp) - v(inn) - v(xdut.fb) + v(ref)))
-print a1_vv
 .endc
 .end

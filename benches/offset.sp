@@ -37,13 +37,17 @@ save v(out) v(ref) v(inp) v(inn)
 
 * headroom at the balanced point
 op
-let drain_low = v(xdut.xcore.xdda.d1) - abs(v(xdut.xcore.xdda.d1) - v(xdut.xcore.o1))/2 - (v(xdut.xcore.xdda.d1) - v(xdut.xcore.o1))/2
-let source_high = v(xdut.xcore.xdda.sa) + abs(v(xdut.xcore.xdda.sa) - v(xdut.xcore.xdda.sb))/2 - (v(xdut.xcore.xdda.sa) - v(xdut.xcore.xdda.sb))/2
-let source_low = v(xdut.xcore.xdda.sa) - abs(v(xdut.xcore.xdda.sa) - v(xdut.xcore.xdda.sb))/2 - (v(xdut.xcore.xdda.sa) - v(xdut.xcore.xdda.sb))/2
+let d1 = v(xdut.xcore.xdda.d1)
+let o1 = v(xdut.xcore.o1)
+let sa = v(xdut.xcore.xdda.sa)
+let sb = v(xdut.xcore.xdda.sb)
+let drain_low = d1 - (d1 - o1)*(o1 lt d1)
+let source_high = sa + (sb - sa)*(sb gt sa)
+let source_low = sa - (sa - sb)*(sb lt sa)
 let vds_in_mv = 1000*(drain_low - source_high)
 let vds_tail_mv = 1000*source_low
 let vds_sink_mv = 1000*v(xdut.xcore.xstage2.s8)
-let d1_ref_mv = 1000*(v(xdut.xcore.xdda.d1) - v(ref))
+let d1_ref_mv = 1000*(d1 - v(ref))
 print vds_in_mv vds_tail_mv vds_sink_mv d1_ref_mv
 
 * null search: 50 uV steps of the differential input over +-8 mV

@@ -2,7 +2,7 @@
 .subckt yelta_stage2 VDD VSS NB REF O1 OUT TON TONB
 
 * MP5, 8 Up (60/6 um, 10/6 um fingers): the load's density, so VSG(MP5) = VSG(MP4) and O1
-* rests at D1; N = 8 gives 80 uA and A2 near 100 into the divider, while the gate current of
+* rests at D1; N = 8 gives 80 uA and A2 near 120 into the divider, while the gate current of
 * each Up into O1 adds input offset: N = 12 read -42 uV at ff_hot, N = 8 -12.5 uV
 xmp5 OUT O1 VDD VDD sg13_lv_pmos w=480u l=6u ng=48
 
@@ -21,6 +21,8 @@ xcc O1 CZ cap_cmim w=55u l=55u
 * CT = 18 pF joins CC in test mode, for the tester's 10 pF behind TG_X: the follower's GBW falls to
 * about a fifth (82 deg at ff_cold in the first full run); its free plate rests on REF otherwise
 xct O1 CX cap_cmim w=110u l=110u
+* CT switches, 10/0.5 um pairs: in series with CT only in test mode, where the follower
+* crosses at 1.6 MHz at most; the run on commit 2845313 read 82 deg worst (ff_cold)
 xsn1 CX TON CZ VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xsp1 CX TONB CZ VDD sg13_lv_pmos w=10u l=0.5u ng=2
 xsn2 CX TONB REF VSS sg13_lv_nmos w=10u l=0.5u ng=2
