@@ -13,7 +13,7 @@ under `build/signoff/yelta/spec/`.
 | R4 | locked corners missed this topology's worst headroom | corner fs_hot in the lock | every every-corner row runs and is met at fs_hot | closed on the schematic |
 | R5 | gain spread from the two tails | tails 2 Un = 600 um2 each, Ru 108 um2 | nothing yet: `transfer.gain_vv` over a Monte Carlo run and the model's sigma(G) are not built (pending `gain_spread`, `model`) | open |
 | R6 | stretch bandwidth missed at slow and hot | CC = 4.5 pF in normal mode, CT only in test mode | stretch row bw_slow_hot: 382 kHz at ss_cold with 85 C | closed on the schematic |
-| R7 | systematic offset target not credible at the corners | half-circuit stage 2 at the load's density; Up 60/6 um rather than L >= 8 um (see `failures.md`, gate current of MP5) | row sys_offset at all five corners: 0.75 tt, 6.8 ss_cold, 7.2 fs_hot, 2.7 ff_cold, 12.5 ff_hot uV, inside the plan's targets of 5 uV typical and 25 uV at every corner; fault stage2_density (one sink unit too many) is caught by the row at every corner | row closed on the schematic; the conventional stage 2 against the half-circuit on the same bench, for the datasheet, is not built |
+| R7 | systematic offset target not credible at the corners | half-circuit stage 2 at the load's density; Up 60/6 um rather than L >= 8 um (see `failures.rst`, gate current of MP5) | row sys_offset at all five corners: 0.75 tt, 6.8 ss_cold, 7.2 fs_hot, 2.7 ff_cold, 12.5 ff_hot uV, inside the plan's targets of 5 uV typical and 25 uV at every corner; fault stage2_density (one sink unit too many) is caught by the row at every corner | row closed on the schematic; the conventional stage 2 against the half-circuit on the same bench, for the datasheet, is not built |
 | R8 | the first stage has little gain in this kit | gain taken in stage 2 (R1); Uin at L = 8 um | `loop.a1_vv` at every corner: 20.5 tt, 22.6 ss_cold, 16.6 fs_hot, 27.0 ff_cold, 19.2 ff_hot | closed on the schematic |
 | R9 | noise rises once the load leaves strong inversion | Uin 800 um2, Up 360 um2, Ru 19.4 kohm | row noise, 38.1 nV/rtHz at tt; the noise bench prints contributions: loads 26.3, pair A 15.2, pair B 15.2, divider 17.0, TG_N 2.5, bias 1.1, tails 0.5, stage 2 0.5 nV/rtHz | closed on the schematic, inside the plan's target of 40 nV/rtHz |
 

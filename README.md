@@ -92,4 +92,4 @@ where they are missing and calls `make test`.
 | `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel |
 | `signoff/` | `yelta.toml`, the locked `yelta.limits.toml` and the pending list |
 | `tests/faults/` | planted faults, applied by signoff to a copy |
-| `docs/` | `review.md` (the design-review findings and what closes them), `failures.md` |
+| `doc/` | `design_review.rst` (the design-review findings and what closes them), `failures.rst` |
