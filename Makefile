@@ -1,8 +1,10 @@
 CONFIG := signoff/yelta.toml
 BENCHES := offset transfer loop testmode noise supply channel
 CORNER ?= tt
+PYTHON ?= python3
+CORE_GDS := build/gds/yelta_core.gds
 
-.PHONY: sim test tools $(addprefix sim-,$(BENCHES))
+.PHONY: sim test tools rules test-rules $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -19,3 +21,9 @@ tools:
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
+
+rules:
+	$(PYTHON) layout/rules.py $(CORE_GDS) --cell yelta_core
+
+test-rules:
+	$(PYTHON) -m pytest -q tests/

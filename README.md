@@ -72,6 +72,8 @@ what is still open.
 ```
 make sim     # every bench at tt, each printing its figures
 make test    # the CI check: prints signoff/pending, then runs signoff run signoff/yelta.toml
+make rules   # LU.b and the wide-line spacing measured on build/gds/yelta_core.gds
+make test-rules   # pytest cases of layout/rules.py
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner. `.ci/run` installs make and git
@@ -83,6 +85,8 @@ where they are missing and calls `make test`.
   signed off; SIGNOFF OPEN means every miss is on the pending list.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - GNU make.
+- Python 3 with the packages in `tests/requirements.txt` (klayout, pytest) for `layout/rules.py`
+  and its tests.
 
 ## Tree
 
@@ -91,5 +95,7 @@ where they are missing and calls `make test`.
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
 | `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel |
 | `signoff/` | `yelta.toml`, the locked `yelta.limits.toml` and the pending list |
+| `layout/` | `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
+| `tests/` | pytest cases of `layout/rules.py`, whose layouts `tests/cases/rule_layouts.py` writes at test time |
 | `tests/faults/` | planted faults, applied by signoff to a copy |
 | `doc/` | `design_review.rst` (the design-review findings and what closes them), `failures.rst` |
