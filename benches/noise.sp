@@ -45,17 +45,21 @@ print vn_10k_nv
 let pair_a = onoise_n.xdut.xcore.xdda.xma1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xma2.nsg13_lv_nmos^2
 let pair_b = onoise_n.xdut.xcore.xdda.xmb1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmb2.nsg13_lv_nmos^2
 let loads = onoise_n.xdut.xcore.xdda.xmp3.nsg13_lv_pmos^2 + onoise_n.xdut.xcore.xdda.xmp4.nsg13_lv_pmos^2
-let tails = onoise_n.xdut.xcore.xdda.xmta1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmta2.nsg13_lv_nmos^2
-let tails = tails + onoise_n.xdut.xcore.xdda.xmtb1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmtb2.nsg13_lv_nmos^2
+let tails = onoise_n.xdut.xcore.xdda.xmta1_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmta1_lower.nsg13_lv_nmos^2
+let tails = tails + onoise_n.xdut.xcore.xdda.xmta2_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmta2_lower.nsg13_lv_nmos^2
+let tails = tails + onoise_n.xdut.xcore.xdda.xmtb1_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmtb1_lower.nsg13_lv_nmos^2
+let tails = tails + onoise_n.xdut.xcore.xdda.xmtb2_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmtb2_lower.nsg13_lv_nmos^2
 let stage2 = onoise_n.xdut.xcore.xstage2.xmp5.nsg13_lv_pmos^2 + onoise_n.xdut.xcore.xstage2.xmn8.nsg13_lv_nmos^2
-let stage2 = stage2 + onoise_n.xdut.xcore.xstage2.xmn7.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xstage2.xrz.nr1^2
+let stage2 = stage2 + onoise_n.xdut.xcore.xstage2.xmn7_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xstage2.xmn7_lower.nsg13_lv_nmos^2
+let stage2 = stage2 + onoise_n.xdut.xcore.xstage2.xrz.nr1^2
 let divider = onoise_n.xdut.xdivider.xr1.nr1^2 + onoise_n.xdut.xdivider.xr2a.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2b.nr1^2 + onoise_n.xdut.xdivider.xr2c.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2d.nr1^2 + onoise_n.xdut.xdivider.xr2e.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2f.nr1^2 + onoise_n.xdut.xdivider.xr2g.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2h.nr1^2 + onoise_n.xdut.xdivider.xr2i.nr1^2
 let tg_n = onoise_n.xdut.xtestmode.xtnn.nsg13_lv_nmos^2 + onoise_n.xdut.xtestmode.xtnp.nsg13_lv_pmos^2
-let bias = onoise_n.xdut.xbias.xmn0.nsg13_lv_nmos^2 + onoise_n.xdut.xbias.xrf.nr1^2
+let bias = onoise_n.xdut.xbias.xmn0_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xbias.xmn0_lower.nsg13_lv_nmos^2
+let bias = bias + onoise_n.xdut.xbias.xrf.nr1^2
 
 * whatever no group names (CT switches, capacitor series resistance, bench resistors)
 let other = onoise_spectrum^2 - pair_a - pair_b - loads - tails - stage2 - divider - tg_n - bias

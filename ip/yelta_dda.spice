@@ -10,11 +10,18 @@ xma2 O1 INP SA VSS sg13_lv_nmos w=100u l=8u ng=10
 xmb1 D1 FB SB VSS sg13_lv_nmos w=100u l=8u ng=10
 xmb2 O1 REF SB VSS sg13_lv_nmos w=100u l=8u ng=10
 
-* tails, 2 Un each (600 um2): separate units so that each draws its own mismatch
-xmta1 SA NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
-xmta2 SA NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
-xmtb1 SB NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
-xmtb2 SB NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+* tails, 2 Un each: separate units so that each draws its own mismatch. The ratio of the two
+* tails sets the gain (each pair's gm follows its tail), and a unit's current error is gm/Id times
+* its threshold error, so Un is two 30/10 um devices in series: the 20 um stack doubles the area
+* and lowers gm/Id, and its Vdsat still fits the 0.25 V the tails have at ss_cold
+xmta1_upper SA NB TA1 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta1_lower TA1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta2_upper SA NB TA2 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta2_lower TA2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb1_upper SB NB TB1 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb1_lower TB1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb2_upper SB NB TB2 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 
 * load, Up = 60/6 um at 10 uA: VSG near 0.49 V leaves the inputs 0.33 V of VDS.
 * Up is kept small because the gate tunnelling current of MP5 (N Up on O1) offsets the input.
@@ -27,4 +34,8 @@ xwd1 D1 VSS cparasitic c=2f
 xwo1 O1 VSS cparasitic c=20f
 xwsa SA VSS cparasitic c=2f
 xwsb SB VSS cparasitic c=2f
+xwta1 TA1 VSS cparasitic c=2f
+xwta2 TA2 VSS cparasitic c=2f
+xwtb1 TB1 VSS cparasitic c=2f
+xwtb2 TB2 VSS cparasitic c=2f
 .ends yelta_dda

@@ -9,8 +9,10 @@ xmp5 OUT O1 VDD VDD sg13_lv_pmos w=480u l=6u ng=48
 * MN8, 16 Uin (100/8 um, 10/8 um fingers) with its gate at REF: S8 sits at the pair sources
 xmn8 OUT REF S8 VSS sg13_lv_nmos w=1600u l=8u ng=160
 
-* MN7, 16 Un (30/10 um, 10/10 um fingers): VDS(MN7) = VDS(tail), so the sink matches the tails
-xmn7 S8 NB VSS VSS sg13_lv_nmos w=480u l=10u ng=48
+* MN7, 16 Un (two 30/10 um in series, 10/10 um fingers): the tails' stack and density, so
+* VDS(MN7) = VDS(tail) and the sink matches the tails
+xmn7_upper S8 NB T7 VSS sg13_lv_nmos w=480u l=10u ng=48
+xmn7_lower T7 NB VSS VSS sg13_lv_nmos w=480u l=10u ng=48
 
 * miller compensation, CC = 4.5 pF: GBW = gmB/CC near 5 MHz at tt; MP5's gate (about 22 pF on O1)
 * keeps p2 low, and the first full run read 67.7 deg at gain 10 at ff_cold (limit 55);
@@ -31,6 +33,7 @@ xsp2 CX TON REF VDD sg13_lv_pmos w=10u l=0.5u ng=2
 * wire loads
 xwout OUT VSS cparasitic c=20f
 xws8 S8 VSS cparasitic c=2f
+xwt7 T7 VSS cparasitic c=2f
 xwcz CZ VSS cparasitic c=2f
 xwcx CX VSS cparasitic c=2f
 .ends yelta_stage2
