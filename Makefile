@@ -1,17 +1,27 @@
 CONFIG := signoff/yelta.toml
 BENCHES := offset transfer loop testmode noise supply channel
 CORNER ?= tt
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: sim test tools $(addprefix sim-,$(BENCHES))
+.PHONY: sim test tools layout plot $(addprefix sim-,$(BENCHES))
+
+# the core's GDS, from the script every time (the kit's rppd PCell draws its own EXTBlock)
+layout: tools
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 sim: $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%: tools
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-test: tools
+test: layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 tools:

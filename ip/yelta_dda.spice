@@ -21,10 +21,4 @@ xmtb2 SB NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 * At L = 6 um the channel-length residue, of the opposite sign, largely cancels it.
 xmp3 D1 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
 xmp4 O1 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
-
-* wire loads
-xwd1 D1 VSS cparasitic c=2f
-xwo1 O1 VSS cparasitic c=20f
-xwsa SA VSS cparasitic c=2f
-xwsb SB VSS cparasitic c=2f
 .ends yelta_dda

@@ -19,18 +19,16 @@ xrz OUT CZ VSS rppd w=2u l=42u
 xcc O1 CZ cap_cmim w=55u l=55u
 
 * CT = 18 pF joins CC in test mode, for the tester's 10 pF behind TG_X: the follower's GBW falls to
-* about a fifth (82 deg at ff_cold in the first full run); its free plate rests on REF otherwise
-xct O1 CX cap_cmim w=110u l=110u
+* about a fifth (82 deg at ff_cold in the first full run); its free plate rests on REF otherwise.
+* Four units of CC's size, since the kit allows at most 5625 um2 a MIM device
+xct1 O1 CX cap_cmim w=55u l=55u
+xct2 O1 CX cap_cmim w=55u l=55u
+xct3 O1 CX cap_cmim w=55u l=55u
+xct4 O1 CX cap_cmim w=55u l=55u
 * CT switches, 10/0.5 um pairs: in series with CT only in test mode, where the follower
 * crosses at 1.6 MHz at most; the run on commit 2845313 read 82 deg worst (ff_cold)
 xsn1 CX TON CZ VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xsp1 CX TONB CZ VDD sg13_lv_pmos w=10u l=0.5u ng=2
 xsn2 CX TONB REF VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xsp2 CX TON REF VDD sg13_lv_pmos w=10u l=0.5u ng=2
-
-* wire loads
-xwout OUT VSS cparasitic c=20f
-xws8 S8 VSS cparasitic c=2f
-xwcz CZ VSS cparasitic c=2f
-xwcx CX VSS cparasitic c=2f
 .ends yelta_stage2

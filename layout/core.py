@@ -1,0 +1,433 @@
+import os
+import sys
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"),
+             os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUTPUT = os.path.join("build", "gds", "yelta_core.gds")
+
+# device units, as in ip/yelta_dda.spice and ip/yelta_stage2.spice
+FINGER_W = 10.0
+INPUT_L = 8.0
+INPUT_FINGERS = 10
+INPUT_SEGMENT_FINGERS = 5
+SINK_L = 10.0
+SINK_FINGERS = 3
+LOAD_L = 6.0
+LOAD_FINGERS = 6
+LOAD_SEGMENT_FINGERS = 3
+MP5_UNITS = 8
+MN8_UNITS = 16
+MN7_UNITS = 16
+MN8_SEGMENTS_PER_ROW = 4
+MN7_UNITS_PER_ROW = 4
+SWITCH_W = 10.0
+SWITCH_L = 0.5
+SWITCH_FINGERS = 2
+CAP_SIDE = 55.0
+CAP_PITCH = 58.0
+CT_UNITS_PER_SIDE = 2
+RZ_W = 2.0
+RZ_L = 42.0
+
+# drawing grid
+SEGMENT_GAP = 0.6
+TAP_HEIGHT = 1.0
+TAP_GAP = 0.6
+RING_GAP = 0.4
+TRACK_W = 0.36
+GATE_TRACK_PITCH = 0.8
+SPINE_W = 0.5
+SPINE_PITCH = 1.2
+GROUP_GAP = 3.0
+VIA = 0.19
+VIA_PAD = 0.29
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "pSD": (14, 0),
+}
+
+# bus order, left to right away from the arrays
+BUS = ["VSS", "VDD", "NB", "REF", "INP", "INN", "FB", "SA", "SB", "D1", "O1", "OUT", "S8",
+       "CZ", "CX", "TON", "TONB"]
+PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("yelta_core")
+cells = {}
+
+
+def layer(name, purpose=0):
+    number, _ = LAYERS[name]
+    return layout.layer(number, purpose)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 3)
+
+
+def rect(name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def place(cell, x, y, trans=db.DTrans.R0):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, db.DVector(snap(x, 0.01), snap(y, 0.01)))))
+
+
+def device(kind, params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in cells:
+        cells[key] = layout.create_cell(kind, "SG13_dev", params)
+    return cells[key]
+
+
+def mos(kind, fingers, length, finger_w=FINGER_W):
+    return device(kind, {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)})
+
+
+def via_stack(x, y, bottom, top_metal):
+    # single cut from Metal(bottom) to Metal(top_metal), pads on every metal between
+    for level in range(bottom, top_metal + 1):
+        rect(f"Metal{level}", x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
+    for level in range(bottom, top_metal):
+        rect(f"Via{level}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+
+class Bus:
+    def __init__(self):
+        self.reach = {}
+        self.x = {}
+
+    def place(self, left_edge, right_edge):
+        for index, net in enumerate(BUS):
+            self.x[("L", net)] = snap(left_edge - SPINE_PITCH * (index + 1), 0.01)
+            self.x[("R", net)] = snap(right_edge + SPINE_PITCH * (index + 1), 0.01)
+
+    def touch(self, side, net, y):
+        low, high = self.reach.get((side, net), (y, y))
+        self.reach[(side, net)] = (min(low, y), max(high, y))
+
+    def track(self, net, y, x_from, x_to, sides=("L", "R")):
+        # an M2 track from the arrays to the spines of its net
+        x_left, x_right = x_from, x_to
+        for side in sides:
+            spine = self.x[(side, net)]
+            via_stack(spine, y, 2, 3)
+            self.touch(side, net, y)
+            if side == "L":
+                x_left = min(x_left, spine - SPINE_W / 2)
+            else:
+                x_right = max(x_right, spine + SPINE_W / 2)
+        rect("Metal2", x_left, y - TRACK_W / 2, x_right, y + TRACK_W / 2)
+
+    def strap(self, net, y, x_to, width=1.0):
+        # an M4 strap from a passive to the left spine of its net
+        spine = self.x[("L", net)]
+        rect("Metal4", spine - SPINE_W / 2, y - width / 2, x_to, y + width / 2)
+        rect("Via3", spine - VIA / 2, y - VIA / 2, spine + VIA / 2, y + VIA / 2)
+        self.touch("L", net, y)
+
+    def draw(self):
+        for (side, net), (low, high) in self.reach.items():
+            x = self.x[(side, net)]
+            rect("Metal3", x - SPINE_W / 2, low - 0.5, x + SPINE_W / 2, high + 0.5)
+        for net in PORTS:
+            low, high = self.reach[("L", net)]
+            x = self.x[("L", net)]
+            box = db.DBox(x - SPINE_W / 2, snap(high - 1.5), x + SPINE_W / 2, snap(high + 0.5))
+            top.shapes(layout.layer(30, 2)).insert(box)
+            top.shapes(layout.layer(30, 25)).insert(db.DText(net, db.DTrans(box.center())))
+
+
+bus = Bus()
+
+
+class Segment:
+    """One PCell instance: nets of source, drain and gate; a dummy ties all three to its source."""
+
+    def __init__(self, cell, source, drain, gate, dummy=False):
+        self.cell, self.source, self.drain, self.gate, self.dummy = cell, source, drain, gate, dummy
+        metal = [s.dbbox() for s in cell.shapes(layer("Metal1")).each() if s.is_box()]
+        self.strips = sorted({round((b.left + b.right) / 2, 3) for b in metal})
+        poly = [s.dbbox() for s in cell.shapes(layer("GatPoly")).each() if s.is_box()]
+        self.fingers = sorted({(round(b.left, 3), round(b.right, 3)) for b in poly
+                               if b.height() > 1.0})
+        self.width = max(self.strips) + 0.15
+
+
+def unit_segment(kind, fingers, length, source, drain, gate, finger_w=FINGER_W):
+    return Segment(mos(kind, fingers, length, finger_w), source, drain, gate)
+
+
+def dummy(kind, length, rail, finger_w=FINGER_W):
+    return Segment(mos(kind, 1, length, finger_w), rail, rail, rail, dummy=True)
+
+
+class Row:
+    def __init__(self, segments, mirrored=False, finger_w=FINGER_W):
+        self.segments, self.mirrored, self.finger_w = segments, mirrored, finger_w
+        self.width = sum(s.width for s in segments) + SEGMENT_GAP * (len(segments) - 1)
+        nets = []
+        for s in segments:
+            for net in (s.source, s.drain):
+                if net not in nets:
+                    nets.append(net)
+        self.channel_nets = nets
+        self.gate_nets = []
+        for s in segments:
+            if not s.dummy and s.gate not in self.gate_nets:
+                self.gate_nets.append(s.gate)
+        self.height = finger_w + 1.3 + GATE_TRACK_PITCH * max(len(self.gate_nets) - 1, 0) + 0.8
+
+    def draw(self, x0, y0, span):
+        w = self.finger_w
+        count = len(self.channel_nets)
+        step = (w - 1.2) / max(count - 1, 1)
+        track_y = {net: snap(y0 + 0.6 + i * step, 0.01) for i, net in enumerate(self.channel_nets)}
+        gate_y = {net: y0 + w + 1.3 + i * GATE_TRACK_PITCH for i, net in enumerate(self.gate_nets)}
+        if self.segments[0].cell.name.startswith("pmos"):
+            rect("pSD", x0 - 0.18, y0 - 0.3, x0 + self.width + 0.18, y0 + w + 0.3)
+        x = x0
+        for segment in self.segments:
+            cell = segment.cell
+            extent = segment.width
+            x = snap(x, 0.01)
+            if self.mirrored:
+                place(cell, x + extent, y0, db.DTrans.M90)
+                strips = [x + extent - s for s in segment.strips]
+                fingers = [(x + extent - b, x + extent - a) for a, b in segment.fingers]
+            else:
+                place(cell, x, y0)
+                strips = [x + s for s in segment.strips]
+                fingers = [(x + a, x + b) for a, b in segment.fingers]
+            strips.sort()
+            fingers.sort()
+
+            # gate bar over the finger ends, one contact per finger
+            poly_left, poly_right = fingers[0][0], fingers[-1][1]
+            rect("GatPoly", poly_left, y0 + w + 0.18, poly_right, y0 + w + 0.68)
+            for a, b in fingers:
+                c = (a + b) / 2
+                rect("Cont", c - 0.08, y0 + w + 0.345, c + 0.08, y0 + w + 0.505)
+            bar_left = fingers[0][0] + (fingers[0][1] - fingers[0][0]) / 2 - 0.13
+            bar_right = fingers[-1][0] + (fingers[-1][1] - fingers[-1][0]) / 2 + 0.13
+            if segment.dummy:
+                rect("Metal1", strips[0] - 0.08, y0 + w - 0.4, strips[-1] + 0.08, y0 + w + 0.555)
+            else:
+                rect("Metal1", bar_left, y0 + w + 0.295, bar_right, y0 + w + 0.555)
+                middle = fingers[len(fingers) // 2]
+                stub = (middle[0] + middle[1]) / 2
+                g = gate_y[segment.gate]
+                rect("Metal1", stub - VIA_PAD / 2, y0 + w + 0.295, stub + VIA_PAD / 2,
+                     g + VIA_PAD / 2)
+                rect("Via1", stub - VIA / 2, g - VIA / 2, stub + VIA / 2, g + VIA / 2)
+
+            # source and drain strips alternate from the instance's first strip
+            for index, sx in enumerate(sorted(strips, reverse=self.mirrored)):
+                net = segment.source if index % 2 == 0 else segment.drain
+                ty = track_y[net]
+                rect("Metal1", sx - VIA_PAD / 2, ty - VIA_PAD / 2, sx + VIA_PAD / 2, ty + VIA_PAD / 2)
+                rect("Via1", sx - VIA / 2, ty - VIA / 2, sx + VIA / 2, ty + VIA / 2)
+            x += extent + SEGMENT_GAP
+
+        for net, y in track_y.items():
+            bus.track(net, y, span[0], span[1], self.sides)
+        for net, y in gate_y.items():
+            bus.track(net, y, span[0], span[1], self.sides)
+
+
+class Group:
+    """Rows stacked between tap strips, closed by a tap ring."""
+
+    def __init__(self, rows, well=False, rail="VSS", sides=("L", "R")):
+        self.rows, self.well, self.rail, self.sides = rows, well, rail, sides
+        self.inner_width = max(r.width for r in rows)
+        self.width = self.inner_width + 2 * (TAP_HEIGHT + TAP_GAP)
+        self.height = TAP_HEIGHT + sum(TAP_GAP + r.height + TAP_HEIGHT for r in rows)
+
+    def tap(self, x, y, w, h):
+        kind = "ntap1" if self.well else "ptap1"
+        cell = device(kind, {"w": f"{snap(w, 0.01):g}u", "l": f"{snap(h, 0.01):g}u"})
+        place(cell, x, y)
+
+    def draw(self, x0, y0):
+        x0, y0 = snap(x0, 0.01), snap(y0, 0.01)
+        x1 = x0 + self.width
+        span = (x0, x1)
+        y = y0
+        tap_rows = [y]
+        for row in self.rows:
+            y += TAP_HEIGHT + TAP_GAP
+            row.sides = self.sides
+            row.draw(snap(x0 + TAP_HEIGHT + TAP_GAP + (self.inner_width - row.width) / 2, 0.01), y, span)
+            y += row.height
+            tap_rows.append(y)
+        for ty in tap_rows:
+            self.tap(x0, ty, self.width, TAP_HEIGHT)
+            bus.track(self.rail, ty + TAP_HEIGHT / 2, x0, x1, self.sides)
+            for vx in (x0 + 0.5, x1 - 0.5):
+                rect("Via1", vx - VIA / 2, ty + 0.5 - VIA / 2, vx + VIA / 2, ty + 0.5 + VIA / 2)
+        for low, high in zip(tap_rows, tap_rows[1:]):
+            for tx in (x0, x1 - TAP_HEIGHT):
+                self.tap(tx, low + TAP_HEIGHT + RING_GAP, TAP_HEIGHT, high - low - TAP_HEIGHT - 2 * RING_GAP)
+        if self.well:
+            rect("NWell", x0 - 0.5, y0 - 0.5, x1 + 0.5, y0 + self.height + 0.5)
+        return y0 + self.height
+
+
+# load and stage-2 PMOS: MP3 and MP4 cross-coupled at the centre, MP5 on both sides
+def load_row(inner, mirrored):
+    half = MP5_UNITS // 4
+    mp5 = [unit_segment("pmos", LOAD_FINGERS, LOAD_L, "VDD", "OUT", "O1") for _ in range(half)]
+    mp5b = [unit_segment("pmos", LOAD_FINGERS, LOAD_L, "VDD", "OUT", "O1") for _ in range(half)]
+    centre = [unit_segment("pmos", LOAD_SEGMENT_FINGERS, LOAD_L, "VDD", drain, "D1")
+              for drain in inner]
+    edge = dummy("pmos", LOAD_L, "VDD")
+    return Row([edge] + mp5 + centre + mp5b + [edge], mirrored)
+
+
+# input quad: A1 B1 B2 A2 over A2 B2 B1 A1, each device two segments about the centre
+INPUTS = {"MA1": ("SA", "D1", "INN"), "MA2": ("SA", "O1", "INP"),
+          "MB1": ("SB", "D1", "FB"), "MB2": ("SB", "O1", "REF")}
+
+
+def input_row(order, mirrored):
+    segments = [unit_segment("nmos", INPUT_SEGMENT_FINGERS, INPUT_L, *INPUTS[name])
+                for name in order]
+    edge = dummy("nmos", INPUT_L, "VSS")
+    return Row([edge] + segments + [edge], mirrored)
+
+
+def mn8_rows():
+    segments = MN8_UNITS * INPUT_FINGERS // INPUT_SEGMENT_FINGERS
+    rows = []
+    for index in range(segments // MN8_SEGMENTS_PER_ROW):
+        units = [unit_segment("nmos", INPUT_SEGMENT_FINGERS, INPUT_L, "S8", "OUT", "REF")
+                 for _ in range(MN8_SEGMENTS_PER_ROW)]
+        edge = dummy("nmos", INPUT_L, "VSS")
+        rows.append(Row([edge] + units + [edge], index % 2 == 1))
+    return rows
+
+
+# tails ABBA, then the MN7 sink units at the same pitch
+def sink_rows():
+    edge = dummy("nmos", SINK_L, "VSS")
+    tails = [unit_segment("nmos", SINK_FINGERS, SINK_L, "VSS", net, "NB")
+             for net in ("SA", "SB", "SB", "SA")]
+    rows = [Row([edge] + tails + [edge])]
+    for index in range(MN7_UNITS // MN7_UNITS_PER_ROW):
+        units = [unit_segment("nmos", SINK_FINGERS, SINK_L, "VSS", "S8", "NB")
+                 for _ in range(MN7_UNITS_PER_ROW)]
+        rows.append(Row([edge] + units + [edge], index % 2 == 0))
+    return rows
+
+
+# CT switches: drain CX, source CZ or REF
+def switch_row(kind, gates):
+    segments = [Segment(mos(kind, SWITCH_FINGERS, SWITCH_L, SWITCH_W / SWITCH_FINGERS),
+                        source, "CX", gate) for source, gate in zip(("CZ", "REF"), gates)]
+    return Row(segments, finger_w=SWITCH_W / SWITCH_FINGERS)
+
+
+def main():
+    groups = [
+        Group([load_row(("D1", "O1"), False), load_row(("O1", "D1"), True)], well=True, rail="VDD"),
+        Group([input_row(("MA1", "MB1", "MB2", "MA2"), False),
+               input_row(("MA2", "MB2", "MB1", "MA1"), True)]),
+        Group(mn8_rows()),
+        Group(sink_rows()),
+    ]
+    column = max(g.width for g in groups)
+    bus.place(0.0, column)
+
+    y = 0.0
+    for group in reversed(groups):
+        group.draw((column - group.width) / 2, y)
+        y += group.height + GROUP_GAP
+    arrays_bottom = 0.0
+
+    # passives below the arrays: CC with RZ and the switches under it beside the bus,
+    # CT as a 2 x 2 block of CC's unit to the right
+    cap = device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
+    caps_top = arrays_bottom - 8.0
+    cc_x, cc_y = 1.0, caps_top - CAP_SIDE - 0.6
+    place(cap, cc_x, cc_y)
+    ct_x = cc_x + CAP_PITCH + 1.0
+    ct_origins = [(ct_x + i * CAP_PITCH, cc_y - j * CAP_PITCH)
+                  for j in range(CT_UNITS_PER_SIDE) for i in range(CT_UNITS_PER_SIDE)]
+    for x, y in ct_origins:
+        place(cap, x, y)
+    block = CT_UNITS_PER_SIDE * CAP_PITCH - (CAP_PITCH - CAP_SIDE)
+    rect("Metal5", ct_x - 0.6, cc_y + CAP_SIDE + 0.6 - block - 1.2, ct_x + block + 0.6, cc_y + CAP_SIDE + 0.6)
+
+    # top plates on TopMetal1, joined across the gaps
+    def bridge(x1, y1, x2, y2):
+        rect("TopMetal1", x1, y1, x2, y2)
+
+    middle = CAP_SIDE / 2
+    bridge(cc_x + middle, cc_y + middle - 1.0, ct_x + middle, cc_y + middle + 1.0)
+    for x, y in ct_origins:
+        bridge(x + middle - 1.0, y + middle - 1.0, x + middle + 1.0 + (CAP_PITCH if x == ct_x else 0),
+               y + middle + 1.0)
+        if y == cc_y:
+            bridge(x + middle - 1.0, y + middle + 1.0, x + middle + 1.0, y + middle - CAP_PITCH)
+
+    # O1: the top plates drop to Metal4 in the gap above the caps
+    tm_y = caps_top + 4.0
+    drop_x = cc_x + 6.0
+    rect("TopMetal1", drop_x - 1.0, cc_y + CAP_SIDE - 1.0, drop_x + 1.0, tm_y + 1.0)
+    rect("TopVia1", drop_x - 0.21, tm_y - 0.21, drop_x + 0.21, tm_y + 0.21)
+    rect("Metal5", drop_x - 1.0, tm_y - 1.0, drop_x + 1.0, tm_y + 1.0)
+    rect("Metal4", drop_x - 1.0, tm_y - 1.0, drop_x + 1.0, tm_y + 1.0)
+    for dx in (-0.5, 0.5):
+        for dy in (-0.5, 0.5):
+            rect("Via4", drop_x + dx - VIA / 2, tm_y + dy - VIA / 2, drop_x + dx + VIA / 2,
+                 tm_y + dy + VIA / 2)
+    bus.strap("O1", tm_y, drop_x)
+
+    # bottom plates: a Metal5 tab with Via4 cuts down to an M4 strap
+    def plate_tab(x, y_edge, net):
+        y = y_edge - 3.0
+        rect("Metal5", x - 2.0, y - 2.0, x + 2.0, y_edge)
+        rect("Metal4", x - 2.0, y - 2.0, x + 2.0, y + 2.0)
+        for dx in (-1.0, 0.0, 1.0):
+            for dy in (-1.0, 0.0, 1.0):
+                rect("Via4", x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
+        bus.strap(net, y, x)
+
+    plate_tab(cc_x + 8.0, cc_y - 0.6, "CZ")
+    plate_tab(ct_x + 8.0, cc_y + CAP_SIDE + 0.6 - block - 1.2, "CX")
+
+    # switches and RZ under CC
+    switches_n = Group([switch_row("nmos", ("TON", "TONB"))], sides=("L",))
+    switches_p = Group([switch_row("pmos", ("TONB", "TON"))], well=True, rail="VDD", sides=("L",))
+    y = cc_y - 0.6 - 8.0 - switches_n.height
+    switches_n.draw(0.0, y)
+    y -= GROUP_GAP + switches_p.height
+    switches_p.draw(0.0, y)
+    rz = device("rppd", {"w": f"{RZ_W:g}u", "l": f"{RZ_L:g}u"})
+    rz_x = max(switches_n.width, switches_p.width) + 4.0
+    rz_y = cc_y - 0.6 - 6.0 - RZ_L
+    place(rz, rz_x, rz_y)
+    for net, head in (("CZ", rz_y - 0.28), ("OUT", rz_y + RZ_L + 0.28)):
+        rect("Metal1", rz_x + 1.0 - VIA_PAD / 2, head - 0.15, rz_x + 1.0 + VIA_PAD / 2, head + 0.15)
+        rect("Via1", rz_x + 1.0 - VIA / 2, head - VIA / 2, rz_x + 1.0 + VIA / 2, head + VIA / 2)
+        bus.track(net, head, rz_x, rz_x + 2.0, ("L",))
+
+    bus.draw()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = top.dbbox()
+    print(f"yelta_core {box.width():.1f} x {box.height():.1f} um")
+
+
+main()
