@@ -1,10 +1,12 @@
 CONFIG := signoff/yelta.toml
 BENCHES := offset transfer loop testmode noise supply channel
 CORNER ?= tt
+PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS := build/gds/yelta_core.gds
 
-.PHONY: sim test tools layout plot $(addprefix sim-,$(BENCHES))
+.PHONY: sim test tools layout plot rules test-rules $(addprefix sim-,$(BENCHES))
 
 # the core's GDS, from the script every time (the kit's rppd PCell draws its own EXTBlock)
 layout: tools
@@ -29,3 +31,9 @@ tools:
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
+
+rules: layout
+	$(PYTHON) layout/rules.py $(CORE_GDS) --cell yelta_core
+
+test-rules:
+	$(PYTHON) -m pytest -q tests/
