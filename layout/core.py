@@ -324,9 +324,10 @@ def sink_rows():
     tails = [unit_segment("nmos", SINK_FINGERS, SINK_L, "VSS", net, "NB")
              for net in ("SA", "SB", "SB", "SA")]
     rows = [Row([edge] + tails + [edge])]
-    for index in range(MN7_UNITS // MN7_UNITS_PER_ROW):
+    for index, first in enumerate(range(0, MN7_UNITS, MN7_UNITS_PER_ROW)):
+        count = min(MN7_UNITS_PER_ROW, MN7_UNITS - first)
         units = [unit_segment("nmos", SINK_FINGERS, SINK_L, "VSS", "S8", "NB")
-                 for _ in range(MN7_UNITS_PER_ROW)]
+                 for _ in range(count)]
         rows.append(Row([edge] + units + [edge], index % 2 == 0))
     return rows
 
