@@ -35,3 +35,12 @@ Stage 2 too wide for its gate current
 A stage 2 of N = 12 half-circuit copies (for more open-loop gain) read -42 uV of systematic offset at
 ff_hot: every Up of MP5 adds gate current into O1 that the diode side does not see. N = 8 reads 12.5
 uV there, with 69.6 dB of open-loop gain at ss_cold, so the design keeps N = 8 as the plan has it.
+
+CT too large for one MIM device
+-------------------------------
+
+The first drawing of the core placed CT as one 110 by 110 um cap_cmim, as the schematic had it. The
+kit's DRC deck refused it (MIM.g: at most 5625 um2 of MIM a device). CT is now four 55 by 55 um
+units in parallel, each the size of CC, in the schematic and the layout alike; the area, and so the
+capacitance, is unchanged. ``signoff run signoff/core.toml`` on commit e96065d then passed DRC and
+LVS.
