@@ -2,18 +2,28 @@ CONFIG := signoff/yelta.toml
 BENCHES := offset transfer loop testmode noise supply channel
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/yelta_core.gds
 
-.PHONY: sim test tools rules test-rules $(addprefix sim-,$(BENCHES))
+.PHONY: sim test tools layout plot rules test-rules $(addprefix sim-,$(BENCHES))
+
+# the core's GDS, from the script every time (the kit's rppd PCell draws its own EXTBlock)
+layout: tools
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 sim: $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%: tools
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-test: tools
+test: layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 
 tools:
@@ -22,7 +32,7 @@ tools:
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
 
-rules:
+rules: layout
 	$(PYTHON) layout/rules.py $(CORE_GDS) --cell yelta_core
 
 test-rules:

@@ -28,14 +28,4 @@ xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 * At L = 6 um the channel-length residue, of the opposite sign, largely cancels it.
 xmp3 D1 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
 xmp4 O1 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
-
-* wire loads
-xwd1 D1 VSS cparasitic c=2f
-xwo1 O1 VSS cparasitic c=20f
-xwsa SA VSS cparasitic c=2f
-xwsb SB VSS cparasitic c=2f
-xwta1 TA1 VSS cparasitic c=2f
-xwta2 TA2 VSS cparasitic c=2f
-xwtb1 TB1 VSS cparasitic c=2f
-xwtb2 TB2 VSS cparasitic c=2f
 .ends yelta_dda
