@@ -38,13 +38,32 @@ xtestmode vdd 0 tm tap out fbr test ton tonb yelta_testmode
 vinj fbg fbr dc 0 ac {tv}
 iinj 0 fbr dc 0 ac {ti}
 
-.option reltol=1e-6 vntol=1e-10
+* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
+* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
+* and a transient's own operating point find OUT at REF
+.option reltol=1e-6 vntol=1e-10 noopiter
 
 * the loop at rest: without it the first operating point can land at OUT near VSS (ff_cold)
 .nodeset v(out)={vdd/2} v(fbg)={vdd/2} v(fbr)={vdd/2}
 
 .control
 save v(fbg) v(fbr) v(ref) v(out) v(xcore.o1) i(vinj)
++ v(xcore.xdda.d1) v(xcore.xdda.sa) v(xcore.xdda.sb) v(xcore.xstage2.s8)
+
+* headroom at the balanced point, normal mode
+op
+let d1 = v(xcore.xdda.d1)
+let o1 = v(xcore.o1)
+let sa = v(xcore.xdda.sa)
+let sb = v(xcore.xdda.sb)
+let drain_low = d1 - (d1 - o1)*(o1 lt d1)
+let source_high = sa + (sb - sa)*(sb gt sa)
+let source_low = sa - (sa - sb)*(sb lt sa)
+let vds_in_mv = 1000*(drain_low - source_high)
+let vds_tail_mv = 1000*source_low
+let vds_sink_mv = 1000*v(xcore.xstage2.s8)
+let d1_ref_mv = 1000*(d1 - v(ref))
+print vds_in_mv vds_tail_mv vds_sink_mv d1_ref_mv
 
 * normal mode: voltage injection, then current injection
 ac dec 40 0.1 1g

@@ -34,6 +34,11 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
+* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
+* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
+* and a transient's own operating point find OUT at REF
+.option noopiter
+
 .control
 noise v(out,ref) vdm lin 1 10k 10k 1
 setplot noise1
@@ -41,17 +46,9 @@ let gain = onoise_spectrum/inoise_spectrum
 let vn_10k_nv = 1e9*inoise_spectrum
 print vn_10k_nv
 
-* contributions, squared at OUT, referred to the input by the same gain
-let pair_a = onoise_n.xdut.xcore.xdda.xma1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xma2.nsg13_lv_nmos^2
-let pair_b = onoise_n.xdut.xcore.xdda.xmb1.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmb2.nsg13_lv_nmos^2
-let loads = onoise_n.xdut.xcore.xdda.xmp3.nsg13_lv_pmos^2 + onoise_n.xdut.xcore.xdda.xmp4.nsg13_lv_pmos^2
-let tails = onoise_n.xdut.xcore.xdda.xmta1_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmta1_lower.nsg13_lv_nmos^2
-let tails = tails + onoise_n.xdut.xcore.xdda.xmta2_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmta2_lower.nsg13_lv_nmos^2
-let tails = tails + onoise_n.xdut.xcore.xdda.xmtb1_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmtb1_lower.nsg13_lv_nmos^2
-let tails = tails + onoise_n.xdut.xcore.xdda.xmtb2_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xdda.xmtb2_lower.nsg13_lv_nmos^2
-let stage2 = onoise_n.xdut.xcore.xstage2.xmp5.nsg13_lv_pmos^2 + onoise_n.xdut.xcore.xstage2.xmn8.nsg13_lv_nmos^2
-let stage2 = stage2 + onoise_n.xdut.xcore.xstage2.xmn7_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xstage2.xmn7_lower.nsg13_lv_nmos^2
-let stage2 = stage2 + onoise_n.xdut.xcore.xstage2.xrz.nr1^2
+* contributions, squared at OUT, referred to the input by the same gain. The core is drawn and
+* simulated extracted, where devices are renumbered, so it is taken as the remainder; its devices
+* are split out on the schematic by benches/noise_devices.sp
 let divider = onoise_n.xdut.xdivider.xr1.nr1^2 + onoise_n.xdut.xdivider.xr2a.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2b.nr1^2 + onoise_n.xdut.xdivider.xr2c.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2d.nr1^2 + onoise_n.xdut.xdivider.xr2e.nr1^2
@@ -61,20 +58,14 @@ let tg_n = onoise_n.xdut.xtestmode.xtnn.nsg13_lv_nmos^2 + onoise_n.xdut.xtestmod
 let bias = onoise_n.xdut.xbias.xmn0_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xbias.xmn0_lower.nsg13_lv_nmos^2
 let bias = bias + onoise_n.xdut.xbias.xrf.nr1^2
 
-* whatever no group names (CT switches, capacitor series resistance, bench resistors)
-let other = onoise_spectrum^2 - pair_a - pair_b - loads - tails - stage2 - divider - tg_n - bias
-let other = other*(other gt 0)
+* the remainder also holds the bench's 50 ohm reference and bias resistors, 0.04 nV/rtHz on the schematic
+let core = onoise_spectrum^2 - divider - tg_n - bias
+let core = core*(core gt 0)
 
-let vn_pair_a_nv = 1e9*sqrt(pair_a)/gain
-let vn_pair_b_nv = 1e9*sqrt(pair_b)/gain
-let vn_loads_nv = 1e9*sqrt(loads)/gain
-let vn_tails_nv = 1e9*sqrt(tails)/gain
-let vn_stage2_nv = 1e9*sqrt(stage2)/gain
+let vn_core_nv = 1e9*sqrt(core)/gain
 let vn_divider_nv = 1e9*sqrt(divider)/gain
 let vn_tg_n_nv = 1e9*sqrt(tg_n)/gain
 let vn_bias_nv = 1e9*sqrt(bias)/gain
-let vn_other_nv = 1e9*sqrt(other)/gain
-print vn_pair_a_nv vn_pair_b_nv vn_loads_nv vn_tails_nv vn_stage2_nv
-print vn_divider_nv vn_tg_n_nv vn_bias_nv vn_other_nv
+print vn_core_nv vn_divider_nv vn_tg_n_nv vn_bias_nv
 .endc
 .end

@@ -29,26 +29,12 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
-.option reltol=1e-6 vntol=1e-10
+* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
+* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
+* and a transient's own operating point find OUT at REF
+.option reltol=1e-6 vntol=1e-10 noopiter
 .control
 save v(out) v(ref) v(inp) v(inn)
-+ v(xdut.xcore.xdda.d1) v(xdut.xcore.o1) v(xdut.xcore.xdda.sa) v(xdut.xcore.xdda.sb)
-+ v(xdut.xcore.xstage2.s8)
-
-* headroom at the balanced point
-op
-let d1 = v(xdut.xcore.xdda.d1)
-let o1 = v(xdut.xcore.o1)
-let sa = v(xdut.xcore.xdda.sa)
-let sb = v(xdut.xcore.xdda.sb)
-let drain_low = d1 - (d1 - o1)*(o1 lt d1)
-let source_high = sa + (sb - sa)*(sb gt sa)
-let source_low = sa - (sa - sb)*(sb lt sa)
-let vds_in_mv = 1000*(drain_low - source_high)
-let vds_tail_mv = 1000*source_low
-let vds_sink_mv = 1000*v(xdut.xcore.xstage2.s8)
-let d1_ref_mv = 1000*(d1 - v(ref))
-print vds_in_mv vds_tail_mv vds_sink_mv d1_ref_mv
 
 * null search: 50 uV steps of the differential input over +-8 mV
 dc vin -4m 4m 25u

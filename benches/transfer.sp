@@ -31,7 +31,10 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
-.option reltol=1e-6 vntol=1e-10
+* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
+* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
+* and a transient's own operating point find OUT at REF
+.option reltol=1e-6 vntol=1e-10 noopiter
 .control
 save v(out) v(ref) v(inp) v(inn)
 dc vin -10m 10m 2.5m
