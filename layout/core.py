@@ -24,7 +24,7 @@ MP5_UNITS = 8
 MN8_UNITS = 16
 MN7_UNITS = 16
 MN8_SEGMENTS_PER_ROW = 4
-MN7_UNITS_PER_ROW = 4
+MN7_UNITS_PER_ROW = 2
 SWITCH_W = 10.0
 SWITCH_L = 0.5
 SWITCH_FINGERS = 2
@@ -56,7 +56,7 @@ LAYERS = {
 
 # bus order, left to right away from the arrays
 BUS = ["VSS", "VDD", "NB", "REF", "INP", "INN", "FB", "SA", "SB", "D1", "O1", "OUT", "S8",
-       "CZ", "CX", "TON", "TONB"]
+       "T7", "CZ", "CX", "TON", "TONB"]
 PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB"]
 
 layout = db.Layout()
@@ -152,12 +152,17 @@ bus = Bus()
 
 
 class Segment:
-    """One PCell instance: nets of source, drain and gate; a dummy ties all three to its source."""
+    """One PCell instance: nets of source, drain and gate; a dummy ties all three to its source.
+    A series stack lists the net of every strip instead."""
 
-    def __init__(self, cell, source, drain, gate, dummy=False):
+    def __init__(self, cell, source, drain, gate, dummy=False, strip_nets=None):
         self.cell, self.source, self.drain, self.gate, self.dummy = cell, source, drain, gate, dummy
         metal = [s.dbbox() for s in cell.shapes(layer("Metal1")).each() if s.is_box()]
         self.strips = sorted({round((b.left + b.right) / 2, 3) for b in metal})
+        if strip_nets is None:
+            strip_nets = [source if i % 2 == 0 else drain for i in range(len(self.strips))]
+        assert len(strip_nets) == len(self.strips)
+        self.strip_nets = strip_nets
         poly = [s.dbbox() for s in cell.shapes(layer("GatPoly")).each() if s.is_box()]
         self.fingers = sorted({(round(b.left, 3), round(b.right, 3)) for b in poly
                                if b.height() > 1.0})
@@ -178,7 +183,7 @@ class Row:
         self.width = sum(s.width for s in segments) + SEGMENT_GAP * (len(segments) - 1)
         nets = []
         for s in segments:
-            for net in (s.source, s.drain):
+            for net in s.strip_nets:
                 if net not in nets:
                     nets.append(net)
         self.channel_nets = nets
@@ -231,16 +236,16 @@ class Row:
                      g + VIA_PAD / 2)
                 rect("Via1", stub - VIA / 2, g - VIA / 2, stub + VIA / 2, g + VIA / 2)
 
-            # source and drain strips alternate from the instance's first strip
-            for index, sx in enumerate(sorted(strips, reverse=self.mirrored)):
-                net = segment.source if index % 2 == 0 else segment.drain
+            # strip nets run from the instance's first strip
+            for net, sx in zip(segment.strip_nets, sorted(strips, reverse=self.mirrored)):
                 ty = track_y[net]
                 rect("Metal1", sx - VIA_PAD / 2, ty - VIA_PAD / 2, sx + VIA_PAD / 2, ty + VIA_PAD / 2)
                 rect("Via1", sx - VIA / 2, ty - VIA / 2, sx + VIA / 2, ty + VIA / 2)
             x += extent + SEGMENT_GAP
 
         for net, y in track_y.items():
-            bus.track(net, y, span[0], span[1], self.sides)
+            # an inner node of a stack stays in its row
+            bus.track(net, y, span[0], span[1], self.sides if net in BUS else ())
         for net, y in gate_y.items():
             bus.track(net, y, span[0], span[1], self.sides)
 
@@ -318,16 +323,22 @@ def mn8_rows():
     return rows
 
 
-# tails ABBA, then the MN7 sink units at the same pitch
+# one Un: lower and upper device in one diffusion, sharing the inner node's middle strip
+def sink_unit(drain, inner):
+    lower = ["VSS", inner] * ((SINK_FINGERS + 1) // 2)
+    upper = [inner, drain] * ((SINK_FINGERS + 1) // 2)
+    cell = mos("nmos", 2 * SINK_FINGERS, SINK_L)
+    return Segment(cell, "VSS", drain, "NB", strip_nets=lower[:SINK_FINGERS] + upper)
+
+
+# tails A1 B1 over B2 A2, the lower row mirrored, then the MN7 sink units at the same pitch
 def sink_rows():
     edge = dummy("nmos", SINK_L, "VSS")
-    tails = [unit_segment("nmos", SINK_FINGERS, SINK_L, "VSS", net, "NB")
-             for net in ("SA", "SB", "SB", "SA")]
-    rows = [Row([edge] + tails + [edge])]
+    rows = [Row([edge, sink_unit("SA", "TA1"), sink_unit("SB", "TB1"), edge]),
+            Row([edge, sink_unit("SB", "TB2"), sink_unit("SA", "TA2"), edge], True)]
     for index, first in enumerate(range(0, MN7_UNITS, MN7_UNITS_PER_ROW)):
         count = min(MN7_UNITS_PER_ROW, MN7_UNITS - first)
-        units = [unit_segment("nmos", SINK_FINGERS, SINK_L, "VSS", "S8", "NB")
-                 for _ in range(count)]
+        units = [sink_unit("S8", "T7") for _ in range(count)]
         rows.append(Row([edge] + units + [edge], index % 2 == 0))
     return rows
 
