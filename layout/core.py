@@ -30,7 +30,7 @@ SWITCH_L = 0.5
 SWITCH_FINGERS = 2
 CAP_SIDE = 55.0
 CAP_PITCH = 58.0
-CT_UNITS_PER_SIDE = 2
+CT_UNITS = 4
 RZ_W = 2.0
 RZ_L = 42.0
 
@@ -46,6 +46,7 @@ SPINE_PITCH = 1.2
 GROUP_GAP = 3.0
 VIA = 0.19
 VIA_PAD = 0.29
+LABEL_PITCH = 5.0
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
@@ -140,10 +141,24 @@ class Bus:
         for (side, net), (low, high) in self.reach.items():
             x = self.x[(side, net)]
             rect("Metal3", x - SPINE_W / 2, low - 0.5, x + SPINE_W / 2, high + 0.5)
-        for net in PORTS:
-            low, high = self.reach[("L", net)]
-            x = self.x[("L", net)]
-            box = db.DBox(x - SPINE_W / 2, snap(high - 1.5), x + SPINE_W / 2, snap(high + 0.5))
+        # a port's pin near the top of its spine, on the left where there is room, labels
+        # of one side at least LABEL_PITCH apart so that none overlaps
+        placed = {"L": [], "R": []}
+        for net in sorted(PORTS, key=lambda n: -max(r[1] for (_, m), r in self.reach.items() if m == n)):
+            for side in ("L", "R"):
+                if (side, net) not in self.reach:
+                    continue
+                low, high = self.reach[(side, net)]
+                y = high
+                while y - 1.0 >= low - 0.5 and any(abs(y - other) < LABEL_PITCH for other in placed[side]):
+                    y -= 0.5
+                if y - 1.0 >= low - 0.5:
+                    break
+            else:
+                raise SystemExit(f"no room for the label of {net}")
+            placed[side].append(y)
+            x = self.x[(side, net)]
+            box = db.DBox(x - SPINE_W / 2, snap(y - 1.0), x + SPINE_W / 2, snap(y + 0.5))
             top.shapes(layout.layer(30, 2)).insert(box)
             top.shapes(layout.layer(30, 25)).insert(db.DText(net, db.DTrans(box.center())))
 
@@ -350,74 +365,58 @@ def switch_row(kind, gates):
     return Row(segments, finger_w=SWITCH_W / SWITCH_FINGERS)
 
 
+def cap_drop(x, y_plate_top, y_pad, net="O1"):
+    # top plates drop from TopMetal1 to an M4 strap in the gap above the caps
+    rect("TopMetal1", x - 1.0, y_plate_top - 1.0, x + 1.0, y_pad + 1.0)
+    rect("TopVia1", x - 0.21, y_pad - 0.21, x + 0.21, y_pad + 0.21)
+    rect("Metal5", x - 1.0, y_pad - 1.0, x + 1.0, y_pad + 1.0)
+    rect("Metal4", x - 1.0, y_pad - 1.0, x + 1.0, y_pad + 1.0)
+    for dx in (-0.5, 0.5):
+        for dy in (-0.5, 0.5):
+            rect("Via4", x + dx - VIA / 2, y_pad + dy - VIA / 2, x + dx + VIA / 2, y_pad + dy + VIA / 2)
+    bus.strap(net, y_pad, x)
+
+
+def plate_tab(x, y_edge, net):
+    # bottom plate: a Metal5 tab with Via4 cuts down to an M4 strap
+    y = y_edge - 3.0
+    rect("Metal5", x - 2.0, y - 2.0, x + 2.0, y_edge)
+    rect("Metal4", x - 2.0, y - 2.0, x + 2.0, y + 2.0)
+    for dx in (-1.0, 0.0, 1.0):
+        for dy in (-1.0, 0.0, 1.0):
+            rect("Via4", x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
+    bus.strap(net, y, x)
+
+
 def main():
+    # the sink rows reach the bus on the right only, leaving room on their left for CC,
+    # the CT switches and RZ
     groups = [
         Group([load_row(("D1", "O1"), False), load_row(("O1", "D1"), True)], well=True, rail="VDD"),
         Group([input_row(("MA1", "MB1", "MB2", "MA2"), False),
                input_row(("MA2", "MB2", "MB1", "MA1"), True)]),
         Group(mn8_rows()),
-        Group(sink_rows()),
     ]
-    column = max(g.width for g in groups)
+    sinks = Group(sink_rows(), sides=("R",))
+    column = max(g.width for g in groups + [sinks])
     bus.place(0.0, column)
 
-    y = 0.0
+    sinks.draw(column - sinks.width, 0.0)
+    y = sinks.height + GROUP_GAP
     for group in reversed(groups):
         group.draw((column - group.width) / 2, y)
         y += group.height + GROUP_GAP
-    arrays_bottom = 0.0
 
-    # passives below the arrays: CC with RZ and the switches under it beside the bus,
-    # CT as a 2 x 2 block of CC's unit to the right
     cap = device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
-    caps_top = arrays_bottom - 8.0
-    cc_x, cc_y = 1.0, caps_top - CAP_SIDE - 0.6
-    place(cap, cc_x, cc_y)
-    ct_x = cc_x + CAP_PITCH + 1.0
-    ct_origins = [(ct_x + i * CAP_PITCH, cc_y - j * CAP_PITCH)
-                  for j in range(CT_UNITS_PER_SIDE) for i in range(CT_UNITS_PER_SIDE)]
-    for x, y in ct_origins:
-        place(cap, x, y)
-    block = CT_UNITS_PER_SIDE * CAP_PITCH - (CAP_PITCH - CAP_SIDE)
-    rect("Metal5", ct_x - 0.6, cc_y + CAP_SIDE + 0.6 - block - 1.2, ct_x + block + 0.6, cc_y + CAP_SIDE + 0.6)
-
-    # top plates on TopMetal1, joined across the gaps
-    def bridge(x1, y1, x2, y2):
-        rect("TopMetal1", x1, y1, x2, y2)
-
     middle = CAP_SIDE / 2
-    bridge(cc_x + middle, cc_y + middle - 1.0, ct_x + middle, cc_y + middle + 1.0)
-    for x, y in ct_origins:
-        bridge(x + middle - 1.0, y + middle - 1.0, x + middle + 1.0 + (CAP_PITCH if x == ct_x else 0),
-               y + middle + 1.0)
-        if y == cc_y:
-            bridge(x + middle - 1.0, y + middle + 1.0, x + middle + 1.0, y + middle - CAP_PITCH)
 
-    # O1: the top plates drop to Metal4 in the gap above the caps
-    tm_y = caps_top + 4.0
-    drop_x = cc_x + 6.0
-    rect("TopMetal1", drop_x - 1.0, cc_y + CAP_SIDE - 1.0, drop_x + 1.0, tm_y + 1.0)
-    rect("TopVia1", drop_x - 0.21, tm_y - 0.21, drop_x + 0.21, tm_y + 0.21)
-    rect("Metal5", drop_x - 1.0, tm_y - 1.0, drop_x + 1.0, tm_y + 1.0)
-    rect("Metal4", drop_x - 1.0, tm_y - 1.0, drop_x + 1.0, tm_y + 1.0)
-    for dx in (-0.5, 0.5):
-        for dy in (-0.5, 0.5):
-            rect("Via4", drop_x + dx - VIA / 2, tm_y + dy - VIA / 2, drop_x + dx + VIA / 2,
-                 tm_y + dy + VIA / 2)
-    bus.strap("O1", tm_y, drop_x)
-
-    # bottom plates: a Metal5 tab with Via4 cuts down to an M4 strap
-    def plate_tab(x, y_edge, net):
-        y = y_edge - 3.0
-        rect("Metal5", x - 2.0, y - 2.0, x + 2.0, y_edge)
-        rect("Metal4", x - 2.0, y - 2.0, x + 2.0, y + 2.0)
-        for dx in (-1.0, 0.0, 1.0):
-            for dy in (-1.0, 0.0, 1.0):
-                rect("Via4", x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
-        bus.strap(net, y, x)
-
+    # CC at the top of the sinks' left, its O1 drop above it
+    cc_x = 1.0
+    cc_y = sinks.height - 8.0 - 0.6 - CAP_SIDE
+    assert cc_x + CAP_SIDE + 0.6 + 4.0 < column - sinks.width
+    place(cap, cc_x, cc_y)
+    cap_drop(cc_x + 6.0, cc_y + CAP_SIDE, cc_y + CAP_SIDE + 4.6)
     plate_tab(cc_x + 8.0, cc_y - 0.6, "CZ")
-    plate_tab(ct_x + 8.0, cc_y + CAP_SIDE + 0.6 - block - 1.2, "CX")
 
     # switches and RZ under CC
     switches_n = Group([switch_row("nmos", ("TON", "TONB"))], sides=("L",))
@@ -429,11 +428,23 @@ def main():
     rz = device("rppd", {"w": f"{RZ_W:g}u", "l": f"{RZ_L:g}u"})
     rz_x = max(switches_n.width, switches_p.width) + 4.0
     rz_y = cc_y - 0.6 - 6.0 - RZ_L
+    assert rz_y > 2.0
     place(rz, rz_x, rz_y)
     for net, head in (("CZ", rz_y - 0.28), ("OUT", rz_y + RZ_L + 0.28)):
         rect("Metal1", rz_x + 1.0 - VIA_PAD / 2, head - 0.15, rz_x + 1.0 + VIA_PAD / 2, head + 0.15)
         rect("Via1", rz_x + 1.0 - VIA / 2, head - VIA / 2, rz_x + 1.0 + VIA / 2, head + VIA / 2)
         bus.track(net, head, rz_x, rz_x + 2.0, ("L",))
+
+    # CT as a row of CC's unit under the arrays, one Metal5 bottom plate, top plates joined
+    ct_y = -8.0 - 0.6 - CAP_SIDE
+    ct_x = [cc_x + i * CAP_PITCH for i in range(CT_UNITS)]
+    for x in ct_x:
+        place(cap, x, ct_y)
+    rect("Metal5", ct_x[0] - 0.6, ct_y - 0.6, ct_x[-1] + CAP_SIDE + 0.6, ct_y + CAP_SIDE + 0.6)
+    rect("TopMetal1", ct_x[0] + middle - 1.0, ct_y + middle - 1.0, ct_x[-1] + middle + 1.0,
+         ct_y + middle + 1.0)
+    cap_drop(ct_x[0] + 6.0, ct_y + CAP_SIDE, ct_y + CAP_SIDE + 4.6)
+    plate_tab(ct_x[0] + 8.0, ct_y - 0.6, "CX")
 
     bus.draw()
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
