@@ -42,7 +42,7 @@ RING_GAP = 0.4
 TRACK_W = 0.36
 GATE_TRACK_PITCH = 0.8
 SPINE_W = 0.5
-SPINE_PITCH = 1.2
+SPINE_PITCH = 0.9
 GROUP_GAP = 3.0
 VIA = 0.19
 VIA_PAD = 0.29
@@ -55,9 +55,12 @@ LAYERS = {
     "NWell": (31, 0), "pSD": (14, 0),
 }
 
-# bus order, left to right away from the arrays
+# bus order, away from the arrays; the sink rows reach the right side only, the
+# passives the left
 BUS = ["VSS", "VDD", "NB", "REF", "INP", "INN", "FB", "SA", "SB", "D1", "O1", "OUT", "S8",
        "T7", "CZ", "CX", "TON", "TONB"]
+BUS_SIDES = {"L": [net for net in BUS if net not in ("NB", "T7")],
+             "R": [net for net in BUS if net not in ("CZ", "CX", "TON", "TONB")]}
 PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB"]
 
 layout = db.Layout()
@@ -109,8 +112,9 @@ class Bus:
         self.x = {}
 
     def place(self, left_edge, right_edge):
-        for index, net in enumerate(BUS):
+        for index, net in enumerate(BUS_SIDES["L"]):
             self.x[("L", net)] = snap(left_edge - SPINE_PITCH * (index + 1), 0.01)
+        for index, net in enumerate(BUS_SIDES["R"]):
             self.x[("R", net)] = snap(right_edge + SPINE_PITCH * (index + 1), 0.01)
 
     def touch(self, side, net, y):
