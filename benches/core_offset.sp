@@ -21,7 +21,7 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 
 xcore vdd 0 nb ref ref out ref out ton tonb yelta_core
 
-.option reltol=1e-6 vntol=1e-10
+.option reltol=1e-6 vntol=1e-10 noopiter
 .control
 save v(out) v(ref)
 op
