@@ -34,9 +34,11 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
-* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
-* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
-* and a transient's own operating point find OUT at REF
+* solver start: from a cold start newton can run NB, which only gates and the bias filter's rppd
+* load, to -1e13 V, where the resistor model's current saturates and a false point with OUT and O1
+* near VSS converges (a few samples in 800 at -40 and 85 C). NB starts at a diode's VGS, and
+* gmin stepping comes first
+.nodeset v(xdut.nb)=0.35
 .option noopiter
 
 .control

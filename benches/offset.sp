@@ -29,15 +29,19 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
-* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
-* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
-* and a transient's own operating point find OUT at REF
+* solver start: from a cold start newton can run NB, which only gates and the bias filter's rppd
+* load, to -1e13 V, where the resistor model's current saturates and a false point with OUT and O1
+* near VSS converges (a few samples in 800 at -40 and 85 C). NB starts at a diode's VGS, and
+* gmin stepping comes first
+.nodeset v(xdut.nb)=0.35
 .option reltol=1e-6 vntol=1e-10 noopiter
 .control
 save v(out) v(ref) v(inp) v(inn)
 
-* null search: 50 uV steps of the differential input over +-8 mV
-dc vin -4m 4m 25u
+* null search over +-8 mV of differential input, 2 mV steps: the transfer is a straight line
+* at this scale, so the crossing is found by the chord, and every point costs a solve of the
+* extracted core
+dc vin -4m 4m 1m
 let vdiff = v(inp) - v(inn)
 let vout = v(out) - v(ref)
 meas dc vnull find vdiff when vout=0

@@ -31,15 +31,18 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
-* noopiter: gmin stepping from the start. Plain newton from a cold start can stop at a false
-* point with OUT and O1 both near VSS (a few samples in 800 at -40 and 85 C), where gmin stepping
-* and a transient's own operating point find OUT at REF
+* solver start: from a cold start newton can run NB, which only gates and the bias filter's rppd
+* load, to -1e13 V, where the resistor model's current saturates and a false point with OUT and O1
+* near VSS converges (a few samples in 800 at -40 and 85 C). NB starts at a diode's VGS, and
+* gmin stepping comes first
+.nodeset v(xdut.nb)=0.35
 .option reltol=1e-6 vntol=1e-10 noopiter
 .control
 save v(out) v(ref) v(inp) v(inn) v(test) v(vdd)
 
-* normal mode: the input that nulls OUT - REF, +-6 mV in 100 uV steps
-dc vin -3m 3m 50u
+* normal mode: the input that nulls OUT - REF, +-6 mV in 2 mV steps, the crossing found by the
+* chord of a straight transfer
+dc vin -3m 3m 1m
 let vdiff = v(inp) - v(inn)
 let outref = v(out) - v(ref)
 let null_input_v = 1
@@ -50,10 +53,9 @@ set vos_normal = "$&vos_normal"
 if abs(null_input_v) < 0.1
 
 * test mode: bridge balanced, TEST - REF is the offset at the sweep's last point.
-* TM is swept up from 0 so that each point starts from the last: a cold op
-* at this reltol fails on some samples
+* TM is raised from 0 in four steps, so that each point starts from the last
   alter vin dc = 0
-  let tmstep = vddv/30
+  let tmstep = vddv/4
   dc vtm 0 $&vddv $&tmstep
   let n = length(v(out)) - 1
   let vos_normal_uv = $vos_normal
