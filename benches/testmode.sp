@@ -32,6 +32,10 @@ ctest test 0 10p
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
 .option reltol=1e-6 vntol=1e-10
+* 1 Tohm from every node to ground: without it the step of TM across the decode threshold
+* lands a few samples on a false point with NB near -1e13 V (rppd filter beyond its vmax);
+* it adds under 1 pA at any node
+.option rshunt=1e12
 .control
 save v(out) v(ref) v(inp) v(inn) v(test) v(vdd)
 
