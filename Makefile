@@ -1,15 +1,21 @@
 CONFIG := signoff/yelta.toml
 BENCHES := offset transfer loop testmode noise supply channel
 CORNER ?= tt
+comma := ,
+CORNERS := tt,ss_cold,fs_hot,ff_cold,ff_hot
+JOBS ?= 4
+SAMPLES ?= 0
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
+CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
-.PHONY: sim test tools $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools gain-spread gain-sensitivity crossings technique $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%: tools
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-test: tools
+test: tools unit
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
@@ -19,3 +25,27 @@ tools:
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
+
+unit:
+	python3 -m pytest -q tests
+
+# 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
+gain-spread: tools
+	signoff sim $(CONFIG) transfer --corner $(CORNERS) --samples 200 -j $(JOBS) --out build/gain_spread
+	python3 benches/gain_spread.py build/gain_spread --corners $(CORNERS) --samples 200
+
+# the gain's sensitivity to each device times the kit's sigma; with SAMPLES=100 also the spread
+# from each group's mismatch alone
+gain-sensitivity: tools
+	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/gain_sensitivity
+	grep -E '^(group_|sigma_sum_vv|gain_vv)' build/gain_sensitivity/spec/gain_sensitivity/$(CORNER)/command.log
+
+# each block's shortest bench once at the crossings that no locked corner names; writes doc/crossings.rst
+crossings: tools
+	signoff sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	python3 benches/crossings_table.py build/crossings --config benches/crossings.toml --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --command "make crossings" --out doc/crossings.rst
+
+# the half-circuit stage 2 against the conventional one at every locked corner; writes doc/technique.rst
+technique: tools
+	signoff sim benches/studies.toml technique --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/technique
+	python3 benches/technique_table.py build/technique --corners $(CORNERS) --command "make technique" --out doc/technique.rst

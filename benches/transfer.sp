@@ -42,7 +42,8 @@ let n = length(vdiff) - 1
 let gain_vv = (v(out)[n] - v(out)[0]) / (vdiff[n] - vdiff[0])
 let out_low_mv = 1000*(v(out)[0] - v(ref)[0])
 let out_high_mv = 1000*(v(out)[n] - v(ref)[n])
-print gain_vv worst_error_mv out_low_mv out_high_mv
+let gain_in_1pct = abs(gain_vv - 10) <= 0.1
+print gain_vv gain_in_1pct worst_error_mv out_low_mv out_high_mv
 
 ac dec 20 1k 100meg
 let g = abs(v(out) - v(ref))

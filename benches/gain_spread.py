@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Closed-loop gain over the transfer bench's mismatch samples, per corner.
+
+Reads gain_vv from every sample's run.log under RUN/spec/transfer/CORNER_sample_K/ and prints,
+for each corner, the mean, sigma, the share within 9.9 to 10.1 V/V and |mean - 10| + 3 sigma.
+Exits 1 when a log is missing or garbled, or when a corner misses |mean - 10| + 3 sigma <= 0.1.
+"""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+TARGET_VV = 10.0
+TOLERANCE_VV = 0.1
+FIGURE = re.compile(r"^gain_vv\s*=\s*(\S+)\s*$", re.M)
+
+
+class SpreadError(Exception):
+    pass
+
+
+def read_gain(log):
+    if not log.is_file():
+        raise SpreadError(f"{log} is missing")
+    found = FIGURE.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise SpreadError(f"{log} holds {len(found)} gain_vv lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SpreadError(f"{log}: gain_vv = {found[0]} is no number") from None
+    if not math.isfinite(value):
+        raise SpreadError(f"{log}: gain_vv = {found[0]} is not finite")
+    return value
+
+
+def corner_gains(run, corner, samples):
+    folder = run / "spec" / "transfer"
+    return [read_gain(folder / f"{corner}_sample_{k}" / "run.log") for k in range(1, samples + 1)]
+
+
+def statistics(gains):
+    if len(gains) < 2:
+        raise SpreadError("a spread needs at least two samples")
+    mean = sum(gains) / len(gains)
+    sigma = math.sqrt(sum((g - mean) ** 2 for g in gains) / (len(gains) - 1))
+    inside = sum(TARGET_VV - TOLERANCE_VV <= g <= TARGET_VV + TOLERANCE_VV for g in gains)
+    return {"mean": mean, "sigma": sigma, "share": inside / len(gains),
+            "margin": abs(mean - TARGET_VV) + 3 * sigma}
+
+
+def worst(results):
+    """The corner with the largest |mean - 10| + 3 sigma."""
+    return max(results, key=lambda corner: results[corner]["margin"])
+
+
+def table(results):
+    lines = ["corner    samples  mean      sigma    within 1%  |mean-10|+3sigma"]
+    for corner, figures in results.items():
+        lines.append(f"{corner:<9} {figures['samples']:>7}  {figures['mean']:.4f}  "
+                     f"{figures['sigma']:.4f}   {100 * figures['share']:6.1f}%    "
+                     f"{figures['margin']:.4f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("run", type=Path, help="the folder that signoff sim --out was given")
+    parser.add_argument("--corners", required=True, help="corner names, with commas between them")
+    parser.add_argument("--samples", type=int, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        results = {}
+        for corner in args.corners.split(","):
+            figures = statistics(corner_gains(args.run, corner, args.samples))
+            figures["samples"] = args.samples
+            results[corner] = figures
+    except SpreadError as error:
+        print(f"gain_spread: {error}", file=sys.stderr)
+        return 1
+
+    print(table(results))
+    corner = worst(results)
+    margin = results[corner]["margin"]
+    verdict = "met" if margin <= TOLERANCE_VV else "missed"
+    print(f"worst corner {corner}: |mean-10|+3sigma = {margin:.4f} V/V, target 0.1, {verdict}")
+    return 0 if verdict == "met" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
