@@ -30,6 +30,9 @@ ctest test 0 10p
 xdut vdd 0 inp inn ref ibias tm out test yelta
 
 .option reltol=1e-6 vntol=1e-10
+* 1 Tohm from every node to ground: without it a DC sweep can land on a false point with NB
+* near -1e13 V (the rppd filter resistor beyond its vmax); it adds under 1 pA at any node
+.option rshunt=1e12
 .control
 save v(out) v(ref) v(inp) v(inn)
 + v(xdut.xcore.xdda.d1) v(xdut.xcore.o1) v(xdut.xcore.xdda.sa) v(xdut.xcore.xdda.sb)

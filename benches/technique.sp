@@ -44,6 +44,8 @@ xdivider2 out2 tap2 ref2 0 yelta_divider
 xtestmode2 vdd 0 tm2 tap2 out2 fb2 test2 ton2 tonb2 yelta_testmode
 
 .option reltol=1e-6 vntol=1e-10
+* 1 Tohm from every node to ground, as in the offset bench, against false DC points
+.option rshunt=1e12
 .control
 save v(out) v(ref) v(out2) v(ref2) v(inp) v(inn) v(xdda2.sa)
 
