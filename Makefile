@@ -4,11 +4,10 @@ CORNER ?= tt
 comma := ,
 CORNERS := tt,ss_cold,fs_hot,ff_cold,ff_hot
 JOBS ?= 4
-SAMPLES ?= 0
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
 CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
-.PHONY: sim test unit tools gain-spread gain-sensitivity crossings technique $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools gain-spread gain-sensitivity gain-groups crossings technique $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -34,11 +33,15 @@ gain-spread: tools
 	signoff sim $(CONFIG) transfer --corner $(CORNERS) --samples 200 -j $(JOBS) --out build/gain_spread
 	python3 benches/gain_spread.py build/gain_spread --corners $(CORNERS) --samples 200
 
-# the gain's sensitivity to each device times the kit's sigma; with SAMPLES=100 also the spread
-# from each group's mismatch alone
+# the gain's sensitivity to each device times the kit's sigma for its area
 gain-sensitivity: tools
-	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/gain_sensitivity
+	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples 0 --out build/gain_sensitivity
 	grep -E '^(group_|sigma_sum_vv|gain_vv)' build/gain_sensitivity/spec/gain_sensitivity/$(CORNER)/command.log
+
+# 100 mismatch samples with the mismatch of one group of devices at a time: the sigma of each
+# gain_GROUP_vv is that group's share
+gain-groups: tools
+	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples 100 -j $(JOBS) --out build/gain_groups
 
 # each block's shortest bench once at the crossings that no locked corner names; writes doc/crossings.rst
 crossings: tools

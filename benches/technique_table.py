@@ -49,13 +49,16 @@ One has the half-circuit stage 2 of ``yelta_stage2``. The other has the conventi
 Methods Using Half-Circuit of Input Stage in the Two-Stage CMOS Operational Amplifiers and
 Comparators" (IEICE Trans. Fundamentals, 2024), Section 2: MP5 in ratio to the load so that its
 current density matches, the sink sized by the mirror ratio (16 Un for 8 Up), and no MN8, so the
-sink's VDS is OUT rather than the tails' VDS. The reduction is 100 (1 - |half-circuit| /
-|conventional|) of the systematic input offset.
+sink's VDS is OUT rather than the tails' VDS. The reduction is 100 (1 - abs(half-circuit) /
+abs(conventional)) of the systematic input offset.
 
 {grid(["corner"] + [title for _, title in COLUMNS], lines)}
 
 The least reduction is {table[corner]["reduction_pct"]:.1f}% at {corner}. The paper reports 95% or
-more on its own process (Section 4.3); the figures above are what this kit gives.
+more on its own process (Sections 4.2 and 4.3); the figures above are what this kit gives. The
+half-circuit cancels the channel-length term of the stage-2 sink only, and the residue it leaves
+comes from other terms, one of which is the gate current of MP5 into O1 (``doc/failures.rst``,
+"Offset from the gate current of MP5").
 """
 
 

@@ -35,3 +35,34 @@ Stage 2 too wide for its gate current
 A stage 2 of N = 12 half-circuit copies (for more open-loop gain) read -42 uV of systematic offset at
 ff_hot: every Up of MP5 adds gate current into O1 that the diode side does not see. N = 8 reads 12.5
 uV there, with 69.6 dB of open-loop gain at ss_cold, so the design keeps N = 8 as the plan has it.
+
+Gain spread over mismatch
+-------------------------
+
+The first cut met the closed-loop gain row, which runs without mismatch, at every corner. Over 200
+fixed-seed mismatch samples at tt (``signoff sim signoff/yelta.toml transfer --corner tt --samples
+200`` on commit 44f7838) the gain spread from 9.854 to 10.046 V/V with a sigma of 0.0326 V/V, and
+at the other corners 5 to 12% of the samples fell outside 9.9 to 10.1 V/V. Two causes add. The
+tails, in moderate inversion, turn their threshold mismatch into a tail-current ratio that each
+pair's gm follows, and R1's rsh mismatch moves the gain nine times its own share. The finite loop
+gain also leaves the mean 0.25 to 0.6% low. The fix is a tail unit of two 30/10 um devices in series,
+copied by MN7 and the bias diode, divider units of 2.4/180 um, and a trim of about 0.033 Ru in R2.
+``make gain-spread`` on commit e661b09 reads 0.074 V/V at worst for abs(mean - 10) + 3 sigma, against
+0.1, and every sample within 9.9 to 10.1 V/V. ``doc/gain_spread.rst`` has the sensitivity study and
+the figures per corner.
+
+False DC operating points
+-------------------------
+
+Three of the 800 samples of the test-mode bench (tt at 1.08 V, -40 and 85 C) read an agreement
+ratio up to 27000 once the divider had grown (``signoff run signoff/yelta.toml -j 4`` on commit
+0adfe19 with the divider of commit e48aa9b). The DC sweep of TM had stepped across the decode threshold onto a false point:
+NB at -3.5e13 V, OUT at 64 mV, and the rppd filter resistor of the bias beyond the model's vmax. No
+physical circuit reaches such a point, and a finer sweep (vdd/60) only moved the miss to other
+samples. The same false point took the DC sweeps of the offset and transfer benches at the crossing
+sf, 1.08 V, -40 C (``make crossings`` on commit d1f5c4a: no null found, gain 0.011 V/V), and one
+ss_cold sample of a rejected tail unit (three 30/10 um in series). The fix is ``.option
+rshunt=1e12`` in the offset, transfer, test-mode and technique benches, 1 Tohm from every node to
+ground, which bounds every node and adds under 1 pA anywhere. With it the test-mode row reads 0.189
+at worst over its 800 samples (``signoff sim signoff/yelta.toml testmode --samples 200`` on commit
+e48aa9b), and every crossing holds every row (``doc/crossings.rst``).
