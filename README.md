@@ -19,8 +19,8 @@ figure below is extracted.
 ```
  bridge  INP ──┐          ┌──────────── yelta_core ───────────────┐
  2.5 k   INN ──┤ pair A ──┤ PMOS mirror    half-circuit stage 2    ├── OUT ─┬─ 2 pF (ADC)
- REF ──────────┤ pair B ──┤ D1 (diode), O1 ─> 8 x (MP5, MN8, MN7)  │        ├─ R2 = 9 Ru ─┐ TAP
-        FB ────┘          │ tails MTA, MTB   RZ + CC, CT by TM     │        │             └─ R1 = Ru ─ REF
+ REF ──────────┤ pair B ──┤ D1 (diode), O1 ─> 8 x (MP5, MN8, MN7)  │        ├─ R2 = 9.033 Ru ─┐ TAP
+        FB ────┘          │ tails MTA, MTB   RZ + CC, CT by TM     │        │                 └─ R1 = Ru ─ REF
                           └───────────────────────────────────────┘        └─ TG_X ─ TEST
  yelta_bias: IBIAS ─> NB (tails and sinks)
  yelta_testmode: FB = TAP at TM = 0 (TG_N), FB = OUT at TM = 1 (TG_T); TEST = OUT at TM = 1 (TG_X)
@@ -41,41 +41,51 @@ bridge balanced, TEST - REF = Vos.
 
 ## Results
 
-From `signoff run signoff/yelta.toml` on commit 2845313 (2026-12-25), its `spec/table.md`. Every
-figure is schematic, with wire loads estimated by the kit's `cparasitic`. Worst is the worst value
-over the five locked corners (tt; ss_cold, fs_hot at 1.08 V; ff_cold, ff_hot at 1.32 V) and, where a
-row asks, over 200 fixed-seed mismatch samples.
+From `signoff run signoff/yelta.toml -j 4` on commit 57a5777 (2026-12-25), its `spec/table.md`.
+Every figure is schematic, with wire loads estimated by the kit's `cparasitic`. Worst is the worst
+value over the five locked corners (tt; ss_cold, fs_hot at 1.08 V; ff_cold, ff_hot at 1.32 V) and,
+where a row asks, over 200 fixed-seed mismatch samples.
 
 | row | limit | worst | unit | where | level | status |
 |---|---|---|---|---|---|---|
-| systematic input offset | at most 50 | 12.5 | uV | ff_hot | schematic | met |
+| systematic input offset | at most 50 | 14.8 | uV | ff_hot | schematic | met |
 | offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | schematic | met |
-| closed-loop gain | 9.9 to 10.1 | 9.933 | V/V | fs_hot | schematic | met |
-| phase margin, follower, TEST loaded | at least 50 | 82.1 | deg | ff_cold | schematic | met |
-| phase margin, gain 10 | at least 55 | 67.7 | deg | ff_cold | schematic | met |
-| test-mode agreement ratio | at most 1 | 0.20 | ratio | 800 samples, tt, 85 C, 1.32 V worst | schematic | met |
-| input noise at 10 kHz | at most 50 | 38.1 | nV/rtHz | tt | schematic | met |
-| supply current | at most 200 | 108.4 | uA | tt | schematic | met |
-| open-loop gain | at least 60 | 69.6 | dB | ss_cold | schematic | met |
-| transfer error, -20 to +20 mV (function_tt) | at most 2 | 1.24 | mV | tt | schematic | met |
-| settled error after power-up and steps (function) | at most 2 | 1.54 | mV | fs_hot | schematic | met |
+| closed-loop gain | 9.9 to 10.1 | 9.974 | V/V | fs_hot | schematic | met |
+| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 10.074 | V/V | ff_cold | schematic | met |
+| phase margin, follower, TEST loaded | at least 50 | 81.9 | deg | ff_hot | schematic | met |
+| phase margin, gain 10 | at least 55 | 66.2 | deg | ff_cold | schematic | met |
+| test-mode agreement ratio | at most 1 | 0.19 | ratio | 800 samples, tt, 85 C, 1.32 V worst | schematic | met |
+| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | schematic | met |
+| supply current | at most 200 | 105.9 | uA | tt | schematic | met |
+| open-loop gain | at least 60 | 70.0 | dB | ss_cold | schematic | met |
+| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.42 | mV | tt | schematic | met |
+| settled error after power-up and steps (function) | at most 2 | 0.46 | mV | ff_hot | schematic | met |
 | model against transistors, closed-loop gain | at most 0.2 | | % | | | not built |
-| bandwidth at ss, 85 C (stretch) | at least 300 | 382 | kHz | ss_cold at 85 C | schematic | met |
+| bandwidth at ss, 85 C (stretch) | at least 300 | 387 | kHz | ss_cold at 85 C | schematic | met |
 | offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | schematic | met |
 
 The specification asks for the offset, gain, phase-margin and bandwidth rows on the extracted core.
 Those rows are met here on the schematic only; the run ends SIGNOFF OPEN, and `signoff/pending` lists
-what is still open.
+what is still open. The gain spread per corner is in `doc/gain_spread.rst`, the crossings of the
+ranges that no locked corner names in `doc/crossings.rst`, and the half-circuit stage 2 against a
+conventional one in `doc/technique.rst`.
 
 ## Commands
 
 ```
-make sim     # every bench at tt, each printing its figures
-make test    # the CI check: prints signoff/pending, then runs signoff run signoff/yelta.toml
+make sim               # every bench at tt, each printing its figures
+make test              # the CI check: the pytest cases, the pending list, then signoff run signoff/yelta.toml
+make gain-spread       # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
+make gain-sensitivity  # the gain's sensitivity to each device times the kit's sigma for its area
+make gain-groups       # 100 samples with one group of devices mismatched at a time
+make crossings         # each block's shortest bench at the crossings; writes doc/crossings.rst
+make technique         # the half-circuit stage 2 against a conventional one; writes doc/technique.rst
 ```
 
-`make sim CORNER=ff_hot` runs the benches at another locked corner. `.ci/run` installs make and git
-where they are missing and calls `make test`.
+`make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of the
+longer targets (default 4). `.ci/run` installs make and git where they are missing and calls `make
+test`. The project row gain_spread adds 1000 transfer runs to CI, about 2 minutes on 4 cores
+(`make gain-spread` took 2 min 10 s).
 
 ## Tools
 
@@ -89,7 +99,7 @@ where they are missing and calls `make test`.
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
-| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel |
+| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, technique (with `conventional_stage2.spice`); `studies.toml` and `crossings.toml`, configurations outside CI; the gain-sensitivity command bench and the table scripts of the make targets |
 | `signoff/` | `yelta.toml`, the locked `yelta.limits.toml` and the pending list |
-| `tests/faults/` | planted faults, applied by signoff to a copy |
-| `doc/` | `design_review.rst` (the design-review findings and what closes them), `failures.rst` |
+| `tests/` | pytest cases of the table scripts; `faults/`, planted faults applied by signoff to a copy |
+| `doc/` | `design_review.rst` (the design-review findings and what closes them), `failures.rst`, `gain_spread.rst`, and the generated `crossings.rst` and `technique.rst` |
