@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Table of the crossings run: each bench's figures at each crossing, held to the locked limits.
-
-Reads RUN/spec/BENCH/CORNER/run.log for every bench and crossing, judges every [[spec]] row of the
-configuration (and the files it includes) whose figure was printed, other than rows of a statistic
-over samples, and writes an reStructuredText page. Exits 1 on a missing or garbled log or figure,
-and 2 when a row is missed at a crossing (the page is still written).
-"""
+"""Table of the crossings run: each bench's figures at each crossing, held to the locked limits."""
 
 import argparse
 import math
@@ -206,6 +200,7 @@ def main(argv=None):
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1
 
+    # the page is written even when a row is missed, and the exit code says so
     args.out.write_text(text)
     misses = [(c, r["name"]) for c, r, _, verdict in judged if verdict == "missed"]
     for corner, name in misses:

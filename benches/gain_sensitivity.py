@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop gain against each device's mismatch, for the transfer bench's sweep.
-
-Nominal run: the gain's sensitivity to a threshold step on each MOS (a source in series with its
-gate) and to a resistance step on each rppd unit, times the kit's sigma for the device's area.
-Sample run (SIGNOFF_SEED set): the kit's mismatch on one group of devices at a time, all others
-held nominal with mm_ok=0, so the spread of each printed gain is that group's share.
-"""
+"""Closed-loop gain against each device's mismatch, for the transfer bench's sweep."""
 
 import math
 import os
@@ -159,6 +153,7 @@ def main():
     work = Path(environment("SIGNOFF_DIR"))
     lines, devices = read_cells(environment("SIGNOFF_NETLIST"))
 
+    # a sample: the kit's mismatch on one group at a time, the others nominal (mm_ok=0)
     if os.environ.get("SIGNOFF_SEED"):
         for group, members in GROUPS.items():
             value = gain(header, with_mismatch_only(lines, devices, members), work, group)
@@ -166,6 +161,7 @@ def main():
         print(f"gain_all_vv = {gain(header, lines, work, 'all'):.6f}")
         return
 
+    # nominal: a threshold step on each MOS, a length step on each rppd, times the kit's sigma
     nominal = gain(header, lines, work, "nominal")
     print(f"gain_vv = {nominal:.6f}")
     total = 0.0

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Closed-loop gain over the transfer bench's mismatch samples, per corner.
-
-Reads gain_vv from every sample's run.log under RUN/spec/transfer/CORNER_sample_K/ and prints,
-for each corner, the mean, sigma, the share within 9.9 to 10.1 V/V and |mean - 10| + 3 sigma.
-Exits 1 when a log is missing or garbled, or when a corner misses |mean - 10| + 3 sigma <= 0.1.
-"""
+"""Closed-loop gain over the transfer bench's mismatch samples, per corner."""
 
 import argparse
 import math

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Page of the technique bench: the half-circuit stage 2 against the conventional one, per corner.
-
-Reads RUN/spec/technique/CORNER/run.log and writes an reStructuredText page. Exits 1 on a missing
-or garbled log or figure.
-"""
+"""Page of the technique bench: the half-circuit stage 2 against the conventional one, per corner."""
 
 import argparse
 import sys
