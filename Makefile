@@ -5,22 +5,22 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/yelta_core.gds
+comma := ,
+CORNERS := tt,ss_cold,fs_hot,ff_cold,ff_hot
+JOBS ?= 4
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
+CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
-.PHONY: sim test tools layout plot rules test-rules $(addprefix sim-,$(BENCHES))
-
-# the core's GDS, from the script every time (the kit's rppd PCell draws its own EXTBlock)
-layout: tools
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
-
-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
-$(addprefix sim-,$(BENCHES)): sim-%: tools
+$(addprefix sim-,$(BENCHES)): sim-%: tools layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-test: layout
+# the CI check: the core from its script, the pytest cases, the own rule scripts on the core,
+# then every configuration in signoff/
+test: layout unit rules
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run signoff/core.toml
@@ -32,8 +32,45 @@ tools:
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
 
+# the core's GDS, from the script every time (the kit's rppd PCell draws its own EXTBlock)
+layout: tools
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# LU.b and the wide-line spacing, measured by the project's own script
 rules: layout
 	$(PYTHON) layout/rules.py $(CORE_GDS) --cell yelta_core
 
-test-rules:
-	$(PYTHON) -m pytest -q tests/
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
+gain-spread: tools layout
+	signoff sim $(CONFIG) transfer --corner $(CORNERS) --samples 200 -j $(JOBS) --out build/gain_spread
+	$(PYTHON) benches/gain_spread.py build/gain_spread --corners $(CORNERS) --samples 200
+
+# the gain's sensitivity to each device times the kit's sigma for its area
+gain-sensitivity: tools
+	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples 0 --out build/gain_sensitivity
+	grep -E '^(group_|sigma_sum_vv|gain_vv)' build/gain_sensitivity/spec/gain_sensitivity/$(CORNER)/command.log
+
+# 100 mismatch samples with the mismatch of one group of devices at a time: the sigma of each
+# gain_GROUP_vv is that group's share
+gain-groups: tools
+	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples 100 -j $(JOBS) --out build/gain_groups
+
+# each block's shortest bench once at the crossings that no locked corner names; writes doc/crossings.rst
+crossings: tools layout
+	signoff sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	$(PYTHON) benches/crossings_table.py build/crossings --config benches/crossings.toml --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --command "make crossings" --out doc/crossings.rst
+
+# the half-circuit stage 2 against the conventional one at every locked corner; writes doc/technique.rst
+technique: tools
+	signoff sim benches/studies.toml technique --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/technique
+	$(PYTHON) benches/technique_table.py build/technique --corners $(CORNERS) --command "make technique" --out doc/technique.rst
+
+# the noise bench with the core split into device groups, on the schematic
+noise-devices: tools
+	signoff sim benches/studies.toml noise_devices --corner $(CORNER) --samples 0 --out build/noise_devices

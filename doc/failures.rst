@@ -44,3 +44,41 @@ kit's DRC deck refused it (MIM.g: at most 5625 um2 of MIM a device). CT is now f
 units in parallel, each the size of CC, in the schematic and the layout alike; the area, and so the
 capacitance, is unchanged. ``signoff run signoff/core.toml`` on commit e96065d then passed DRC and
 LVS.
+
+Gain spread over mismatch
+-------------------------
+
+The first cut met the closed-loop gain row, which runs without mismatch, at every corner. Over 200
+fixed-seed mismatch samples at tt (``signoff sim signoff/yelta.toml transfer --corner tt --samples
+200`` on commit 44f7838) the gain spread from 9.854 to 10.046 V/V with a sigma of 0.0326 V/V, and
+at the other corners 5 to 12% of the samples fell outside 9.9 to 10.1 V/V. Two causes add. The
+tails, in moderate inversion, turn their threshold mismatch into a tail-current ratio that each
+pair's gm follows, and R1's rsh mismatch moves the gain nine times its own share. The finite loop
+gain also leaves the mean 0.25 to 0.6% low. The fix is a tail unit of two 30/10 um devices in series,
+copied by MN7 and the bias diode, divider units of 2.4/180 um, and a trim of about 0.033 Ru in R2.
+``make gain-spread`` on commit e661b09 reads 0.074 V/V at worst for abs(mean - 10) + 3 sigma, against
+0.1, and every sample within 9.9 to 10.1 V/V. ``doc/gain_spread.rst`` has the sensitivity study and
+the figures per corner.
+
+False DC operating points
+-------------------------
+
+Three of the 800 samples of the test-mode bench (tt at 1.08 V, -40 and 85 C) read an agreement
+ratio up to 27000 once the divider had grown (``signoff run signoff/yelta.toml -j 4`` on commit
+0adfe19 with the divider of commit e48aa9b). The DC sweep of TM had stepped across the decode threshold onto a false point:
+NB at -3.5e13 V, OUT at 64 mV, and the rppd filter resistor of the bias beyond the model's vmax. No
+physical circuit reaches such a point, and a finer sweep (vdd/60) only moved the miss to other
+samples. The same false point took the DC sweeps of the offset and transfer benches at the crossing
+sf, 1.08 V, -40 C (``make crossings`` on commit d1f5c4a: no null found, gain 0.011 V/V), and one
+ss_cold sample of a rejected tail unit (three 30/10 um in series). The fix is ``.option
+rshunt=1e12`` in the offset, transfer, test-mode and technique benches, 1 Tohm from every node to
+ground, which bounds every node and adds under 1 pA anywhere. With it the test-mode row reads 0.189
+at worst over its 800 samples (``signoff sim signoff/yelta.toml testmode --samples 200`` on commit
+e48aa9b), and every crossing holds every row (``doc/crossings.rst``).
+
+Once the core was simulated extracted, with each finger a device of its own, the same false point
+came back on other samples, with the rshunt and without it, and the rshunt itself moved the typical
+offset by 0.4 uV. The false point is reached from a cold start, where NB, which only gates and the
+bias filter load, is free to run away. The benches that solve an operating point now start NB at
+0.35 V (``.nodeset``, a diode's VGS) and take gmin stepping first (``.option noopiter``), with no
+rshunt. RUN_NOTE
