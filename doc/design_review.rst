@@ -1,24 +1,127 @@
-# Review table
+Design review
+=============
 
-The findings R1 to R10 of the design review of the Yelta plan, with the bench, row or run that shows
-each closed, or what is still missing. Figures are schematic, from `signoff run
-signoff/yelta.toml` on commit 2845313 (2026-12-25), read from the run logs of each bench and corner
-under `build/signoff/yelta/spec/`.
+The Yelta plan was reviewed before any circuit existed, and the first cut was reviewed again as
+netlists, bench logs and reruns at conditions that no locked corner names. Each finding below has
+its failing case, its severity, the fix in the design (or the reason for none) and the row, bench
+or run that shows it closed. Severity is high where a binding row of the specification would fail,
+medium where a margin or a plan target would, and low where only a stretch row or a document would.
 
-| id | finding | design answer | shown by | state |
-|---|---|---|---|---|
-| R1 | open-loop gain does not close with a 50 kohm divider | divider 10 Ru = 194 kohm, N = 8 | `loop.aol_db` at every corner: 67.9 tt, 69.6 ss_cold, 65.6 fs_hot, 70.9 ff_cold, 66.5 ff_hot dB; rows gain (9.933 worst, fs_hot), function (1.54 mV worst) and open_loop_gain (69.6 dB) met | closed on the schematic; the plan's own target of 66 dB at every corner is missed at fs_hot by 0.4 dB, with the gain row still met there |
-| R2 | follower loses its phase margin to the tester's capacitance | CT = 18 pF switched beside CC at TM = 1, its free plate on REF in normal mode | loop bench in test mode, TEST at 1 Gohm and 10 pF, every corner: row pm_follower, 82.1 deg worst (ff_cold) | row closed on the schematic; the sweep of phase margin against TEST capacitance 0 to 20 pF for the datasheet is not built |
-| R3 | input devices leave saturation hot at low supply | Up 60/6 um in moderate inversion, Uin 100/8 um | `offset.vds_in_mv` at every corner: 332 tt, 274 ss_cold, 216 fs_hot, 438 ff_cold, 403 ff_hot mV; rows gain and function met at fs_hot | closed on the schematic |
-| R4 | locked corners missed this topology's worst headroom | corner fs_hot in the lock | every every-corner row runs and is met at fs_hot | closed on the schematic |
-| R5 | gain spread from the two tails | tail unit Un of two 30/10 um devices in series (600 um2), 2 Un a tail; divider units 2.4/180 um (432 um2) | `make gain-spread` (200 samples at each locked corner) and the project row gain_spread in CI; see R10 | closed on the schematic; the model's sigma(G) is not built (pending `model`) |
-| R6 | stretch bandwidth missed at slow and hot | CC = 4.5 pF in normal mode, CT only in test mode | stretch row bw_slow_hot: 382 kHz at ss_cold with 85 C | closed on the schematic |
-| R7 | systematic offset target not credible at the corners | half-circuit stage 2 at the load's density; Up 60/6 um rather than L >= 8 um (see `failures.rst`, gate current of MP5) | row sys_offset at all five corners: 0.75 tt, 6.8 ss_cold, 7.2 fs_hot, 2.7 ff_cold, 12.5 ff_hot uV, inside the plan's targets of 5 uV typical and 25 uV at every corner; fault stage2_density (one sink unit too many) is caught by the row at every corner | row closed on the schematic; `make technique` sets a conventional stage 2 beside the half-circuit on one bench: 95 to 175 uV against 1.5 to 15 uV, a reduction of 86.6% (ff_hot) to 98.8% (tt) on commit e661b09 (`doc/technique.rst`) |
-| R8 | the first stage has little gain in this kit | gain taken in stage 2 (R1); Uin at L = 8 um | `loop.a1_vv` at every corner: 20.5 tt, 22.6 ss_cold, 16.6 fs_hot, 27.0 ff_cold, 19.2 ff_hot | closed on the schematic |
-| R9 | noise rises once the load leaves strong inversion | Uin 800 um2, Up 360 um2, Ru 19.4 kohm | row noise, 38.1 nV/rtHz at tt; the noise bench prints contributions: loads 26.3, pair A 15.2, pair B 15.2, divider 17.0, TG_N 2.5, bias 1.1, tails 0.5, stage 2 0.5 nV/rtHz | closed on the schematic, inside the plan's target of 40 nV/rtHz |
-| R10 | closed-loop gain misses +-1% on a tenth of the parts | tails and R1 set the spread (sensitivity study, `doc/gain_spread.rst`); Un as a 20 um stack, divider units at four times the area, R2/R1 near 9.033 to centre the mean | `make gain-spread` on commit e661b09: abs(mean - 10) + 3 sigma of 0.057 (tt) to 0.074 V/V (ff_cold), every sample within 9.9 to 10.1 V/V; project row gain_spread (mean +- 3 sigma of 200 samples, 9.9 to 10.1 V/V at every locked corner) | closed on the schematic |
+Unless a row names another run, the figures come from ``signoff run signoff/yelta.toml`` on commit
+2695ce3 (``bash .ci/run`` on a clean clone), whose benches simulate the drawn core from Magic's
+extraction with the bias, divider and test-mode blocks on their schematics. The corners are tt,
+ss_cold, fs_hot, ff_cold and ff_hot, in that order.
 
-The smaller points of the review are covered as follows. The pair sources and the tail headroom are
-printed by the offset bench as `vds_tail_mv` (255 mV at ss_cold, the least). MN8 leaving saturation
-in the lower half of the swing is covered by the transfer sweep's -20 mV end, which holds the
-function rows at every corner. TG_N's resistance is in the noise bench (`vn_tg_n_nv`).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 22 6 22 32
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - shown by
+   * - R1
+     - open-loop gain does not close with a 50 kohm divider
+     - A2 of 11 to 15 into 50 kohm gives 55 to 65 dB at typical: gain under 9.9 V/V, the function
+       rows over 2 mV, 60 dB at ss_cold at risk
+     - high
+     - divider of 10 Ru = 194 kohm; stage 2 of N = 8 half-circuit copies (A2 near 124)
+     - ``loop.aol_db``: 68.2, 70.0, 65.9, 71.2, 66.7 dB; rows open_loop_gain (70.0 dB at
+       ss_cold), gain (9.974 V/V worst, fs_hot) and function (0.43 mV worst) met. The plan's own
+       target of 66 dB at every corner is missed at fs_hot by 0.1 dB, with every row met there
+   * - R2
+     - the follower loses its phase margin to the tester's capacitance
+     - TM = 1 at ff_cold with 10 pF behind TG_X: C(OUT) near 12 pF, p2 near the crossing, 35 to
+       50 deg against 50
+     - high
+     - CT = 18 pF (four 55 by 55 um MIM units) switched beside CC at TM = 1, its free plate on REF
+       in normal mode
+     - row pm_follower with TEST at 1 Gohm and 10 pF: 88.4, 90.5, 92.4, 80.6, 80.8 deg. The sweep
+       of phase margin against TEST capacitance from 0 to 20 pF is left for the datasheet
+       (pending ``datasheet``)
+   * - R3
+     - input devices leave saturation hot at low supply
+     - VDS(Uin) = VDD/2 - VSG(Up) + VGS(Uin) falls to 0.12 V at 85 C, 1.08 V with a load near
+       VDD/2: A1 collapses and the gain reads 9.0 to 9.6
+     - high
+     - Up of 60/6 um in moderate inversion, Uin of 100/8 um at W/L = 12.5
+     - ``loop.vds_in_mv``: 334, 274, 219, 441, 407 mV; rows gain and function met at fs_hot
+   * - R4
+     - the locked corners missed this topology's worst headroom
+     - fast NMOS with slow PMOS, hot, 1.08 V leaves 30 to 50 mV less input VDS than ss hot
+     - high
+     - corner fs_hot in the lock
+     - every row that holds at every corner runs and is met at fs_hot; ``make crossings`` adds sf
+       at both temperatures and supplies (``doc/crossings.rst``, every row met)
+   * - R5
+     - gain spread from the two tails
+     - in weak inversion each pair's gm follows its tail, so 200 um2 tails and R1's mismatch give
+       sigma(G) of 0.5 to 0.6%
+     - high
+     - tail unit of two 30/10 um devices in series, 2 units a tail, common-centroid in the drawn
+       core; divider units of 2.4/180 um
+     - project row gain_spread (below, R10). The model's sigma(G) is not built (pending
+       ``model``)
+   * - R6
+     - stretch bandwidth missed at slow and hot
+     - GBW of 2.7 MHz at ss, 85 C with the wcs capacitor: 267 kHz against 300
+     - low
+     - CC = 4.5 pF in normal mode, CT only in test mode
+     - stretch row bw_slow_hot: 393 kHz at ss_cold with 85 C
+   * - R7
+     - the systematic offset target is not credible at the corners
+     - D1 - REF moves from 0 to 0.25 V; MP5's channel-length modulation leaves 20 to 35 uV, and 50
+       to 100 uV with short loads
+     - high
+     - the half-circuit stage 2 at the load's density; Up of 60/6 um rather than L >= 8 um, against
+       MP5's gate current (``doc/failures.rst``)
+     - row sys_offset: 1.7, 6.7, 7.3, 1.5, 14.4 uV; row core_sys_offset of
+       ``signoff/core.toml`` (the core alone as a follower): 2.0, 6.8, 11.0 uV at tt, ss_cold and
+       ff_hot; fault stage2_density caught at every corner (169 to 373 uV); ``make technique``:
+       the conventional stage 2 reads 95 to 175 uV on the same bench, a reduction of 86.4%
+       (ff_hot) to 98.7% (ff_cold) (``doc/technique.rst``, on the schematic)
+   * - R8
+     - the first stage has little gain in this kit
+     - gm/gds of sg13_lv_nmos at 5 uA is 27 to 45, so A1 is 16 to 22 rather than 40 to 50 dB
+     - medium
+     - open-loop gain taken in stage 2 (R1); Uin at L = 8 um
+     - ``loop.a1_vv``: 20.6, 22.6, 16.7, 27.2, 19.4
+   * - R9
+     - noise rises once the load leaves strong inversion
+     - with small devices the loads add as much as the inputs: 40 to 46 nV/rtHz with the divider
+     - medium
+     - Uin of 800 um2, Up of 360 um2, Ru of 19.4 kohm
+     - row noise: 38.4 nV/rtHz at tt. By group, on the schematic (``make noise-devices`` on commit
+       2695ce3): loads 26.6, divider 17.0, pair A 15.4, pair B 15.4, TG_N 2.5, bias 0.8, stage 2
+       0.5, tails 0.4 nV/rtHz
+   * - R10
+     - closed-loop gain misses +-1% on a tenth of the parts
+     - ``transfer.gain_vv`` over 100 samples of the first cut: sigma 0.027 to 0.038 V/V and the
+       mean 0.3 to 0.7% low, so 5 to 12% of samples at each corner fall outside 9.9 to 10.1 V/V,
+       while the locked row, without mismatch, passes
+     - high
+     - the sensitivity study (``doc/gain_spread.rst``) found the tails and R1; the tail unit became
+       a 20 um stack, the divider units four times the area, and a trim sets R2/R1 near 9.033 to
+       centre the mean against the finite loop gain
+     - project row gain_spread (mean +- 3 sigma of 200 samples within 9.9 to 10.1 V/V at every
+       locked corner): 9.927 to 10.074 V/V, worst ff_cold. ``make gain-spread`` on the schematic
+       (commit e661b09): abs(mean - 10) + 3 sigma of 0.057 to 0.074 V/V, every sample within +-1%
+
+Smaller points
+--------------
+
+The pair sources sit near 0.41 V at typical, and the tail headroom is printed by the loop bench as
+``vds_tail_mv`` (255 mV at ss_cold, the least). MN8 leaves saturation in the lower half of the
+output swing, which is benign while MN7 holds the current: the transfer sweep's -20 mV end holds
+the function rows at every corner. TG_N's resistance is in the noise bench (``vn_tg_n_nv``).
+
+Found while drawing and extracting
+----------------------------------
+
+Two faults of the plan appeared only with the core drawn, and ``doc/failures.rst`` records both:
+CT as one 110 by 110 um MIM device breaks the kit's MIM.g rule, so it is four units, and the core
+takes 245.2 by 390.5 um rather than the plan's 250 by 250 um. The extracted core also brought back
+a false DC operating point of the benches (NB run to -1e13 V from a cold start), which every DC
+bench now avoids by starting NB at a diode's VGS.

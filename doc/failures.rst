@@ -76,9 +76,36 @@ ground, which bounds every node and adds under 1 pA anywhere. With it the test-m
 at worst over its 800 samples (``signoff sim signoff/yelta.toml testmode --samples 200`` on commit
 e48aa9b), and every crossing holds every row (``doc/crossings.rst``).
 
-Once the core was simulated extracted, with each finger a device of its own, the same false point
-came back on other samples, with the rshunt and without it, and the rshunt itself moved the typical
-offset by 0.4 uV. The false point is reached from a cold start, where NB, which only gates and the
-bias filter load, is free to run away. The benches that solve an operating point now start NB at
-0.35 V (``.nodeset``, a diode's VGS) and take gmin stepping first (``.option noopiter``), with no
-rshunt. RUN_NOTE
+The same false point appeared independently in the benches without the rshunt, and again once the
+core was simulated extracted, with each finger a device of its own. ``signoff run
+signoff/yelta.toml`` on commit d3d98f8 (no rshunt) lost the null on 2 of the 800 test-mode samples
+(tt, 1.08 V: sample 115 at -40 C, sample 94 at 85 C), with OUT at 45 mV across the whole sweep. The
+false point is reached from a cold start, where NB, which only gates and the bias filter load, is
+free to run away. On sample 115 the rshunt found the true point but read the normal-mode offset
+0.4 uV away from the offset bench (75.11 against 74.70 uV), while a nodeset of NB read 74.69 uV.
+The benches that solve an operating point now start NB at 0.35 V (``.nodeset``, a diode's VGS) and
+take gmin stepping first (``.option noopiter``), with no rshunt. ``signoff run signoff/yelta.toml``
+on commit 76cea3e then measured every sample of every row, and the rows' figures are the ones in the
+README.
+
+Bench time on the extracted core
+--------------------------------
+
+The extracted core has a device for every finger, about 430 MOS devices against 25 in the
+schematic, and every DC point costs about ten times as much. The first ``signoff run
+signoff/yelta.toml`` with the extracted core (commit d3d98f8) took 17.6 minutes, most of it in the
+1,200 mismatch samples of the offset and test-mode rows, whose null searches stepped the input in
+50 and 100 uV steps. The transfer is a straight line over a few millivolts, so the null searches now
+take 2 mV steps of differential input and find the crossing by the chord, and TM rises in four
+steps. On samples 1 to 20 of the test-mode row the coarser search read the normal-mode offset within
+0.03 uV of the fine one.
+
+Core larger than planned
+------------------------
+
+The plan allowed 250 by 250 um for the core. The drawn core is 245.2 by 390.5 um (95,770 um2, from
+``signoff run signoff/core.toml``). Its devices and capacitors alone take about 48,000 um2: MN8 is
+1,600 um wide at 8 um long, MN7 and the tails doubled when the tail unit became a 20 um stack, and
+CC and CT are 5 MIM units of 55 by 55 um. Placing the capacitors over the arrays would reach the
+plan's figure, but only over MN8 or the input quad, whose matching it would disturb, so the core
+keeps its size. No row of the specification bounds the area.

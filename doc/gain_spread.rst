@@ -30,7 +30,9 @@ ff_cold  10.0090  0.0218       100%         0.0090          0.0743
 ff_hot   9.9828   0.0152       100%         0.0172          0.0629
 =======  =======  ===========  ===========  ==============  ===================
 
-The target of 0.1 V/V is met at every corner, with 0.074 V/V at ff_cold the worst. The same run
+The target of 0.1 V/V is met at every corner, with 0.074 V/V at ff_cold the worst. Once the core
+was drawn, the project row ran on its extraction: ``bash .ci/run`` on a clean clone of commit
+2695ce3 read mean +- 3 sigma from 9.927 to 10.074 V/V over the five corners, worst at ff_cold. The same run
 read ``gain_spread`` from 9.929 to 10.074 V/V. Before the change (commit 44f7838), the first cut
 read a sigma of 0.0326 V/V at tt over 200 samples, and 0.027 to 0.038 V/V over the corners with the
 mean 0.3 to 0.7% low, so 5 to 12% of samples fell outside 9.9 to 10.1 V/V.
