@@ -21,10 +21,8 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 
 xcore vdd 0 nb ref ref out ref out ton tonb yelta_core
 
-* solver start: from a cold start newton can run NB, which only gates and the bias filter's rppd
-* load, to -1e13 V, where the resistor model's current saturates and a false point with OUT and O1
-* near VSS converges (a few samples in 800 at -40 and 85 C). NB starts at a diode's VGS, and
-* gmin stepping comes first
+* solver start as in the channel's benches: NB at a diode's VGS, gmin stepping first, against the
+* false point with NB run to -1e13 V through the bias filter's rppd
 .nodeset v(nb)=0.35
 .option reltol=1e-6 vntol=1e-10 noopiter
 .control
