@@ -2,22 +2,14 @@
 """Table of the crossings run: each bench's figures at each crossing, held to the locked limits."""
 
 import argparse
-import math
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+from figures import FigureError, ROOT, commit, grid, read_figures
 
 # figures shown beside the rows: the margins that the crossings are run for
 MARGINS = ["loop.vds_in_mv", "loop.vds_tail_mv", "loop.a1_vv", "loop.a2_vv"]
-
-
-class CrossingError(Exception):
-    pass
 
 
 def load_rows(config):
@@ -29,7 +21,7 @@ def load_rows(config):
         try:
             data = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CrossingError(f"{path}: {error}") from None
+            raise FigureError(f"{path}: {error}") from None
         if "include" in data:
             includes = data["include"]
             pending += [ROOT / name for name in ([includes] if isinstance(includes, str) else includes)]
@@ -38,21 +30,6 @@ def load_rows(config):
                 continue
             rows.append(row)
     return rows
-
-
-def read_figures(log):
-    if not log.is_file():
-        raise CrossingError(f"{log} is missing")
-    figures = {}
-    for name, text in FIGURE.findall(log.read_text(errors="replace")):
-        try:
-            value = float(text)
-        except ValueError:
-            raise CrossingError(f"{log}: {name} = {text} is no number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{log}: {name} = {text} is not finite")
-        figures[name] = value
-    return figures
 
 
 def judge(value, row):
@@ -82,7 +59,7 @@ def results(figures, rows, benches, corners):
         for corner in corners:
             key = (corner, row["figure"])
             if key not in figures:
-                raise CrossingError(f"{row['figure']} was not printed at {corner}")
+                raise FigureError(f"{row['figure']} was not printed at {corner}")
             verdict = judge(figures[key], row)
             if row.get("stretch"):
                 verdict += " (stretch)"
@@ -97,24 +74,6 @@ def limit_text(row):
     if "max" in row:
         parts.append(f"<= {row['max']:g}")
     return " and ".join(parts)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True)
-    if head.returncode != 0:
-        raise CrossingError("git rev-parse failed: " + head.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
-def grid(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    def join(cells):
-        return "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()
-    return "\n".join([rule, join(header), rule] + [join(line) for line in lines] + [rule])
 
 
 def page(judged, figures, corners, conditions, command, revision):
@@ -192,12 +151,12 @@ def main(argv=None):
                                           f"{corner['temp']:g} C, {passives}")
         unknown = [c for c in corners if c not in conditions]
         if unknown:
-            raise CrossingError(f"{args.config} has no corner {', '.join(unknown)}")
+            raise FigureError(f"{args.config} has no corner {', '.join(unknown)}")
         rows = load_rows(args.config)
         figures = collect(args.run, benches, corners)
         judged = results(figures, rows, benches, corners)
         text = page(judged, figures, corners, conditions, args.command, commit())
-    except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:
+    except (FigureError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 1
 

@@ -3,32 +3,20 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
+from figures import FigureError, read_figures
+
 TARGET_VV = 10.0
 TOLERANCE_VV = 0.1
-FIGURE = re.compile(r"^gain_vv\s*=\s*(\S+)\s*$", re.M)
-
-
-class SpreadError(Exception):
-    pass
 
 
 def read_gain(log):
-    if not log.is_file():
-        raise SpreadError(f"{log} is missing")
-    found = FIGURE.findall(log.read_text(errors="replace"))
-    if len(found) != 1:
-        raise SpreadError(f"{log} holds {len(found)} gain_vv lines, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SpreadError(f"{log}: gain_vv = {found[0]} is no number") from None
-    if not math.isfinite(value):
-        raise SpreadError(f"{log}: gain_vv = {found[0]} is not finite")
-    return value
+    figures = read_figures(log)
+    if "gain_vv" not in figures:
+        raise FigureError(f"{log} holds no gain_vv line")
+    return figures["gain_vv"]
 
 
 def corner_gains(run, corner, samples):
@@ -38,7 +26,7 @@ def corner_gains(run, corner, samples):
 
 def statistics(gains):
     if len(gains) < 2:
-        raise SpreadError("a spread needs at least two samples")
+        raise FigureError("a spread needs at least two samples")
     mean = sum(gains) / len(gains)
     sigma = math.sqrt(sum((g - mean) ** 2 for g in gains) / (len(gains) - 1))
     inside = sum(TARGET_VV - TOLERANCE_VV <= g <= TARGET_VV + TOLERANCE_VV for g in gains)
@@ -73,7 +61,7 @@ def main(argv=None):
             figures = statistics(corner_gains(args.run, corner, args.samples))
             figures["samples"] = args.samples
             results[corner] = figures
-    except SpreadError as error:
+    except FigureError as error:
         print(f"gain_spread: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from crossings_table import CrossingError, commit, grid, read_figures
+from figures import FigureError, commit, grid, read_figures
 
 COLUMNS = [("vos_half_uv", "half-circuit (uV)"), ("vos_conventional_uv", "conventional (uV)"),
            ("reduction_pct", "reduction (%)"), ("vds_tail_mv", "tail VDS (mV)"),
@@ -17,7 +17,7 @@ def corner_figures(run, corner):
     figures = read_figures(log)
     missing = [name for name, _ in COLUMNS if name not in figures]
     if missing:
-        raise CrossingError(f"{log} lacks {', '.join(missing)}")
+        raise FigureError(f"{log} lacks {', '.join(missing)}")
     return figures
 
 
@@ -69,7 +69,7 @@ def main(argv=None):
     try:
         table = {corner: corner_figures(args.run, corner) for corner in args.corners.split(",")}
         text = page(table, args.command, commit())
-    except (CrossingError, OSError) as error:
+    except (FigureError, OSError) as error:
         print(f"technique_table: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)

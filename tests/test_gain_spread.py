@@ -45,7 +45,7 @@ def test_missing_sample_fails(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("line", ["gain_vv = nan", "gain_vv = 9.9x", "gain_vv =", ""])
+@pytest.mark.parametrize("line", ["gain_vv = nan", "gain_vv = 9.9x", "gain_vv =", "gain_vv =\n9.95", ""])
 def test_garbled_sample_fails(tmp_path, line):
     write_run(tmp_path, "tt", [10.0, line])
     assert gain_spread.main([str(tmp_path), "--corners", "tt", "--samples", "2"]) == 1
