@@ -56,6 +56,7 @@ let divider = divider + onoise_n.xdut.xdivider.xr2b.nr1^2 + onoise_n.xdut.xdivid
 let divider = divider + onoise_n.xdut.xdivider.xr2d.nr1^2 + onoise_n.xdut.xdivider.xr2e.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2f.nr1^2 + onoise_n.xdut.xdivider.xr2g.nr1^2
 let divider = divider + onoise_n.xdut.xdivider.xr2h.nr1^2 + onoise_n.xdut.xdivider.xr2i.nr1^2
+let divider = divider + onoise_n.xdut.xdivider.xr2t.nr1^2
 let tg_n = onoise_n.xdut.xtestmode.xtnn.nsg13_lv_nmos^2 + onoise_n.xdut.xtestmode.xtnp.nsg13_lv_pmos^2
 let bias = onoise_n.xdut.xbias.xmn0_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xbias.xmn0_lower.nsg13_lv_nmos^2
 let bias = bias + onoise_n.xdut.xbias.xrf.nr1^2
