@@ -141,7 +141,7 @@ def gain(header, cells, work, tag):
                               + circuit[1:]) + "\n" + CONTROL)
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     (work / f"gain_{tag}.log").write_text(run.stdout + run.stderr)
-    found = re.findall(r"^gain_vv\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)
+    found = re.findall(r"^gain_vv[ \t]*=[ \t]*([-+0-9.eE]+)[ \t]*$", run.stdout, re.M)
     errors = re.findall(r"^\s*error\b.*$", run.stdout + run.stderr, re.M | re.I)
     if run.returncode != 0 or len(found) != 1 or errors:
         fail(f"ngspice failed on {deck} (exit {run.returncode}), see gain_{tag}.log")
