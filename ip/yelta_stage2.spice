@@ -2,8 +2,8 @@
 .subckt yelta_stage2 VDD VSS NB REF O1 OUT TON TONB
 
 * MP5, 8 Up (60/6 um, 10/6 um fingers): the load's density, so VSG(MP5) = VSG(MP4) and O1
-* rests at D1; N = 8 gives 80 uA and A2 near 120 into the divider, while the gate current of
-* each Up into O1 adds input offset: N = 12 read -42 uV at ff_hot, N = 8 -12.5 uV
+* rests at D1; N = 8 gives 80 uA and A2 near 120 into the divider, and no more, since the gate
+* current of each Up into O1 adds input offset (doc/failures.rst)
 xmp5 OUT O1 VDD VDD sg13_lv_pmos w=480u l=6u ng=48
 
 * MN8, 16 Uin (100/8 um, 10/8 um fingers) with its gate at REF: S8 sits at the pair sources
@@ -15,20 +15,20 @@ xmn7_upper S8 NB T7 VSS sg13_lv_nmos w=480u l=10u ng=48
 xmn7_lower T7 NB VSS VSS sg13_lv_nmos w=480u l=10u ng=48
 
 * miller compensation, CC = 4.5 pF: GBW = gmB/CC near 5 MHz at tt; MP5's gate (about 22 pF on O1)
-* keeps p2 low, and the first full run read 67.7 deg at gain 10 at ff_cold (limit 55);
+* keeps p2 low, so CC is sized for the phase margin at gain 10 at ff_cold, the fastest corner;
 * RZ = 21 squares, about 5.5 kohm, puts the zero beyond the crossings of both modes
 xrz OUT CZ VSS rppd w=2u l=42u
 xcc O1 CZ cap_cmim w=55u l=55u
 
 * CT = 18 pF joins CC in test mode, for the tester's 10 pF behind TG_X: the follower's GBW falls to
-* about a fifth (82 deg at ff_cold in the first full run); its free plate rests on REF otherwise.
+* about a fifth, below p2 with 12 pF on OUT; its free plate rests on REF otherwise.
 * Four units of CC's size, since the kit allows at most 5625 um2 a MIM device
 xct1 O1 CX cap_cmim w=55u l=55u
 xct2 O1 CX cap_cmim w=55u l=55u
 xct3 O1 CX cap_cmim w=55u l=55u
 xct4 O1 CX cap_cmim w=55u l=55u
 * CT switches, 10/0.5 um pairs: in series with CT only in test mode, where the follower
-* crosses at 1.6 MHz at most; the run on commit 2845313 read 82 deg worst (ff_cold)
+* crosses at 1.6 MHz at most, so their resistance puts no pole near the crossing
 xsn1 CX TON CZ VSS sg13_lv_nmos w=10u l=0.5u ng=2
 xsp1 CX TONB CZ VDD sg13_lv_pmos w=10u l=0.5u ng=2
 xsn2 CX TONB REF VSS sg13_lv_nmos w=10u l=0.5u ng=2

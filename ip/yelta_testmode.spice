@@ -16,7 +16,7 @@ xmi2p TON TONB VDD VDD sg13_lv_pmos w=2u l=0.13u
 * the gates pass mid rail. L = 0.3 um: at 0.13 um the threshold is so high that a gate
 * reaches 30 kohm at ss_cold, and longer devices leak more off and draw more gate current.
 * gate and junction current into FB and TAP flows through the divider's 17.5 kohm and
-* shifts the normal-mode offset only, 2 uV at tt, 85 C, 1.32 V, 3 uV at ff_hot
+* shifts the normal-mode offset only, by a few uV where the leakage is highest (hot, 1.32 V)
 
 * TG_N, TAP to FB in normal mode: 330 ohm typical, 850 ohm at ss_cold, in series with the feedback gate
 xtnn TAP TONB FB VSS sg13_lv_nmos w=12u l=0.3u ng=2
