@@ -83,8 +83,18 @@ def worst(values, largest=True):
     return Worst(pick[0], float(pick[1]))
 
 
+def _local(u, v, k, at):
+    """v at u = at, by the cubic through the four points around step k (fewer at an end)."""
+    lo, hi = max(k - 1, 0), min(k + 3, len(u))
+    while not np.isfinite(u[lo]):
+        lo += 1
+    du = u[lo:hi] - u[k]
+    coefficients = np.polyfit(du, v[lo:hi], hi - lo - 1)
+    return float(np.polyval(coefficients, at - u[k]))
+
+
 def _falling_crossing(x, level, what):
-    """First x where level falls through 1, interpolated in log x; its index and fraction."""
+    """First x where level falls through 1, by a cubic in log x and log level; its step k too."""
     above = level >= 1
     if not above[0]:
         raise MeasureError(f"{what}: already below its crossing level at the first point")
@@ -94,8 +104,18 @@ def _falling_crossing(x, level, what):
     k = below[0] - 1
     if x[k] <= 0:
         raise MeasureError(f"{what}: the crossing lies at a frequency of 0 or less")
-    fraction = math.log(level[k]) / (math.log(level[k]) - math.log(level[k + 1]))
-    return k, fraction, math.exp(math.log(x[k]) + fraction * math.log(x[k + 1] / x[k]))
+    with np.errstate(divide="ignore", invalid="ignore"):
+        u = np.where(x > 0, np.log(np.abs(x) + (x == 0)), np.nan)
+    v = np.log(level)
+    # bisection on the cubic within the step, where it changes sign
+    low, high = u[k], u[k + 1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if _local(u, v, k, middle) >= 0:
+            low = middle
+        else:
+            high = middle
+    return k, u, math.exp(0.5 * (low + high))
 
 
 def loop_margin(f, t):
@@ -112,9 +132,8 @@ def loop_margin(f, t):
     if abs(phase[0]) > 90:
         raise MeasureError(f"loop_margin: T starts at phase {phase[0]:.1f} deg, not near 0: "
                            f"the sign of T is not the loop bench's")
-    k, fraction, crossover = _falling_crossing(x, magnitude, "loop_margin")
-    phase_at = phase[k] + fraction * (phase[k + 1] - phase[k])
-    return Loop(crossover, float(180 + phase_at))
+    k, u, crossover = _falling_crossing(x, magnitude, "loop_margin")
+    return Loop(crossover, 180 + _local(u, phase, k, math.log(crossover)))
 
 
 def bandwidth(f, h):
