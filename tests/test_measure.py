@@ -138,6 +138,22 @@ def test_truncated_file(tmp_path, binary, cut):
         rawfile.read(path)
 
 
+@pytest.mark.parametrize("binary", FORMATS)
+def test_every_cut_fails_but_at_a_plot_end(tmp_path, binary):
+    plots = [raw_files.sweep(VIN[::10], GAIN, VOS), raw_files.two_pole([1.0, 10.0, 100.0], 1e3, 1, 1e3)]
+    path = raw_files.write(tmp_path / "two.raw", plots, binary)
+    data = path.read_bytes()
+    first_end = len(raw_files.plot_bytes(*plots[0], binary))
+    cut = tmp_path / "cut.raw"
+    for end in range(len(data)):
+        cut.write_bytes(data[:end])
+        if end == first_end:
+            assert [plot.name for plot in rawfile.read(cut)] == ["DC transfer characteristic"]
+            continue
+        with pytest.raises(RawFileError):
+            rawfile.read(cut)
+
+
 def test_ascii_cut_inside_its_last_value(tmp_path):
     # "5.000000000000000e-01" cut to "5.0000000000000" still parses, as 5: the line end is missing
     path = raw_files.write(tmp_path / "sweep.raw", [raw_files.sweep(VIN, GAIN, VOS)], False)

@@ -102,6 +102,39 @@ are beside the arrays and CT is a row of four MIM units below them.
 - Design review and what closes each finding: `doc/design_review.rst`; design failures:
   `doc/failures.rst`.
 
+## Measurement code
+
+`model/rawfile.py` reads ngspice raw files (`write FILE vectors`, binary or, after `set
+filetype=ascii`, ASCII; real or complex; one plot or several in a file): `read(path)` gives a list of
+plots, each with `.name` (ngspice's Plotname), `.axis` (the first vector's name) and `.vectors`
+(name to numpy array, complex for an AC plot's vectors, the frequency axis real), and
+`read_plot(path, plotname=None)` the one plot wanted. Every failure raises `RawFileError` with the
+file's name: a missing or empty file, a header without Plotname, Flags, No. Variables, No. Points
+or Variables, a flag other than real or complex, a count that is no number, a cut binary block or
+ASCII value, and a vector or plot that is not there.
+
+spicelib 1.6.4's `RawRead` decodes the values of both formats. It reads a binary plot lazily: only
+the traces named in `traces_to_read`, and the axis with them; without that argument the binary
+plot's axis is never read and `get_axis()` raises "This RAW file does not have an axis", while an
+ASCII plot is read whole at once. The reader passes `traces_to_read="*"`. Two gaps remain in
+spicelib, so `rawfile.py` first walks every header and the extent of its data itself: a file cut
+inside a header returns fewer plots (none for a one-plot file) without an error, and an ASCII file
+cut inside its last value returns that value short (`5.000000000000000e-01` cut to
+`5.0000000000000` reads as 5). A cut binary block it refuses on its own ("Not enough data in the
+binary section"). Every cut of a two-plot file in both formats, byte by byte, raises
+`RawFileError` (`tests/test_measure.py`), except the cut at the first plot's end, which leaves a
+whole file of one plot.
+
+`model/measure.py` holds the measures: `fit_line` (gain, intercept and the input-referred offset
+`vos` of OUT - REF = G (Vin + Vos)), `worst_error` against an ideal gain, `worst` of named values
+(largest or smallest; a tie keeps the first name), `loop_margin` (crossover and phase margin of a
+complex loop gain, by a cubic through the points around the crossing in log frequency),
+`bandwidth` (-3 dB against the first point), `settling_time` to a band, and `noise_integral` (rms
+of a density over a band, each step a power law, exact for a flat or a 1/f density). Each raises
+`MeasureError` on input it cannot measure: empty, NaN, an unsorted axis, no crossing, a band outside
+the sweep. `tests/test_measure.py` checks both modules against raw files written in ngspice's
+format by `tests/cases/raw_files.py` and by ngspice itself from `tests/cases/sweep.sp`.
+
 ## Commands
 
 ```
@@ -130,7 +163,7 @@ minutes on 8 cores for the run above.
   signed off; SIGNOFF OPEN means every miss is on the pending list.
 - ngspice 45, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default
   `/opt/pdk`).
-- Python 3 with the packages in `tests/requirements.txt` (klayout, pytest) for the layout scripts,
+- Python 3 with the packages in `tests/requirements.txt` (klayout, pytest, spicelib, numpy, scipy, matplotlib) for the layout scripts,
   the table scripts and the tests; `make layout` runs `layout/core.py` under `$PYTHON_EXE` where it
   is set.
 - GNU make.
@@ -143,5 +176,6 @@ minutes on 8 cores for the run above.
 | `layout/` | `core.py`, which draws `yelta_core`; `plot.py`, which draws its picture; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
 | `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices; `studies.toml` and `crossings.toml`, configurations outside CI; the gain-sensitivity command bench and the table scripts of the make targets |
 | `signoff/` | `yelta.toml` (the channel), `core.toml` (the drawn core), the locked `yelta.limits.toml` and the pending list |
-| `tests/` | pytest cases of the rule script and the table scripts, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
+| `model/` | `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
+| `tests/` | pytest cases of the rule script, the table scripts, the reader and the measures, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
 | `doc/` | `design_review.rst`, `failures.rst`, `gain_spread.rst`, the generated `crossings.rst` and `technique.rst`, and `core_layout.png` |
