@@ -11,7 +11,7 @@ JOBS ?= 4
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
 CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
-.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -74,3 +74,14 @@ technique: tools
 # the noise bench with the core split into device groups, on the schematic
 noise-devices: tools
 	signoff sim benches/studies.toml noise_devices --corner $(CORNER) --samples 0 --out build/noise_devices
+
+# the model at every locked corner and at the offset-yield row's conditions, beside 200 offset
+# samples there and the gain spread; writes doc/model.rst
+model: tools layout
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.08 --at temp=-40,85 --samples 0 -j $(JOBS) --out build/model_yield
+	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/model_offset
+	$(PYTHON) model/table.py build/model --corners $(CORNERS) --yield-run build/model_yield \
+	  --yield-conditions tt_temp_-40.0_vdd_1.08,tt_temp_85.0_vdd_1.08 --offset-run build/model_offset \
+	  --sample-conditions tt_temp_-40_vdd_1.08,tt_temp_85_vdd_1.08 --samples 200 --command "make model" \
+	  --offset-command "signoff sim $(CONFIG) offset --corner tt --samples 200" --out doc/model.rst
