@@ -135,6 +135,20 @@ of a density over a band, each step a power law, exact for a flat or a 1/f densi
 the sweep. `tests/test_measure.py` checks both modules against raw files written in ngspice's
 format by `tests/cases/raw_files.py` and by ngspice itself from `tests/cases/sweep.sp`.
 
+## Error model
+
+`model/yelta_model.py` holds the model's equations: the closed-loop gain G = (gmA/gmB) (1 + R2/R1)
+/ (1 + (1 + R2/R1)/Aol), its response in frequency with the feedback pole at pair B's gate, the
+offset as the DDA's current into O1 over gmA, the random offset and sigma(G) from the kit's
+mismatch over each device's area, the input noise, and the bridge sweep solved through the pairs'
+tanh and stage 2's measured curve. `model/blocks.py` is the command bench `model` of
+`signoff/yelta.toml`: at the corner it is given it runs the block benches (the DDA, the loop, stage
+2, the pairs, the divider, the test-mode switch and the core's noise), builds the model from their
+figures and runs the channel's own bridge sweep, then prints `gain_agreement_pct`, which the row
+model_gain holds to 0.2% at every corner. Each block bench runs inside the channel's surroundings,
+on the extracted core where signoff gives it. `make model` adds the offset yield at the row's
+conditions beside 200 mismatch samples and writes `doc/model.rst` through `model/table.py`.
+
 ## Commands
 
 ```
@@ -150,6 +164,7 @@ make gain-groups       # 100 samples with one group of devices mismatched at a t
 make crossings         # each block's shortest bench at the crossings; writes doc/crossings.rst
 make technique         # the half-circuit stage 2 against a conventional one; writes doc/technique.rst
 make noise-devices     # the input noise by device group, on the schematic
+make model             # the error model at every locked corner and its yield projections; writes doc/model.rst
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
@@ -176,6 +191,6 @@ minutes on 8 cores for the run above.
 | `layout/` | `core.py`, which draws `yelta_core`; `plot.py`, which draws its picture; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
 | `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices; `studies.toml` and `crossings.toml`, configurations outside CI; the gain-sensitivity command bench and the table scripts of the make targets |
 | `signoff/` | `yelta.toml` (the channel), `core.toml` (the drawn core), the locked `yelta.limits.toml` and the pending list |
-| `model/` | `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
+| `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader and the measures, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
 | `doc/` | `design_review.rst`, `failures.rst`, `gain_spread.rst`, the generated `crossings.rst` and `technique.rst`, and `core_layout.png` |
