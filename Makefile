@@ -11,7 +11,9 @@ JOBS ?= 4
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
 CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
-.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices $(addprefix sim-,$(BENCHES))
+PLOT_RUNS := build/plots
+
+.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -38,6 +40,15 @@ layout: tools
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# the datasheet's plots in doc/: the decks of benches/plots.toml write raw files, and 200 mismatch
+# samples of the offset and transfer benches at tt give the histograms
+plots: tools layout
+	signoff sim benches/plots.toml transfer_error --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transfer
+	signoff sim benches/plots.toml loop_gain --corner tt,ff_cold --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/loop
+	signoff sim benches/plots.toml noise_density --corner tt --samples 0 --out $(PLOT_RUNS)/noise
+	signoff sim $(CONFIG) offset transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --samples 200 --command "make plots"
 
 # LU.b and the wide-line spacing, measured by the project's own script
 rules: layout

@@ -121,7 +121,10 @@ def _falling_crossing(x, level, what):
 def loop_margin(f, t):
     """Crossover (|T| falls through 1) and phase margin 180 + phase(T) there, in degrees.
 
-    T as the loop bench writes it: real and positive at low frequency, phase falling from 0.
+    The phase is unwrapped from the first point. T as the loop bench writes it starts near 0 deg;
+    a T that starts near +-180 deg (negative at DC: an open-loop pole in the right half plane, as
+    the loop bench reads at ff_cold) is unwrapped from -180, so its phase rises where such a pole
+    acts, while a T of the wrong sign falls from -180 and reads a negative margin.
     """
     x = _axis(f, "loop_margin")
     t = _values(t, x, "loop_margin").astype(complex)
@@ -129,9 +132,8 @@ def loop_margin(f, t):
     if np.any(magnitude == 0):
         raise MeasureError("loop_margin: |T| is 0 at some frequency")
     phase = np.degrees(np.unwrap(np.angle(t)))
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"loop_margin: T starts at phase {phase[0]:.1f} deg, not near 0: "
-                           f"the sign of T is not the loop bench's")
+    if phase[0] > 90:
+        phase -= 360
     k, u, crossover = _falling_crossing(x, magnitude, "loop_margin")
     return Loop(crossover, 180 + _local(u, phase, k, math.log(crossover)))
 

@@ -256,10 +256,22 @@ def test_loop_without_crossing():
         measure.loop_margin(f, 0.5 / (1 + 1j * f / 10))
 
 
-def test_loop_of_inverted_sign():
+def test_loop_of_inverted_sign_reads_a_negative_margin():
     f = np.logspace(0, 6, 61)
-    with pytest.raises(MeasureError, match="not near 0"):
-        measure.loop_margin(f, -1e3 / (1 + 1j * f / 10))
+    _, margin = measure.loop_margin(f, -1e3 / (1 + 1j * f / 10))
+    assert margin == pytest.approx(-math.degrees(math.atan(1e4 / 10)), abs=0.01)
+
+
+def test_loop_with_a_right_half_plane_pole():
+    # negative at DC, its pole at 10 Hz in the right half plane: the phase rises from -180 deg,
+    # and the second pole takes it back at the crossover
+    f = np.logspace(-1, 9, 401)
+    t = -1e4 / ((1 - 1j * f / 10) * (1 + 1j * f / 1e6))
+    crossover, margin = measure.loop_margin(f, t)
+    expected_crossover, _ = two_pole_figures(1e4, 10.0, 1e6)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-4)
+    expected = math.degrees(math.atan(expected_crossover / 10) - math.atan(expected_crossover / 1e6))
+    assert margin == pytest.approx(expected, abs=0.01)
 
 
 def test_bandwidth_of_one_pole():
