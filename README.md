@@ -128,7 +128,9 @@ whole file of one plot.
 `model/measure.py` holds the measures: `fit_line` (gain, intercept and the input-referred offset
 `vos` of OUT - REF = G (Vin + Vos)), `worst_error` against an ideal gain, `worst` of named values
 (largest or smallest; a tie keeps the first name), `loop_margin` (crossover and phase margin of a
-complex loop gain, by a cubic through the points around the crossing in log frequency),
+complex loop gain, by a cubic through the points around the crossing in log frequency; a loop gain
+negative at DC is unwrapped from -180 deg, so a pole in the right half plane reads its margin and a
+loop gain of the wrong sign reads a negative one),
 `bandwidth` (-3 dB against the first point), `settling_time` to a band, and `noise_integral` (rms
 of a density over a band, each step a power law, exact for a flat or a 1/f density). Each raises
 `MeasureError` on input it cannot measure: empty, NaN, an unsorted axis, no crossing, a band outside
@@ -150,6 +152,7 @@ make gain-groups       # 100 samples with one group of devices mismatched at a t
 make crossings         # each block's shortest bench at the crossings; writes doc/crossings.rst
 make technique         # the half-circuit stage 2 against a conventional one; writes doc/technique.rst
 make noise-devices     # the input noise by device group, on the schematic
+make plots             # doc/*.png: transfer error, loop gain, noise density, mismatch histograms
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
@@ -174,7 +177,7 @@ minutes on 8 cores for the run above.
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
 | `layout/` | `core.py`, which draws `yelta_core`; `plot.py`, which draws its picture; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices; `studies.toml` and `crossings.toml`, configurations outside CI; the gain-sensitivity command bench and the table scripts of the make targets |
+| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml` and `plots.toml`, configurations outside CI; `plots.py`, which draws the plots; the gain-sensitivity command bench and the table scripts of the make targets |
 | `signoff/` | `yelta.toml` (the channel), `core.toml` (the drawn core), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader and the measures, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
