@@ -13,7 +13,7 @@ CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
 PLOT_RUNS := build/plots
 
-.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices ref-loop plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -42,13 +42,24 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # the datasheet's plots in doc/: the decks of benches/plots.toml write raw files, and 200 mismatch
-# samples of the offset and transfer benches at tt give the histograms
-plots: tools layout
+# samples of the offset and transfer benches at tt give the histograms; plot-NAME draws one alone
+plots: plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms
+
+plot-transfer-error: tools layout
 	signoff sim benches/plots.toml transfer_error --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transfer
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only transfer_error --command "make $@"
+
+plot-loop-gain: tools layout
 	signoff sim benches/plots.toml loop_gain --corner tt,ff_cold --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/loop
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only loop_gain --command "make $@"
+
+plot-noise-density: tools layout
 	signoff sim benches/plots.toml noise_density --corner tt --samples 0 --out $(PLOT_RUNS)/noise
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only noise_density --command "make $@"
+
+plot-mismatch-histograms: tools layout
 	signoff sim $(CONFIG) offset transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples
-	$(PYTHON) benches/plots.py $(PLOT_RUNS) --samples 200 --command "make plots"
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only mismatch_histograms --samples 200 --command "make $@"
 
 # LU.b and the wide-line spacing, measured by the project's own script
 rules: layout
@@ -85,3 +96,7 @@ technique: tools
 # the noise bench with the core split into device groups, on the schematic
 noise-devices: tools
 	signoff sim benches/studies.toml noise_devices --corner $(CORNER) --samples 0 --out build/noise_devices
+
+# the minor loop through REF's source resistance and the divider, with FB held, on the schematic
+ref-loop: tools
+	signoff sim benches/studies.toml ref_loop --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/ref_loop

@@ -89,29 +89,46 @@ def transfer_error(run, command, out):
     save(fig, out / "transfer_error.png", text)
 
 
+def phase_from_dc(t):
+    """phase of T in degrees, unwrapped, a T that starts negative starting at -180."""
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if phase[0] > 90:
+        phase -= 360
+    return phase
+
+
 def loop_gain(run, command, out):
+    # T as the loop bench reads it (REF through the bench's 50 ohm) and T0 with REF at its source.
+    # The break at FB leaves the minor loop through REF closed, so T = T0/(1 + L) with L the REF
+    # loop's return ratio, negative where it is positive feedback
     folders = [run / "spec" / "loop_gain" / corner for corner in LOOP_CORNERS]
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 5), sharex=True)
-    modes = {"t_n": "gain 10", "t_f": "follower"}
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
+    modes = {"gain10": ("t_n", "t0_n", "gain 10"), "follower": ("t_f", "t0_f", "follower")}
     for corner, folder in zip(LOOP_CORNERS, folders):
         v = rawfile.read_plot(folder / "loop_gain.raw").vectors
         f = v["frequency"]
-        for vector, mode in modes.items():
-            t = v[vector]
+        for key, (vector, vector0, mode) in modes.items():
+            t, t0 = v[vector], v[vector0]
             crossover, margin = measure.loop_margin(f, t)
-            key = "gain10" if vector == "t_n" else "follower"
+            crossover0, margin0 = measure.loop_margin(f, t0)
+            ref_loop = float(np.real(t0[0] / t[0])) - 1
             print(f"pm_{key}_{corner}_deg = {margin:.2f}")
             print(f"fc_{key}_{corner}_khz = {crossover / 1e3:.1f}")
+            print(f"pm_ref_held_{key}_{corner}_deg = {margin0:.2f}")
+            print(f"t_dc_{key}_{corner} = {np.real(t[0]):.1f}")
+            print(f"t_dc_ref_held_{key}_{corner} = {np.real(t0[0]):.1f}")
+            print(f"ref_loop_{key}_{corner} = {ref_loop:.4f}")
             label = f"{mode}, {corner}: PM {margin:.1f} deg at {crossover / 1e3:.0f} kHz"
-            phase = np.degrees(np.unwrap(np.angle(t)))
-            if phase[0] > 90:
-                phase -= 360
+            phase = phase_from_dc(t)
             if abs(phase[0]) > 90:
-                # negative at DC: an open-loop pole in the right half plane
-                label += ", T < 0 at DC"
+                label += f"; T < 0 at DC, REF loop {-ref_loop:.2f}"
             shown = f <= 1e8
             line, = top.semilogx(f[shown], 20 * np.log10(np.abs(t[shown])), label=label)
             bottom.semilogx(f[shown], phase[shown], color=line.get_color())
+            top.semilogx(f[shown], 20 * np.log10(np.abs(t0[shown])), color=line.get_color(),
+                         ls=":", lw=1)
+            bottom.semilogx(f[shown], phase_from_dc(t0)[shown], color=line.get_color(), ls=":",
+                            lw=1)
     # beyond 100 MHz |T| is below -50 dB and its phase is numerical noise
     bottom.set_xlim(0.1, 1e8)
     bottom.set_ylim(-450, 30)
@@ -120,11 +137,12 @@ def loop_gain(run, command, out):
     top.set_ylabel("|T| (dB)")
     bottom.set_ylabel("phase of T (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    top.set_title("Loop gain T at the pair-B gate, gain 10 and follower")
+    top.set_title("Loop gain T at the pair-B gate, gain 10 and follower\n"
+                  "solid: REF through the bench's 50 ohm; dotted: REF at its source", fontsize=10)
     for ax in (top, bottom):
         ax.grid(True, which="both", lw=0.3)
     top.legend(fontsize=7)
-    fig.subplots_adjust(bottom=0.16, hspace=0.1)
+    fig.subplots_adjust(bottom=0.14, hspace=0.1)
     text = caption(fig, command, one_level(folders))
     save(fig, out / "loop_gain.png", text)
 
@@ -228,19 +246,31 @@ def histograms(run, command, out, samples):
     save(fig, out / "mismatch_histograms.png", text)
 
 
+PLOTS = ("transfer_error", "loop_gain", "noise_density", "mismatch_histograms")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("runs", type=Path, help="folder of make plots' runs (transfer, loop, "
                         "noise, samples below it)")
-    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--samples", type=int, help="mismatch samples of the histograms' runs")
     parser.add_argument("--command", required=True, help="the command that made the runs")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--only", choices=PLOTS, action="append",
+                        help="draw this plot alone (repeatable); every plot without it")
     args = parser.parse_args(argv)
+    chosen = args.only or PLOTS
+    if "mismatch_histograms" in chosen and args.samples is None:
+        parser.error("the mismatch histograms need --samples")
     try:
-        transfer_error(args.runs / "transfer", args.command, args.out)
-        loop_gain(args.runs / "loop", args.command, args.out)
-        noise(args.runs / "noise", args.command, args.out)
-        histograms(args.runs / "samples", args.command, args.out, args.samples)
+        if "transfer_error" in chosen:
+            transfer_error(args.runs / "transfer", args.command, args.out)
+        if "loop_gain" in chosen:
+            loop_gain(args.runs / "loop", args.command, args.out)
+        if "noise_density" in chosen:
+            noise(args.runs / "noise", args.command, args.out)
+        if "mismatch_histograms" in chosen:
+            histograms(args.runs / "samples", args.command, args.out, args.samples)
     except (PlotError, FigureError, rawfile.RawFileError, measure.MeasureError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -2,8 +2,8 @@ yelta loop gain: T in gain 10 and follower, Tian's two injections at the pair-B 
 .include ip/core.spice
 .include ip/yelta.spice
 
-* injections: tv series volts, ti shunt amps, tm the mode
-.param tv=1 ti=0 tm=0
+* injections: tv series volts, ti shunt amps, tm the mode; rs the reference source's resistance
+.param tv=1 ti=0 tm=0 rs=50
 
 * supply
 vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ rb4 bn 0 5k
 
 * reference, bias, mode through 1 kohm
 vref refs 0 {vdd/2}
-rref refs ref 50
+rref refs ref {rs}
 ibias 0 ibias 5u
 rbias ibias 0 10meg
 vtm tms 0 {tm*vdd}
@@ -69,6 +69,28 @@ alterparam ti=1
 reset
 ac dec 40 0.1 1g
 
+* both modes again with REF at its source, 1 mohm: the divider's current then no longer moves the
+* pair-B reference gate, the minor loop that the break at FB leaves closed
+alterparam rs=1m
+alterparam tm=0
+alterparam tv=1
+alterparam ti=0
+reset
+ac dec 40 0.1 1g
+alterparam tv=0
+alterparam ti=1
+reset
+ac dec 40 0.1 1g
+alterparam tm=1
+alterparam tv=1
+alterparam ti=0
+reset
+ac dec 40 0.1 1g
+alterparam tv=0
+alterparam ti=1
+reset
+ac dec 40 0.1 1g
+
 * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(fbr)/v(fbg), Ti = ib/ia with ia = -i(vinj) into the gate
 * and ib = 1 - ia, written in ia so that the near-open gate does not overflow
 let tv_n = -ac1.v(fbr)/ac1.v(fbg)
@@ -77,6 +99,12 @@ let t_n = (tv_n - ia_n*(1 + tv_n))/(1 + ia_n*(1 + tv_n))
 let tv_f = -ac3.v(fbr)/ac3.v(fbg)
 let ia_f = -ac4.i(vinj)
 let t_f = (tv_f - ia_f*(1 + tv_f))/(1 + ia_f*(1 + tv_f))
+let tv_n = -ac5.v(fbr)/ac5.v(fbg)
+let ia_n = -ac6.i(vinj)
+let t0_n = (tv_n - ia_n*(1 + tv_n))/(1 + ia_n*(1 + tv_n))
+let tv_f = -ac7.v(fbr)/ac7.v(fbg)
+let ia_f = -ac8.i(vinj)
+let t0_f = (tv_f - ia_f*(1 + tv_f))/(1 + ia_f*(1 + tv_f))
 let mag_n = abs(t_n)
 let mag_f = abs(t_f)
 let ph_n = 180/pi*cph(t_n)
@@ -93,6 +121,6 @@ let fc_gain10_khz = fc_n/1000
 let fc_follower_khz = fc_f/1000
 
 print pm_gain10_deg pm_follower_deg fc_gain10_khz fc_follower_khz
-write loop_gain.raw t_n t_f
+write loop_gain.raw t_n t_f t0_n t0_f
 .endc
 .end
