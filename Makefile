@@ -13,7 +13,7 @@ CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
 PLOT_RUNS := build/plots
 
-.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices ref-loop plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices ref-loop recovery plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -100,3 +100,8 @@ noise-devices: tools
 # the minor loop through REF's source resistance and the divider, with FB held, on the schematic
 ref-loop: tools
 	signoff sim benches/studies.toml ref_loop --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/ref_loop
+
+# start-up from supply ramps and from the rails, and recovery from overloads, in both modes on the
+# extracted core at the corners of the widest swing in speed: ff_cold, ss_cold and ff_hot
+recovery: tools layout
+	signoff sim benches/recovery.toml startup rails overload --corner ff_cold,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/recovery
