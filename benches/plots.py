@@ -118,6 +118,10 @@ def loop_gain(run, command, out):
             print(f"t_dc_{key}_{corner} = {np.real(t[0]):.1f}")
             print(f"t_dc_ref_held_{key}_{corner} = {np.real(t0[0]):.1f}")
             print(f"ref_loop_{key}_{corner} = {ref_loop:.4f}")
+            # half the turns of 1 + T around 0 over the whole Nyquist contour: +180 is one
+            # counterclockwise encirclement of -1
+            turn = np.degrees(np.unwrap(np.angle(1 + t)))
+            print(f"turn_{key}_{corner}_deg = {turn[-1] - turn[0]:.1f}")
             label = f"{mode}, {corner}: PM {margin:.1f} deg at {crossover / 1e3:.0f} kHz"
             phase = phase_from_dc(t)
             if abs(phase[0]) > 90:

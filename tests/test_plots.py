@@ -54,6 +54,9 @@ def test_the_ref_loop_is_read_from_both_breaks(tmp_path, capsys):
     assert float(figures["ref_loop_follower_ff_cold"]) == pytest.approx(-1.04, abs=1e-4)
     assert float(figures["t_dc_gain10_ff_cold"]) == pytest.approx(360 / (1 - 1.04), rel=1e-4)
     assert float(figures["t_dc_ref_held_gain10_ff_cold"]) == pytest.approx(360, rel=1e-4)
+    # one pole in the right half plane at ff_cold: 1 + T turns by +180 deg, by none at tt
+    assert float(figures["turn_gain10_ff_cold_deg"]) == pytest.approx(180, abs=1)
+    assert float(figures["turn_gain10_tt_deg"]) == pytest.approx(0, abs=1)
     # near the crossover the REF loop has faded, so both breaks read about the same margin
     assert abs(float(figures["pm_gain10_ff_cold_deg"])
                - float(figures["pm_ref_held_gain10_ff_cold_deg"])) < 1
