@@ -99,8 +99,59 @@ are beside the arrays and CT is a row of four MIM units below them.
   extracted core.
 - The half-circuit stage 2 against a conventional one on the same bench: `doc/technique.rst`, a
   reduction of the systematic offset of 86.4% (ff_hot) to 98.7%, on the schematic.
+- The REF loop alone, with FB held by 1 GH and 1 F, on the schematic (`make ref-loop JOBS=2` on
+  commit 0882a6b): 0.45 at fs_hot, 0.61 at ff_hot, 0.66 at tt, 0.74 at ss_cold and 1.04 at ff_cold
+  in gain 10, the follower within 0.002 of it. All of it passes MB2. Stage 2's REF gates (MN8 and
+  the CT switches) alone make a loop of 0.014 at ff_cold and under 0.002 elsewhere. The loop reaches
+  1 at a REF source resistance of 48 ohm at ff_cold and 110 ohm at fs_hot. It acts only while FB is
+  held.
+- Start-up and recovery in both modes on the extracted core at ff_cold, ss_cold and ff_hot (`make
+  recovery JOBS=2` on commit 2bc475e), with 10 mV at the bridge. After supply ramps of 1 us and
+  100 us the error against the mode's gain is 0.55 mV at most 50 us after the ramp (ff_hot, gain
+  10), and OUT and O1 released from every pair of rails return within 2.8 mV in 20 us and 0.31 mV
+  in 50 us. After the bridge is driven to +-100 mV for 30 us, OUT returns within 2 mV in 4.3 us from
+  VDD and 22 us from VSS in gain 10 (ff_hot), and within 1 us in the follower. No run ends at a
+  rail or away from the mode's gain. The slow cases are those that start with OUT at VSS.
 - Design review and what closes each finding: `doc/design_review.rst`; design failures:
   `doc/failures.rst`.
+
+### Plots
+
+From `make plots` on commit 753bfba (`JOBS=2`), except `doc/loop_gain.png`, which `make
+plot-loop-gain JOBS=2` drew again on commit 242ea4a. Every plot is on the extracted core with the
+bias, divider and test mode on their schematics. Each plot's caption names its run and level, and
+`benches/plots.py` prints the figures below.
+
+- `doc/transfer_error.png`: OUT - REF - 10 Vin over -20 to +20 mV in 0.5 mV steps at the five
+  corners; worst 0.42 mV at tt, 0.75 mV at fs_hot.
+- `doc/loop_gain.png`: T in gain 10 and follower at tt (69.9 and 88.4 deg of phase margin at 346
+  and 931 kHz) and ff_cold (64.9 and 80.7 deg at 490 and 1,405 kHz), as the loop bench reads them
+  with REF through the bench's 50 ohm (solid), and again with REF at its source (dotted). At ff_cold
+  the solid curves are negative at DC in both modes (-8,707 in gain 10), and their phase rises from
+  -180 to -90 deg by 1 kHz. The loop broken at FB has a pole in the right half plane there, and
+  the cause is a second path from OUT that the break leaves closed. The divider's current flows into
+  REF and moves it through the 50 ohm, and pair B's reference gate (MB2) carries REF to O1 and OUT
+  with the open-loop gain, as positive feedback. With FB held this REF loop has a gain L of 0.66 at
+  tt and 1.04 at ff_cold in both modes (T0/T - 1 of the plot's run, printed as -0.66 and -1.04, the
+  sign of a return ratio in positive feedback). T = T0/(1 - L), so an L above 1 turns the sign of T
+  at DC. With REF at its source the same break reads T0 = +361 at ff_cold, and the margins move by
+  0.2 deg at most, because L has fallen to about 0.1 by 10 kHz, far below the crossover.
+  The closed loop holds no such pole. Pair B then sees TAP - REF = (OUT - REF) R1/(R1 + R2),
+  whatever the source resistance of REF, and 1 + T turns by +180 deg from 0.1 Hz to 1 GHz, so the
+  Nyquist curve of T encircles -1 once counterclockwise, as a stable loop with one open-loop pole in
+  the right half plane requires. The schematic reads the same (`signoff sim benches/plots.toml
+  loop_gain --corner tt,ff_cold --schematic` and `benches/plots.py` on commit 2bc475e): -9,230 at
+  DC at ff_cold, a REF loop of 1.04, and 66.3 and 82.4 deg of margin.
+- `doc/noise_density.png`: the input noise density 0.1 Hz to 1 MHz at tt, bridge noiseless as in
+  the noise row: 4.49 uV rms from 0.1 to 10 Hz and 34.5 uV rms from 0.1 Hz to 1 MHz (38.4
+  nV/rtHz at 10 kHz). The integrals of the sweeps at 40 and 160 points a decade agree within
+  0.004%; ngspice's own integral of the wide band reads 35.0 uV at 40 points a decade and 34.6 at
+  160, and converges more slowly. With the bridge's four 5 kohm arms noisy the two bands read
+  4.49 and 35.7 uV rms; the bridge adds 9.1 nV/rtHz at 10 kHz, the thermal noise of 2.5 kohm at
+  each input.
+- `doc/mismatch_histograms.png`: 200 fixed-seed mismatch samples. Input offset at tt, 1.08 V (the
+  offset yield rows' conditions): sigma 311 uV at -40 C and 325 uV at 85 C, extremes -1,059 and
+  +871 uV. Closed-loop gain at tt: mean 9.9937, sigma 0.0180 V/V, 9.937 to 10.042.
 
 ## Measurement code
 
@@ -153,6 +204,9 @@ make crossings         # each block's shortest bench at the crossings; writes do
 make technique         # the half-circuit stage 2 against a conventional one; writes doc/technique.rst
 make noise-devices     # the input noise by device group, on the schematic
 make plots             # doc/*.png: transfer error, loop gain, noise density, mismatch histograms
+make plot-loop-gain    # one of them alone (plot-transfer-error, plot-noise-density, plot-mismatch-histograms)
+make ref-loop          # the minor loop through REF's source and the divider, FB held, on the schematic
+make recovery          # start-up from supply ramps and from the rails, overload recovery, extracted core
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
@@ -177,8 +231,8 @@ minutes on 8 cores for the run above.
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
 | `layout/` | `core.py`, which draws `yelta_core`; `plot.py`, which draws its picture; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml` and `plots.toml`, configurations outside CI; `plots.py`, which draws the plots; the gain-sensitivity command bench and the table scripts of the make targets |
+| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml` and `recovery.toml`, configurations outside CI; `plots.py`, which draws the plots; the gain-sensitivity command bench and the table scripts of the make targets |
 | `signoff/` | `yelta.toml` (the channel), `core.toml` (the drawn core), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader and the measures, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
-| `doc/` | `design_review.rst`, `failures.rst`, `gain_spread.rst`, the generated `crossings.rst` and `technique.rst`, and `core_layout.png` |
+| `doc/` | `design_review.rst`, `failures.rst`, `gain_spread.rst`, the generated `crossings.rst` and `technique.rst`, `core_layout.png`, and the plots of `make plots` |
