@@ -11,7 +11,9 @@ JOBS ?= 4
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
 CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 
-.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model $(addprefix sim-,$(BENCHES))
+PLOT_RUNS := build/plots
+
+.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -38,6 +40,26 @@ layout: tools
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# the datasheet's plots in doc/: the decks of benches/plots.toml write raw files, and 200 mismatch
+# samples of the offset and transfer benches at tt give the histograms; plot-NAME draws one alone
+plots: plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms
+
+plot-transfer-error: tools layout
+	signoff sim benches/plots.toml transfer_error --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transfer
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only transfer_error --command "make $@"
+
+plot-loop-gain: tools layout
+	signoff sim benches/plots.toml loop_gain --corner tt,ff_cold --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/loop
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only loop_gain --command "make $@"
+
+plot-noise-density: tools layout
+	signoff sim benches/plots.toml noise_density --corner tt --samples 0 --out $(PLOT_RUNS)/noise
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only noise_density --command "make $@"
+
+plot-mismatch-histograms: tools layout
+	signoff sim $(CONFIG) offset transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples
+	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only mismatch_histograms --samples 200 --command "make $@"
 
 # LU.b and the wide-line spacing, measured by the project's own script
 rules: layout
@@ -85,3 +107,12 @@ model: tools layout
 	  --yield-conditions tt_temp_-40.0_vdd_1.08,tt_temp_85.0_vdd_1.08 --offset-run build/model_offset \
 	  --sample-conditions tt_temp_-40_vdd_1.08,tt_temp_85_vdd_1.08 --samples 200 --command "make model" \
 	  --offset-command "signoff sim $(CONFIG) offset --corner tt --samples 200" --out doc/model.rst
+
+# the minor loop through REF's source resistance and the divider, with FB held, on the schematic
+ref-loop: tools
+	signoff sim benches/studies.toml ref_loop --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/ref_loop
+
+# start-up from supply ramps and from the rails, and recovery from overloads, in both modes on the
+# extracted core at the corners of the widest swing in speed: ff_cold, ss_cold and ff_hot
+recovery: tools layout
+	signoff sim benches/recovery.toml startup rails overload --corner ff_cold,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/recovery
