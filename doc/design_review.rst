@@ -39,8 +39,8 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
      - CT = 18 pF (four 55 by 55 um MIM units) switched beside CC at TM = 1, its free plate on REF
        in normal mode
      - row pm_follower with TEST at 1 Gohm and 10 pF: 88.4, 90.5, 92.4, 80.6, 80.8 deg. The sweep
-       of phase margin against TEST capacitance from 0 to 20 pF is left for the datasheet
-       (pending ``datasheet``)
+       of TEST's capacitance from 0 to 20 pF (``benches/test_load.sp``, ``make characterise``,
+       ``doc/characterisation.rst``) reads 70.8 deg at 20 pF at ff_cold, the least
    * - R3
      - input devices leave saturation hot at low supply
      - VDS(Uin) = VDD/2 - VSG(Up) + VGS(Uin) falls to 0.12 V at 85 C, 1.08 V with a load near
@@ -62,8 +62,10 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
      - high
      - tail unit of two 30/10 um devices in series, 2 units a tail, common-centroid in the drawn
        core; divider units of 2.4/180 um
-     - project row gain_spread (below, R10). The model's sigma(G) is not built (pending
-       ``model``)
+     - project row gain_spread (below, R10). The model's sigma(G) from the kit's mismatch of the
+       tails and the divider units (``make model`` on commit b92c437, ``doc/model.rst``): 0.0146 to
+       0.0205 V/V, against 0.0152 to 0.0218 V/V over 200 samples, and 4.5 ppm outside +-1% at
+       ff_cold, the most
    * - R6
      - stretch bandwidth missed at slow and hot
      - GBW of 2.7 MHz at ss, 85 C with the wcs capacitor: 267 kHz against 300
@@ -108,6 +110,21 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
      - project row gain_spread (mean +- 3 sigma of 200 samples within 9.9 to 10.1 V/V at every
        locked corner): 9.927 to 10.074 V/V, worst ff_cold. ``make gain-spread`` on the schematic
        (commit e661b09): abs(mean - 10) + 3 sigma of 0.057 to 0.074 V/V, every sample within +-1%
+   * - R11
+     - the loop broken at FB reads negative at DC at ff_cold
+     - the loop bench's T at ff_cold is -8,707 at DC with its phase rising from -180 deg, the mark
+       of an open-loop pole in the right half plane, which would latch the amplifier if the closed
+       loop carried it
+     - low
+     - none needed. The divider's current moves REF through its 50 ohm source and pair B's
+       reference gate carries REF to OUT, a loop of 1.04 at ff_cold with FB held. The closed loop
+       sees TAP - REF, which the divider fixes, and T's Nyquist curve encircles -1 once
+       counterclockwise
+     - ``make ref-loop`` on commit 0882a6b (schematic): the REF loop 0.66 at tt and 1.04 at
+       ff_cold, all of it through MB2; ``make plot-loop-gain`` on commit 242ea4a (extracted): with
+       REF at its source T reads +361 at DC and the margins move by 0.2 deg at most; ``make
+       recovery`` on commit 2bc475e (extracted): no start-up, release from the rails or overload
+       run at ff_cold, ss_cold and ff_hot ends at a rail or away from the mode's gain
 
 Smaller points
 --------------
