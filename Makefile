@@ -10,8 +10,10 @@ CORNERS := tt,ss_cold,fs_hot,ff_cold,ff_hot
 JOBS ?= 4
 CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_low,sf_cold_high,sf_hot_low,sf_hot_high
 CROSSING_BENCHES := offset,loop,transfer,testmode,supply
+CHARACTERISE_BENCHES := rejection common_mode swing settling test_load production
+MISMATCH_SAMPLES := 50
 
-.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices characterise $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -74,3 +76,10 @@ technique: tools
 # the noise bench with the core split into device groups, on the schematic
 noise-devices: tools
 	signoff sim benches/studies.toml noise_devices --corner $(CORNER) --samples 0 --out build/noise_devices
+
+# the datasheet's benches at every locked corner, and the rejection over mismatch at tt; writes
+# doc/characterisation.rst
+characterise: tools layout
+	signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0 -j 2 --out build/characterise
+	signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/characterise/mismatch
+	$(PYTHON) benches/characterise_table.py build/characterise build/characterise/mismatch --corners $(CORNERS) --samples $(MISMATCH_SAMPLES) --command "signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0" --mismatch-command "signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES)" --out doc/characterisation.rst
