@@ -1,12 +1,12 @@
-yelta production: the offset read at TEST after TM rises, the tester's wait, supply current in both modes
+yelta production: the offset read at TEST after TM rises, the tester's waits, supply current in both modes
 .include ip/core.spice
 .include ip/yelta.spice
 
 * timing in follower time constants: tau is 1/(2 pi fc) at the follower's lowest crossover over the
-* corners (fs_hot), rounded up. The run ends 100 tau after the edge and the final value is the mean
-* of the last 20 tau
+* corners (fs_hot), rounded up. TM falls 100 tau after it rises and the run ends 100 tau later; each
+* mode's final value is the mean of its last 20 tau
 .param tau=250n edge=2u
-.param tstop={edge + 100*tau}
+.param fall={edge + 100*tau} tstop={edge + 200*tau}
 
 * supply
 vdd vdd 0 {vdd}
@@ -25,8 +25,9 @@ ibias 0 ibs 5u
 rbias ibs 0 10meg
 vpin ibs ibias 0
 
-* TM through 1 kohm, raised with a 10 ns edge once the normal-mode current has been read
-vtm tms 0 pwl(0 0 {edge} 0 {edge + 10n} {vdd})
+* TM through 1 kohm, raised with a 10 ns edge once the normal-mode current has been read, and
+* lowered again with a 10 ns edge
+vtm tms 0 pwl(0 0 {edge} 0 {edge + 10n} {vdd} {fall} {vdd} {fall + 10n} 0)
 rtm tms tm 1k
 
 * loads: the ADC's 2 pF, the tester on TEST
@@ -40,9 +41,9 @@ xdut vdd 0 inp inn ref ibias tm out test yelta
 * the kit's MOS from stopping on 'timestep too small'
 .nodeset v(xdut.nb)=0.35
 .option method=gear reltol=1e-6 vntol=1e-10 noopiter
-.csparam edge={edge} tstop={tstop} tau={tau}
+.csparam edge={edge} fall={fall} tstop={tstop} tau={tau}
 .control
-save v(test) v(ref) i(vdd) i(vpin) i(vtm)
+save v(test) v(ref) v(out) i(vdd) i(vpin) i(vtm)
 tran 10n $&tstop
 
 * normal mode, the microsecond before the edge
@@ -50,38 +51,55 @@ let normal_from = edge - 1u
 meas tran ivdd_normal avg i(vdd) from=$&normal_from to=$&edge
 meas tran ipin_normal avg i(vpin) from=$&normal_from to=$&edge
 
-* test mode: the final value and the current over the last 20 tau, its drift over the last 10
+* test mode: the final value and the current over its last 20 tau, its drift over the last 10
 let reading = v(test) - v(ref)
-let final_from = tstop - 20*tau
-let drift_from = tstop - 10*tau
-meas tran final avg reading from=$&final_from to=$&tstop
+let final_from = fall - 20*tau
+let drift_from = fall - 10*tau
+meas tran final avg reading from=$&final_from to=$&fall
 meas tran final_early avg reading from=$&final_from to=$&drift_from
-meas tran final_late avg reading from=$&drift_from to=$&tstop
-meas tran ivdd_test avg i(vdd) from=$&final_from to=$&tstop
-meas tran ipin_test avg i(vpin) from=$&final_from to=$&tstop
-meas tran itm_test avg i(vtm) from=$&final_from to=$&tstop
+meas tran final_late avg reading from=$&drift_from to=$&fall
+meas tran ivdd_test avg i(vdd) from=$&final_from to=$&fall
+meas tran ipin_test avg i(vpin) from=$&final_from to=$&fall
+meas tran itm_test avg i(vtm) from=$&final_from to=$&fall
+
+* back in normal mode: OUT - REF over the last 20 tau
+let output = v(out) - v(ref)
+let return_from = tstop - 20*tau
+meas tran final_normal avg output from=$&return_from to=$&tstop
 
 * the tester's wait: the last time TEST leaves a band of 1 uV about its final value. The reading
 * may differ from the normal-mode offset by 10 uV + 5%, so the band is a tenth of that budget at
-* the smallest offset. A failed meas keeps its old value, so the wait starts at a sentinel
+* the smallest offset. The error is masked to 0 after TM falls. A failed meas keeps its old value,
+* so each wait starts at a sentinel
 let band = 1e-6
-let err = abs(reading - final)
+let err = abs(reading - final)*(time lt fall)
 let entered = -1
 meas tran entered when err=$&band cross=last
-meas tran err_tail max err from=$&final_from to=$&tstop
-if entered < edge
-  echo "error: TEST never crosses its band after the TM edge"
+meas tran err_tail max err from=$&final_from to=$&fall
+
+* the return: OUT - REF within 10 uV of its final value, 1 uV at the input
+let band_normal = 10e-6
+let err_normal = abs(output - final_normal)*(time gt fall)
+let returned = -1
+meas tran returned when err_normal=$&band_normal cross=last
+meas tran err_normal_tail max err_normal from=$&return_from to=$&tstop
+
+if entered < edge or returned < fall
+  echo "error: TEST or OUT never crosses its band after a TM edge"
 else
-  if err_tail >= band
-    echo "error: TEST leaves its band within the last 20 tau: the tail is too short"
+  if err_tail >= band or err_normal_tail >= band_normal
+    echo "error: TEST or OUT leaves its band within the last 20 tau: the tail is too short"
   else
     let test_wait_us = 1e6*(entered - edge)
     let test_ref_uv = 1e6*final
     let tail_drift_uv = 1e6*(final_late - final_early)
+    let normal_wait_us = 1e6*(returned - fall)
+    let out_ref_normal_uv = 1e6*final_normal
     let idd_normal_ua = 1e6*(ipin_normal - ivdd_normal)
     let idd_test_ua = 1e6*(ipin_test - ivdd_test)
     let tm_pin_ua = -1e6*itm_test
-    print test_wait_us test_ref_uv tail_drift_uv idd_normal_ua idd_test_ua tm_pin_ua
+    print test_wait_us test_ref_uv tail_drift_uv normal_wait_us out_ref_normal_uv
+    print idd_normal_ua idd_test_ua tm_pin_ua
   end
 end
 .endc
