@@ -15,7 +15,7 @@ CAPACITANCES_PF = [0, 5, 10, 15, 20]
 TABLES = {
     "rejection": [("cmrr_dc_db", "CMRR DC (dB)", ".1f"), ("cmrr_1k_db", "CMRR 1 kHz (dB)", ".1f"),
                   ("psrr_dc_db", "PSRR DC (dB)", ".1f"), ("psrr_1k_db", "PSRR 1 kHz (dB)", ".1f")],
-    "common_mode": [("cm_gain_low_mv", "gain bound, low (mV)", ".0f"),
+    "common_mode": [("cm_mid_mv", "VDD/2 (mV)", ".0f"), ("cm_gain_low_mv", "gain bound, low (mV)", ".0f"),
                     ("cm_gain_high_mv", "gain bound, high (mV)", ".0f"),
                     ("cm_offset_low_mv", "offset bound, low (mV)", ".0f"),
                     ("cm_offset_high_mv", "offset bound, high (mV)", ".0f"),
@@ -27,7 +27,8 @@ TABLES = {
               ("swing_error_high_mv", "error bound, high (mV)", ".0f")],
     "settling": [("settle_rise_us", "0 to +20 mV (us)", ".2f"),
                  ("settle_fall_us", "+20 to -20 mV (us)", ".2f"),
-                 ("step_rise_mv", "OUT step (mV)", ".1f"), ("step_fall_mv", "OUT step (mV)", ".1f")],
+                 ("step_rise_mv", "first OUT step (mV)", ".1f"),
+                 ("step_fall_mv", "second OUT step (mV)", ".1f")],
     "test_load": [(f"pm_c{c}_deg", f"{c} pF (deg)", ".1f") for c in CAPACITANCES_PF],
     "production": [("idd_normal_ua", "normal (uA)", ".2f"), ("idd_test_ua", "test (uA)", ".2f"),
                    ("tm_pin_ua", "TM pin, test (uA)", ".2f")],

@@ -83,7 +83,8 @@ end
 let offset_last = k
 
 * bridge common mode in mV; a range that reaches the sweep's end says so
-let sweep_low_mv = 1000*(supply/2 - 0.5)
+let cm_mid_mv = 1000*supply/2
+let sweep_low_mv = cm_mid_mv - 500
 let cm_gain_low_mv = sweep_low_mv + 10*gain_first
 let cm_gain_high_mv = sweep_low_mv + 10*gain_last
 let cm_offset_low_mv = sweep_low_mv + 10*offset_first
@@ -94,7 +95,7 @@ let at_sweep_end = (gain_first eq 0) or (offset_first eq 0) or (gain_last eq poi
 let gain_slope_pct = 100*(gain[middle + 1] - gain[middle - 1])/gain_mid_vv/0.02*0.1
 let offset_slope_uv = 1e6*(offset[middle + 1] - offset[middle - 1])/0.02*0.1
 let offset_mid_uv = 1e6*offset_mid
-print cm_gain_low_mv cm_gain_high_mv cm_offset_low_mv cm_offset_high_mv at_sweep_end
+print cm_mid_mv cm_gain_low_mv cm_gain_high_mv cm_offset_low_mv cm_offset_high_mv at_sweep_end
 print gain_mid_vv offset_mid_uv gain_slope_pct offset_slope_uv
 .endc
 .end
