@@ -12,8 +12,12 @@ CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_hot_low,ff_wcs_cold,ff_wcs_hot,sf_cold_lo
 CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 CHARACTERISE_BENCHES := rejection common_mode swing settling test_load production
 MISMATCH_SAMPLES := 50
+PRODUCTION_SAMPLES := 100
+TEST_CONDITION := temp_27.0_vdd_1.2
+EXTREMES := temp_-40.0_vdd_1.08,temp_-40.0_vdd_1.32,temp_85.0_vdd_1.08,temp_85.0_vdd_1.32
+PROCESSES := ss_cold,fs_hot,ff_cold
 
-.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices characterise $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout plot rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices characterise production-test $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -83,3 +87,14 @@ characterise: tools layout
 	signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0 -j 2 --out build/characterise
 	signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/characterise/mismatch
 	$(PYTHON) benches/characterise_table.py build/characterise build/characterise/mismatch --corners $(CORNERS) --samples $(MISMATCH_SAMPLES) --command "signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0" --mismatch-command "signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES)" --out doc/characterisation.rst
+
+# the production and power-up benches at every locked corner; offset, transfer and supply over mismatch at the test
+# condition and offset and transfer at the range's extremes with the same samples; the other
+# processes without mismatch. Writes doc/production_test.rst
+production-test: tools layout
+	signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0 -j 2 --out build/production
+	signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0 -j 2 --out build/powerup
+	signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
+	signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/extremes
+	signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0 -j 2 --out build/production_limits/process
+	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --out doc/production_test.rst

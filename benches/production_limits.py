@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""Production-test page: the bench's waits and currents, and limits guard-banded from mismatch samples."""
+
+import argparse
+import math
+import sys
+import textwrap
+from pathlib import Path
+
+from figures import FigureError, commit, grid, read_figures
+
+# the specification's limits, and the 10 uV + 5% between the offset read at TEST and the
+# normal-mode offset (row tm_agreement)
+OFFSET_LIMIT_UV = 3000.0
+GAIN_MIN_VV = 9.9
+GAIN_MAX_VV = 10.1
+IDD_MAX_UA = 200.0
+AGREEMENT_UV = 10.0
+AGREEMENT_SHARE = 0.05
+
+# the tester, assumed: accuracy of each read with its own noise at READ_MS of integration, and its
+# bridge common mode against VDD/2
+OFFSET_ACCURACY_UV = 5.0
+GAIN_ACCURACY_PCT = 0.05
+IDD_ACCURACY_UA = 1.0
+CM_ERROR_MV = 5.0
+READ_MS = 1.0
+# the largest gain slope over the common mode, doc/characterisation.rst (ss_cold)
+GAIN_CM_SLOPE_PCT = 1.404
+# the lower supply-current limit screens an open bias or stage 2; it is no limit of the specification
+IDD_SCREEN = 0.9
+
+# (figure, heading, format) of the production bench, per corner
+BENCH = [("power_wait_us", "power-up (us)", ".2f"), ("test_wait_us", "TM rise (us)", ".2f"),
+         ("normal_wait_us", "TM fall (us)", ".2f"), ("point_high_wait_us", "+20 mV (us)", ".2f"),
+         ("point_low_wait_us", "-20 mV (us)", ".2f"), ("test_ref_uv", "TEST - REF (uV)", ".2f"),
+         ("out_ref_normal_uv", "OUT - REF (uV)", ".1f"), ("gain_vv", "gain (V/V)", ".4f"),
+         ("idd_normal_ua", "IDD normal (uA)", ".2f"), ("idd_test_ua", "IDD test (uA)", ".2f")]
+# each wait the tester allots, and the bench figure that it must cover at every corner
+ALLOTTED_US = {"power_wait_us": 150.0, "test_wait_us": 20.0, "normal_wait_us": 20.0,
+               "point_high_wait_us": 50.0, "point_low_wait_us": 50.0}
+
+
+LEVELS = set()
+
+
+def level(folder):
+    """'extracted' where the run's cells.spice holds Magic's extraction of the core."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise FigureError(f"{cells} is missing")
+    return "extracted" if "* yelta_core, extracted by Magic" in cells.read_text(errors="replace") else "schematic"
+
+
+def figure(roots, bench, folder, name):
+    """The figure of bench/folder, which must be in exactly one of the runs; its level joins LEVELS."""
+    found = [root / "spec" / bench / folder for root in roots if (root / "spec" / bench / folder).is_dir()]
+    if len(found) != 1:
+        where = ", ".join(str(root) for root in roots)
+        raise FigureError(f"{bench}/{folder} is in {len(found)} of the runs {where}, not in one")
+    figures = read_figures(found[0] / "run.log")
+    if name not in figures:
+        raise FigureError(f"{found[0] / 'run.log'}: {name} not printed")
+    LEVELS.add(level(found[0]))
+    return figures[name]
+
+
+def samples(roots, bench, folder, count, name):
+    values = [figure(roots, bench, f"{folder}_sample_{n}", name) for n in range(1, count + 1)]
+    extra = [root for root in roots if (root / "spec" / bench / f"{folder}_sample_{count + 1}").exists()]
+    if extra:
+        raise FigureError(f"{extra[0]}: {bench}/{folder} holds more than {count} samples")
+    return values
+
+
+def mean_sigma(values):
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
+
+
+def fit(x, y):
+    """y = a + k x by least squares, and the bound on the residual: its largest, or 3 sigma."""
+    mean_x, mean_y = sum(x) / len(x), sum(y) / len(y)
+    sxx = sum((u - mean_x) ** 2 for u in x)
+    if sxx == 0:
+        raise FigureError("the samples show no spread: the run has no mismatch")
+    k = sum((u - mean_x) * (v - mean_y) for u, v in zip(x, y)) / sxx
+    a = mean_y - k * mean_x
+    residuals = [v - a - k * u for u, v in zip(x, y)]
+    sigma = math.sqrt(sum(r * r for r in residuals) / (len(x) - 2)) if len(x) > 2 else 0.0
+    return a, k, max(max(abs(r) for r in residuals), 3 * sigma)
+
+
+def guard(test, extremes, process_moves):
+    """Per extreme: the fit of its samples on the test condition's, the bound widened by the largest
+    difference between a process's systematic move and the sampled corner's."""
+    rows = {}
+    for name, values in extremes.items():
+        a, k, bound = fit(test, values)
+        if k <= 0:
+            raise FigureError(f"{name}: the samples fall as the test condition's rise")
+        process = max((abs(move) for move in process_moves[name]), default=0.0)
+        rows[name] = (a, k, bound, process)
+    return rows
+
+
+def offset_limit(rows):
+    """The largest offset at the test condition that stays within the specification at every
+    extreme, then the largest TEST reading that guarantees it."""
+    window = OFFSET_LIMIT_UV
+    for a, k, bound, process in rows.values():
+        window = min(window, (OFFSET_LIMIT_UV - abs(a) - bound - process) / k)
+    read = (1 - AGREEMENT_SHARE) * window - AGREEMENT_UV - OFFSET_ACCURACY_UV
+    if read <= 0:
+        raise FigureError("the guard band leaves no window for the offset")
+    return window, read
+
+
+def gain_limits(rows):
+    """The gain window at the test condition that stays within the specification at every extreme,
+    narrowed by the tester's error."""
+    low, high = GAIN_MIN_VV, GAIN_MAX_VV
+    for a, k, bound, process in rows.values():
+        low = max(low, (GAIN_MIN_VV + bound + process - a) / k)
+        high = min(high, (GAIN_MAX_VV - bound - process - a) / k)
+    tester = 10.0 * (GAIN_ACCURACY_PCT + CM_ERROR_MV / 100.0 * GAIN_CM_SLOPE_PCT) / 100.0
+    if high - low <= 2 * tester:
+        raise FigureError("the guard band leaves no window for the gain")
+    return low, high, tester
+
+
+def process_moves(roots, bench, name, sampled, processes, test, extremes):
+    """For each extreme, each process's systematic move from the test condition less the sampled
+    corner's, mismatch off."""
+    def move(corner, extreme):
+        return (figure(roots, bench, f"{corner}_{extreme}", name)
+                - figure(roots, bench, f"{corner}_{test}", name))
+    return {extreme: [move(p, extreme) - move(sampled, extreme) for p in processes] for extreme in extremes}
+
+
+def bench_runs(run, powerup, corners):
+    """{corner: (figures, level)} of the production and power-up benches; every wait within its
+    allotment."""
+    runs = {}
+    for corner in corners:
+        figures, levels = {}, set()
+        for folder in (run / "spec" / "production" / corner, powerup / "spec" / "powerup" / corner):
+            figures.update(read_figures(folder / "run.log"))
+            levels.add(level(folder))
+        missing = [name for name, _, _ in BENCH if name not in figures]
+        if missing:
+            raise FigureError(f"{corner}: {', '.join(missing)} not printed")
+        for name, allotted in ALLOTTED_US.items():
+            if figures[name] > allotted:
+                raise FigureError(f"{corner}: {name} = {figures[name]} exceeds the {allotted} us allotted")
+        runs[corner] = (figures, " and ".join(sorted(levels)))
+    return runs
+
+
+def limits(roots, args):
+    extremes = args.extremes.split(",")
+    processes = args.processes.split(",") if args.processes else []
+    result = {}
+    for bench, name in (("offset", "vos_uv"), ("transfer", "gain_vv")):
+        test = samples(roots, bench, f"{args.sampled}_{args.test}", args.samples, name)
+        at_extremes = {e: samples(roots, bench, f"{args.sampled}_{e}", args.samples, name) for e in extremes}
+        moves = process_moves(roots, bench, name, args.sampled, processes, args.test, extremes)
+        result[bench] = (test, guard(test, at_extremes, moves))
+    idd = samples(roots, "supply", f"{args.sampled}_{args.test}", args.samples, "idd_ua")
+    return result, idd
+
+
+def page(runs, result, idd, args, revision):
+    offset_test, offset_rows = result["offset"]
+    gain_test, gain_rows = result["transfer"]
+    window, read = offset_limit(offset_rows)
+    low, high, tester = gain_limits(gain_rows)
+    idd_low, idd_high = IDD_SCREEN * min(idd), IDD_MAX_UA - IDD_ACCURACY_UA
+    offset_mean, offset_sigma = mean_sigma(offset_test)
+    gain_mean, gain_sigma = mean_sigma(gain_test)
+    idd_mean, idd_sigma = mean_sigma(idd)
+    n = args.samples
+    gain_low, gain_high = low + tester, high - tester
+    outside = sum(not gain_low <= g <= gain_high for g in gain_test)
+
+    worst = {name: max(runs[c][0][name] for c in runs) for name in ALLOTTED_US}
+    reads = 5
+    total_us = sum(ALLOTTED_US.values()) + reads * 1000 * READ_MS
+    sequence = grid(["step", "TM", "bridge", "read", "wait before the read (us)", "worst of the bench (us)"], [
+        ["1 power up", "0", "balanced", "IDD", f"{ALLOTTED_US['power_wait_us']:.0f}", f"{worst['power_wait_us']:.2f}"],
+        ["2 test mode", "VDD", "balanced", "TEST - REF, IDD", f"{ALLOTTED_US['test_wait_us']:.0f}",
+         f"{worst['test_wait_us']:.2f}"],
+        ["3 normal mode", "0", "balanced", "none", f"{ALLOTTED_US['normal_wait_us']:.0f}", f"{worst['normal_wait_us']:.2f}"],
+        ["4 first point", "0", "+20 mV", "OUT - REF", f"{ALLOTTED_US['point_high_wait_us']:.0f}",
+         f"{worst['point_high_wait_us']:.2f}"],
+        ["5 second point", "0", "-20 mV", "OUT - REF", f"{ALLOTTED_US['point_low_wait_us']:.0f}",
+         f"{worst['point_low_wait_us']:.2f}"]])
+    limit_table = grid(["test", "low", "high", "unit", "from"], [
+        ["IDD, normal and test mode", f"{idd_low:.1f}", f"{idd_high:.1f}", "uA",
+         "200 uA of the specification less the tester's 1 uA (high), a screen (low)"],
+        ["TEST - REF", f"{-read:.0f}", f"{read:.0f}", "uV", "offset within 3 mV at every extreme"],
+        ["gain, (OUT(+20) - OUT(-20)) / 40 mV", f"{gain_low:.4f}", f"{gain_high:.4f}", "V/V",
+         "gain within 9.9 to 10.1 V/V at every extreme"]])
+    def rows_table(rows, unit, spec):
+        return grid(["extreme", "a", "k", f"residual ({unit})", f"process ({unit})"],
+                    [[e, format(a, spec), f"{k:.4f}", format(bound, spec), format(process, spec)]
+                     for e, (a, k, bound, process) in rows.items()])
+    bench = grid(["corner"] + [heading for _, heading, _ in BENCH] + ["level"],
+                 [[c] + [format(figures[name], spec) for name, _, spec in BENCH] + [level]
+                  for c, (figures, level) in runs.items()])
+    levels = sorted({level for _, level in runs.values()})
+    processes = ", ".join(args.processes.split(",")) if args.processes else "no other corner"
+    commands = "\n".join(f"- ``{command}``" for command in args.command)
+
+    return f""".. generated by benches/production_limits.py from the runs of make production-test; edit the
+   generator, not the page
+
+Production test
+===============
+
+Each part is tested once, at 1.2 V and 27 C, with the surroundings of the benches: the bridge
+driven through 2.5 kohm on each input at a common mode of VDD/2, REF at VDD/2 through 50 ohm, 5 uA
+into IBIAS, 2 pF on OUT, the tester's 1 Gohm and at most 10 pF on TEST, and TM driven through
+1 kohm with 10 ns edges. The limits below hold every part that passes within the specification's
+offset and gain over the whole range of supply (1.08 to 1.32 V) and temperature (-40 to 85 C).
+
+This page is generated by ``benches/production_limits.py`` on commit {revision} from the runs
+(all made by ``make production-test``):
+
+{commands}
+
+The production bench's figures are {" and ".join(levels)}: the core is Magic's extraction where the
+level says so, and the bias, the divider and the test-mode block are schematics. The mismatch and
+process runs are {" and ".join(sorted(LEVELS))}, with {n} fixed-seed samples at each condition (a
+sample keeps its mismatch from one condition to the next).
+
+Sequence
+--------
+
+{sequence}
+
+Power-up waits for the supply current within 0.1 uA and OUT - REF within 10 uV of their final
+values. In test mode TEST - REF must come within 1 uV of its final value, a tenth of the 10 uV that
+the reading may differ from the normal-mode offset. At each bridge point OUT - REF must come within
+20 uV, 0.01% of the 400 mV between the points. Each wait is timed from the edge that starts it, and
+the bench holds every band over the last 5 us of its step. The tester's allotment for step 2 is the
+limit of the project row ``production_settle`` (20 us), which ``signoff run`` holds at every locked
+corner. The bench's figures per corner:
+
+{bench}
+
+With a {READ_MS:g} ms integration for each of the {reads} reads (IDD twice, TEST - REF, and OUT - REF
+at both points) the test takes {total_us / 1000:.2f} ms a part, almost all of it in the reads.
+
+Limits
+------
+
+{limit_table}
+
+A part fails when a read lies outside its limits. The supply current is read in both modes against
+the same limits. Its high limit is the specification's at the typical condition, which is the test
+condition. The low limit, {IDD_SCREEN:.0%} of the least of the {n} samples ({min(idd):.2f} uA),
+screens an open bias or stage 2; the specification sets none. Over the samples IDD reads
+{idd_mean:.2f} uA with a sigma of {idd_sigma:.3f} uA.
+
+Offset
+------
+
+The tester reads TEST - REF, which differs from the part's normal-mode offset by at most 10 uV plus
+5% of it (row ``tm_agreement``, on 800 samples at the extremes of supply and temperature). Each
+extreme's offset is fitted on the test condition's over the samples as a + k Vos. The residual is
+the larger of its largest value and 3 sigma, and the process term is the largest difference between
+the systematic move of the processes of {processes} (mismatch off, from the test condition to the
+extreme) and that of the sampled {args.sampled}. The offset at the test condition may then reach
+{window:.0f} uV, the least of (3000 - abs(a) - residual - process) / k. The reading's limit takes off
+the agreement and the tester's {OFFSET_ACCURACY_UV:g} uV: 0.95 x {window:.0f} - 10 - {OFFSET_ACCURACY_UV:g}
+= {read:.0f} uV.
+
+{rows_table(offset_rows, "uV", ".1f")}
+
+At the test condition the {n} samples read a mean of {offset_mean:.1f} uV and a sigma of
+{offset_sigma:.1f} uV, so the limit lies {read / offset_sigma:.1f} sigma out. The model's random
+offset at tt is 321.8 uV a sigma (``make model`` on commit b92c437, ``doc/model.rst``, extracted
+core). The offset test screens gross faults only: untrimmed mismatch does not reach the limit.
+
+Gain
+----
+
+The gain is the chord of OUT - REF between the bridge points +20 and -20 mV, as the transfer bench
+reads it. Each extreme's gain is fitted on the test condition's as for the offset. The window at
+the test condition, {low:.4f} to {high:.4f} V/V, is the widest whose every gain stays within 9.9 to
+10.1 V/V at every extreme after the residual and the process term. The tester takes
+{tester:.4f} V/V off each side: {GAIN_ACCURACY_PCT:g}% of accuracy, and {CM_ERROR_MV:g} mV of bridge
+common mode against VDD/2 times the largest gain slope of ``doc/characterisation.rst``
+({GAIN_CM_SLOPE_PCT:g}% per 100 mV, ss_cold).
+
+{rows_table(gain_rows, "V/V", ".4f")}
+
+At the test condition the {n} samples read a mean of {gain_mean:.4f} V/V and a sigma of
+{gain_sigma:.4f} V/V, from {min(gain_test):.4f} to {max(gain_test):.4f} V/V, and {outside} of them
+lie outside the limits. The low limit lies {(gain_mean - gain_low) / gain_sigma:.1f} sigma under the
+mean and the high limit {(gain_high - gain_mean) / gain_sigma:.1f} sigma over it. The model's sigma(G)
+at tt is 0.0168 V/V (``make model`` on commit b92c437), and ``doc/gain_spread.rst`` has 0.0176 V/V
+over 200 samples at tt (``make gain-spread`` on commit e661b09, schematic).
+
+The tester
+----------
+
+The limits assume a tester that reads TEST - REF within {OFFSET_ACCURACY_UV:g} uV, IDD within
+{IDD_ACCURACY_UA:g} uA and the gain within {GAIN_ACCURACY_PCT:g}%, each with its own noise over a
+{READ_MS:g} ms integration, and sets the bridge's common mode within {CM_ERROR_MV:g} mV of VDD/2.
+These figures are assumptions, not measurements; a tester that does worse narrows the limits by the
+difference.
+"""
+
+
+def reflow(text):
+    """Each plain paragraph refilled to 100 columns; tables, lists, headings and comments kept."""
+    blocks = []
+    for block in text.split("\n\n"):
+        lines = block.split("\n")
+        plain = not any(line.startswith(("=", "-", "..", " ")) or set(line) <= {"=", "-"} for line in lines)
+        blocks.append(textwrap.fill(" ".join(lines), 100, break_on_hyphens=False) if plain else block)
+    return "\n\n".join(blocks)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("production_run", type=Path, help="the production bench at the corners")
+    parser.add_argument("--powerup", type=Path, required=True, help="the power-up bench at the same corners")
+    parser.add_argument("runs", type=Path, nargs="+", help="the mismatch and process runs")
+    parser.add_argument("--corners", required=True, help="the production bench's corners")
+    parser.add_argument("--sampled", required=True, help="the corner of the mismatch samples")
+    parser.add_argument("--test", required=True, help="the test condition's folder suffix")
+    parser.add_argument("--extremes", required=True, help="the extremes' folder suffixes, with commas")
+    parser.add_argument("--processes", default="", help="corners whose systematic moves widen the guard")
+    parser.add_argument("--samples", type=int, required=True)
+    parser.add_argument("--command", action="append", required=True, help="a command that made a run")
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.samples < 3:
+            raise FigureError("a fit with a residual needs at least 3 samples")
+        runs = bench_runs(args.production_run, args.powerup, args.corners.split(","))
+        LEVELS.clear()
+        result, idd = limits(args.runs, args)
+        text = page(runs, result, idd, args, commit())
+    except (FigureError, OSError) as error:
+        print(f"production_limits: {error}", file=sys.stderr)
+        return 1
+
+    args.out.write_text(reflow(text))
+    print(f"{len(runs)} corners and {args.samples} samples; wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -99,6 +99,14 @@ are beside the arrays and CT is a row of four MIM units below them.
   extracted core.
 - The half-circuit stage 2 against a conventional one on the same bench: `doc/technique.rst`, a
   reduction of the systematic offset of 86.4% (ff_hot) to 98.7%, on the schematic.
+- The datasheet's benches outside CI (rejection, common-mode range, swing, settling, the follower
+  against the capacitance on TEST, supply current in each mode): `doc/characterisation.rst`, from
+  `make characterise` on the extracted core.
+- The production test: `doc/production_test.rst`, the tester's sequence from power-up (supply
+  current, the offset read at TEST in test mode, the gain at two bridge points in normal mode), its
+  waits from `benches/production.sp` at every corner, and limits guard-banded from 100 fixed-seed
+  mismatch samples at the test condition and at the range's extremes, from `make production-test`.
+  CI holds the wait before the offset read to the project row `production_settle`.
 - Design review and what closes each finding: `doc/design_review.rst`; design failures:
   `doc/failures.rst`.
 
@@ -117,6 +125,8 @@ make gain-groups       # 100 samples with one group of devices mismatched at a t
 make crossings         # each block's shortest bench at the crossings; writes doc/crossings.rst
 make technique         # the half-circuit stage 2 against a conventional one; writes doc/technique.rst
 make noise-devices     # the input noise by device group, on the schematic
+make characterise      # the datasheet's benches at every locked corner; writes doc/characterisation.rst
+make production-test   # the production bench and the limits' mismatch runs; writes doc/production_test.rst
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
