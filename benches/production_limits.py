@@ -239,13 +239,17 @@ Sequence
 
 {sequence}
 
-Power-up waits for the supply current within 0.1 uA and OUT - REF within 10 uV of their final
-values. In test mode TEST - REF must come within 1 uV of its final value, a tenth of the 10 uV that
-the reading may differ from the normal-mode offset. At each bridge point OUT - REF must come within
-20 uV, 0.01% of the 400 mV between the points. Each wait is timed from the edge that starts it, and
-the bench holds every band over the last 5 us of its step. The tester's allotment for step 2 is the
-limit of the project row ``production_settle`` (20 us), which ``signoff run`` holds at every locked
-corner. The bench's figures per corner:
+The waits come from two benches. ``benches/powerup.sp`` ramps the supply, the bridge's supply and
+REF from 0 in 10 us and times, from the end of the ramp, the supply current into a band of 0.1 uA
+and OUT - REF into 10 uV (1 uV at the input) about their final values. The bias filter's 100 kohm
+into the gates of every tail and sink sets this wait. ``benches/production.sp`` starts settled, as
+the part is once that wait is over, and times each later wait from the edge that starts it. After TM
+rises TEST - REF must come within 1 uV of its final value, a tenth of the 10 uV that the reading may
+differ from the normal-mode offset. After TM falls OUT - REF must come within 10 uV, and at each
+bridge point within 20 uV, 0.01% of the 400 mV between the points. Every read is taken against the
+tester's REF source. Both benches check that each band still holds at the end of its step. The
+tester's allotment for step 2 is the limit of the project row ``production_settle`` (20 us), which
+``signoff run`` holds at every locked corner. The benches' figures per corner:
 
 {bench}
 
@@ -261,7 +265,9 @@ A part fails when a read lies outside its limits. The supply current is read in 
 the same limits. Its high limit is the specification's at the typical condition, which is the test
 condition. The low limit, {IDD_SCREEN:.0%} of the least of the {n} samples ({min(idd):.2f} uA),
 screens an open bias or stage 2; the specification sets none. Over the samples IDD reads
-{idd_mean:.2f} uA with a sigma of {idd_sigma:.3f} uA.
+{idd_mean:.2f} uA with a sigma of {idd_sigma:.3f} uA. The samples come from the supply bench, which
+reads 35 to 39 us after its 1 us ramp, before the bias filter has settled, so they lie a little above
+the settled current that the power-up bench reads.
 
 Offset
 ------
@@ -286,8 +292,8 @@ core). The offset test screens gross faults only: untrimmed mismatch does not re
 Gain
 ----
 
-The gain is the chord of OUT - REF between the bridge points +20 and -20 mV, as the transfer bench
-reads it. Each extreme's gain is fitted on the test condition's as for the offset. The window at
+The gain is the chord of OUT, read against the tester's REF source, between the bridge points +20
+and -20 mV, as the transfer bench reads it. Each extreme's gain is fitted on the test condition's as for the offset. The window at
 the test condition, {low:.4f} to {high:.4f} V/V, is the widest whose every gain stays within 9.9 to
 10.1 V/V at every extreme after the residual and the process term. The tester takes
 {tester:.4f} V/V off each side: {GAIN_ACCURACY_PCT:g}% of accuracy, and {CM_ERROR_MV:g} mV of bridge

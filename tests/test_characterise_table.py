@@ -124,3 +124,12 @@ def test_truncated_log_fails(tmp_path):
     log = tmp_path / "corners" / "spec" / "production" / "tt" / "run.log"
     log.write_text(log.read_text()[:40])
     assert run(tmp_path)[0] == 1
+
+
+def test_last_section_carries_the_supply_current_table(tmp_path):
+    make_runs(tmp_path)
+    code, out = run(tmp_path)
+    assert code == 0
+    last = out.read_text().split("Supply current in each mode")[-1]
+    assert "normal (uA)" in last and "test (uA)" in last
+    assert [line[:4] for line in rows(last, "tt")] == [["tt", "105.21", "105.20", "1.22"]]
