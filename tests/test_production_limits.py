@@ -148,7 +148,7 @@ def test_schematic_sample_is_named(tmp_path):
     cells.write_text(cases.SCHEMATIC)
     code, out = run(tmp_path)
     assert code == 0
-    assert "process runs are extracted and schematic" in " ".join(out.read_text().split())
+    assert "(mismatch off) are extracted and schematic" in " ".join(out.read_text().split())
 
 
 def test_missing_sample_cells_fails(tmp_path):
