@@ -186,6 +186,8 @@ def page(runs, result, idd, args, revision):
                       + math.erfc((gain_high - gain_mean) / gain_sigma / math.sqrt(2)))
 
     worst = {name: max(runs[c][0][name] for c in runs) for name in ALLOTTED_US}
+    gaps = {c: abs(f["test_ref_uv"] - f["out_ref_normal_uv"] / f["gain_vv"]) for c, (f, _) in runs.items()}
+    agreement, agreement_tt = max(gaps.values()), gaps.get(args.sampled, max(gaps.values()))
     reads = 5
     total_us = sum(ALLOTTED_US.values()) + reads * 1000 * READ_MS
     sequence = grid(["step", "TM", "bridge", "read", "wait before the read (us)", "worst of the bench (us)"], [
@@ -275,7 +277,10 @@ Offset
 ------
 
 The tester reads TEST - REF, which differs from the part's normal-mode offset by at most 10 uV plus
-5% of it (row ``tm_agreement``, on 800 samples at the extremes of supply and temperature). Each
+5% of it (row ``tm_agreement``, on 800 samples at the extremes of supply and temperature). The
+row's conditions do not include the test condition, so the production bench checks it without
+mismatch, and TEST - REF lies within {agreement:.2f} uV of (OUT - REF) / G at balance at every corner,
+{agreement_tt:.2f} uV at tt (1.2 V, 27 C). Each
 extreme's offset is fitted on the test condition's over the samples as a + k Vos, and the table
 gives a, the fit's move from the test condition at a zero offset. The residual is
 the larger of its largest value and 3 sigma, and the process term is the largest difference between
