@@ -167,10 +167,11 @@ for 10 pF or less and the follower's row asks for 50 deg or more.
 Supply current in each mode
 ---------------------------
 
-``benches/production.sp``, bridge balanced, read from its transient after power-up: the VDD pin
-plus the 5 uA into IBIAS, averaged over the 5 us before TM rises (normal mode) and the 5 us before
-it falls again (test mode). The TM pin current is drawn from the TM driver by the weak pull-down and
-is not part of the supply current.
+``benches/production.sp``, bridge balanced, read from its transient, which starts settled: the VDD
+pin plus the 5 uA into IBIAS, averaged over the microsecond before TM rises (normal mode) and the
+5 us before it falls again (test mode). The TM pin current is drawn from the TM driver by the weak
+pull-down and is not part of the supply current. ``doc/production_test.rst`` has the current after
+power-up.
 
 {table(runs, "production", corners)}
 """
