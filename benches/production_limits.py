@@ -35,7 +35,8 @@ BENCH = [("power_wait_us", "power-up (us)", ".2f"), ("test_wait_us", "TM rise (u
          ("normal_wait_us", "TM fall (us)", ".2f"), ("point_high_wait_us", "+20 mV (us)", ".2f"),
          ("point_low_wait_us", "-20 mV (us)", ".2f"), ("test_ref_uv", "TEST - REF (uV)", ".2f"),
          ("out_ref_normal_uv", "OUT - REF (uV)", ".1f"), ("gain_vv", "gain (V/V)", ".4f"),
-         ("idd_normal_ua", "IDD normal (uA)", ".2f"), ("idd_test_ua", "IDD test (uA)", ".2f")]
+         ("idd_ua", "IDD power-up (uA)", ".2f"), ("idd_normal_ua", "IDD normal (uA)", ".2f"),
+         ("idd_test_ua", "IDD test (uA)", ".2f")]
 # each wait the tester allots, and the bench figure that it must cover at every corner
 ALLOTTED_US = {"power_wait_us": 150.0, "test_wait_us": 20.0, "normal_wait_us": 20.0,
                "point_high_wait_us": 50.0, "point_low_wait_us": 50.0}
