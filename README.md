@@ -112,6 +112,14 @@ are beside the arrays and CT is a row of four MIM units below them.
   in 50 us. After the bridge is driven to +-100 mV for 30 us, OUT returns within 2 mV in 4.3 us from
   VDD and 22 us from VSS in gain 10 (ff_hot), and within 1 us in the follower. No run ends at a
   rail or away from the mode's gain. The slow cases are those that start with OUT at VSS.
+- The datasheet's benches outside CI (rejection, common-mode range, swing, settling, the follower
+  against the capacitance on TEST, supply current in each mode): `doc/characterisation.rst`, from
+  `make characterise` on the extracted core.
+- The production test: `doc/production_test.rst`, the tester's sequence from power-up (supply
+  current, the offset read at TEST in test mode, the gain at two bridge points in normal mode), its
+  waits from `benches/production.sp` at every corner, and limits guard-banded from 100 fixed-seed
+  mismatch samples at the test condition and at the range's extremes, from `make production-test`.
+  CI holds the wait before the offset read to the project row `production_settle`.
 - Design review and what closes each finding: `doc/design_review.rst`; design failures:
   `doc/failures.rst`.
 
@@ -222,6 +230,8 @@ make plots             # doc/*.png: transfer error, loop gain, noise density, mi
 make plot-loop-gain    # one of them alone (plot-transfer-error, plot-noise-density, plot-mismatch-histograms)
 make ref-loop          # the minor loop through REF's source and the divider, FB held, on the schematic
 make recovery          # start-up from supply ramps and from the rails, overload recovery, extracted core
+make characterise      # the datasheet's benches at every locked corner; writes doc/characterisation.rst
+make production-test   # the production bench and the limits' mismatch runs; writes doc/production_test.rst
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
