@@ -31,6 +31,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: tools layout
 test: layout unit rules
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	@test -s signoff/pending || echo "  none"
 	signoff run signoff/core.toml
 	signoff run $(CONFIG)
 

@@ -40,7 +40,7 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        in normal mode
      - row pm_follower with TEST at 1 Gohm and 10 pF: 88.4, 90.5, 92.4, 80.6, 80.8 deg. The sweep
        of TEST's capacitance from 0 to 20 pF (``benches/test_load.sp``, ``make characterise``,
-       ``doc/characterisation.rst``) reads 70.8 deg at 20 pF at ff_cold, the least
+       ``doc/characterisation.rst``, generated on commit ab8a24f) reads 70.8 deg at 20 pF at ff_cold, the least
    * - R3
      - input devices leave saturation hot at low supply
      - VDS(Uin) = VDD/2 - VSG(Up) + VGS(Uin) falls to 0.12 V at 85 C, 1.08 V with a load near

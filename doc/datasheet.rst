@@ -1,0 +1,516 @@
+Yelta bridge instrumentation amplifier
+======================================
+
+Yelta amplifies the differential output of a resistive pressure-sensor bridge by 10 V/V about a
+reference at half the supply, in IHP SG13G2 with sg13_lv devices only. It runs from 1.08 to 1.32 V
+over -40 to 85 C and holds its input offset without trim or chopping. The input stage is a
+differential difference amplifier (DDA). Pair A takes the bridge, pair B takes the feedback tap
+against REF, and both pairs share one PMOS mirror load. The second stage is a half-circuit of the
+input stage: eight copies of the O1 side's load (MP5), input device (MN8, its gate at REF) and
+tail unit (MN7), so its devices see the stack, current density and drain voltages of the O1 side, and the channel-length residue
+that offsets a conventional two-stage amplifier cancels. The gain is set by an on-chip divider of
+rppd units, R2 = 9.033 R1, and the DDA's two pairs. A static pin, TM, turns the amplifier into a
+unity follower and routes its output to TEST, so a tester reads the input offset directly.
+
+Design
+------
+
+::
+
+    bridge  INP ──┐          ┌──────────── yelta_core ───────────────┐
+    2.5 k   INN ──┤ pair A ──┤ PMOS mirror    half-circuit stage 2    ├── OUT ─┬─ 2 pF (ADC)
+    REF ──────────┤ pair B ──┤ D1 (diode), O1 ─> 8 x (MP5, MN8, MN7)  │        ├─ R2 ─┐ TAP
+           FB ────┘          │ tails MTA, MTB   RZ + CC, CT by TM     │        │      └─ R1 ─ REF
+                             └───────────────────────────────────────┘        └─ TG_X ─ TEST
+    yelta_bias: IBIAS ─> NB (tails and sinks)
+    yelta_testmode: FB = TAP at TM = 0 (TG_N), FB = OUT at TM = 1 (TG_T); TEST = OUT at TM = 1 (TG_X)
+
+====================  ===================================================================================
+block                 contents
+====================  ===================================================================================
+``yelta_bias``        IBIAS into a diode of one tail unit (two 30/10 um in series), NB through a 100
+                      kohm and 2 pF filter to the tails and the stage-2 sinks
+``yelta_dda``         pairs A and B (100/8 um units, weak inversion), PMOS mirror (60/6 um), two tails of
+                      series-stacked units
+``yelta_stage2``      eight half-circuit copies of the O1 side, Miller RZ and CC (4.5 pF), CT (18 pF)
+                      switched beside CC in test mode
+``yelta_divider``     R1 and R2 of rppd units (2.4/180 um), 195 kohm in all
+``yelta_testmode``    TM's weak pull-down, two inverters and the transmission gates TG_N, TG_T and TG_X
+====================  ===================================================================================
+
+The core (``yelta_core``: the DDA and stage 2) is drawn by ``layout/core.py``. It measures 245.2 by
+390.5 um (95,770 um2), with DRC clean on the kit's KLayout deck and LVS matched by netgen against
+Magic's extraction (``signoff run signoff/core.toml``, run [ci]).
+
+.. image:: core_layout.png
+   :alt: yelta_core layout
+
+There is no logic in Yelta. TM is decoded by two inverters, so the IP has no digital block, no
+digital flow and no logic fault.
+
+Pins
+----
+
+=======  ======================  =========================================================================
+pin      level                   function
+=======  ======================  =========================================================================
+VDD      1.08 to 1.32 V          supply
+VSS      0 V                     ground
+INP      VDD/2 +- 10 mV          bridge output, 2.5 kohm source (5 kohm arms)
+INN      VDD/2 +- 10 mV          bridge output, 2.5 kohm source
+REF      VDD/2                   output reference, the divider's foot and the reference gates of pair B
+                                 and MN8; driven from a low impedance (50 ohm in every bench)
+IBIAS    about 0.4 V             5 uA pushed into an NMOS diode
+TM       0 or VDD, static        0 selects gain 10, VDD the unity follower with OUT on TEST; pulled
+                                 down inside (1.2 uA at VDD, tt), so an open pin selects gain 10
+OUT      REF +- 200 mV           amplifier output; drives 2 pF and the on-chip divider
+TEST     REF + offset            the follower's output in test mode, open in normal mode; load 1 Gohm or
+                                 more, 10 pF or less
+=======  ======================  =========================================================================
+
+In normal mode OUT - REF = 10 (V(INP) - V(INN) + Vos). In test mode, with the bridge balanced,
+TEST - REF = Vos.
+
+Conditions and levels
+---------------------
+
+Unless a table says otherwise, every figure is taken with the bridge's 2.5 kohm sources at a common
+mode of VDD/2, REF at VDD/2 through 50 ohm, 5 uA into IBIAS, 2 pF on OUT and the tester's 1 Gohm on
+TEST. The five corners are the specification's: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), fs_hot
+(fast NMOS with slow PMOS, 1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
+
+Each figure is marked with its level. *Extracted* figures simulate the core from Magic's extraction,
+with wiring capacitance, and the bias, divider and test-mode blocks on their schematics. *Schematic*
+figures simulate every block from its schematic with junction areas and estimated wire loads.
+*Model* figures come from ``model/yelta_model.py`` with parameters from block benches at the same
+corner. Each figure names its run by the key of the table of runs at the end of this page.
+
+Electrical characteristics
+--------------------------
+
+The rows of the specification, worst over the five corners and, where a row asks, over fixed-seed
+mismatch samples. Runs [ci] and [model].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 8 16 10 8
+
+   * - parameter
+     - limit
+     - figure
+     - unit
+     - where
+     - level
+     - run
+   * - systematic input offset, mismatch off
+     - at most 50
+     - 14.4
+     - uV
+     - ff_hot
+     - extracted
+     - [ci]
+   * - offset yield within +-3 mV, 1.08 V, -40 and 85 C
+     - at least 95%
+     - 100%
+     - share
+     - 200 samples
+     - extracted
+     - [ci]
+   * - offset yield within +-2 mV (stretch)
+     - at least 95%
+     - 100%
+     - share
+     - 200 samples
+     - extracted
+     - [ci]
+   * - closed-loop gain, mismatch off
+     - 9.9 to 10.1
+     - 9.974
+     - V/V
+     - fs_hot
+     - extracted
+     - [ci]
+   * - closed-loop gain, mean +- 3 sigma of 200 samples
+     - 9.9 to 10.1
+     - 9.927 to 10.074
+     - V/V
+     - ff_cold
+     - extracted
+     - [ci]
+   * - phase margin, unity follower, TEST loaded by 10 pF
+     - at least 50
+     - 80.6
+     - deg
+     - ff_cold
+     - extracted
+     - [ci]
+   * - phase margin, gain 10
+     - at least 55
+     - 64.9
+     - deg
+     - ff_cold
+     - extracted
+     - [ci]
+   * - offset read at TEST against the normal-mode offset, ratio to 10 uV + 5%
+     - at most 1
+     - 0.21
+     - ratio
+     - 800 samples
+     - extracted
+     - [ci]
+   * - input noise at 10 kHz, bridge excluded
+     - at most 50
+     - 38.4
+     - nV/rtHz
+     - tt
+     - extracted
+     - [ci]
+   * - supply current
+     - at most 200
+     - 106.0
+     - uA
+     - tt
+     - extracted
+     - [ci]
+   * - open-loop gain
+     - at least 60
+     - 70.0
+     - dB
+     - ss_cold
+     - extracted
+     - [ci]
+   * - transfer error, -20 to +20 mV, tt
+     - at most 2
+     - 0.42
+     - mV
+     - tt
+     - extracted
+     - [ci]
+   * - settled error after power-up and steps
+     - at most 2
+     - 0.43
+     - mV
+     - ff_hot
+     - extracted
+     - [ci]
+   * - closed-loop bandwidth, slow, 85 C (stretch)
+     - at least 300
+     - 393
+     - kHz
+     - ss at 85 C
+     - extracted
+     - [ci]
+   * - model against transistors, closed-loop gain
+     - at most 0.2
+     - 0.0011
+     - %
+     - ff_cold
+     - model, extracted
+     - [model]
+
+Figures by corner
+-----------------
+
+Without mismatch, except the random offset's sigma, which the model projects from the kit's
+mismatch. Each row names its level and run.
+
+==================================  =======  =======  =======  =======  =======  =========  =======
+figure                              tt       ss_cold  fs_hot   ff_cold  ff_hot   level      run
+==================================  =======  =======  =======  =======  =======  =========  =======
+systematic input offset (uV)        1.7      6.7      7.3      1.5      14.4     extracted  [ci]
+closed-loop gain (V/V)              9.995    10.004   9.974    10.009   9.983    extracted  [model]
+open-loop gain (dB)                 68.2     70.0     65.9     71.2     66.7     extracted  [ci]
+first-stage gain A1 (V/V)           20.6     22.6     16.7     27.2     19.4     extracted  [ci]
+-3 dB bandwidth (kHz)               525      593      378      831      496      model      [model]
+random offset, sigma (uV)           322      316      328      314      328      model      [model]
+input noise at 10 kHz (nV/rtHz)     38.4     32.2     45.6     29.9     44.0     model      [model]
+phase margin, follower (deg)        88.4     90.5     92.4     80.6     80.8     extracted  [ci]
+phase margin, gain 10 (deg)         72.7     72.5     75.0     68.4     72.3     model      [model]
+==================================  =======  =======  =======  =======  =======  =========  =======
+
+The model's phase margin in gain 10 reads 2.8 deg above the loop bench's on transistors at tt and
+3.5 deg above it at ff_cold (69.9 and 64.9 deg, extracted, run [plots]). The model's loop is the
+open-loop gain measured against pair B's input with the loop closed at DC, times the divider's
+feedback factor with the pole at pair B's gate; the cause of the difference has not been traced.
+The model's closed-loop gain agrees with the transistor channel within 0.0011% at every corner
+(``doc/model.rst``).
+
+Transfer and linearity
+----------------------
+
+.. image:: transfer_error.png
+   :alt: OUT - REF - 10 Vin against the bridge input at the five corners
+
+The error OUT - REF - 10 Vin over the bridge's +-20 mV, in 0.5 mV steps, is 0.42 mV at most at tt
+and 0.75 mV at most at fs_hot, where the gain is lowest (extracted, run [plots]). Most of it is the
+gain's own error. The deviation from the best straight line over +-20 mV, in 0.05 mV steps, is
+0.16 to 0.32 mV, or 0.08 to 0.16% of the 200 mV full scale (model, run [model]). The same figure on
+the transistor channel's 5 mV steps is 0.09 to 0.21 mV (extracted, run [model]).
+
+=======  ==========================  ============================  ==============================
+corner   line deviation, model (mV)  line deviation, channel (mV)  worst error, model (mV)
+=======  ==========================  ============================  ==============================
+tt       0.242                       0.162                         0.492
+ss_cold  0.321                       0.208                         0.612
+fs_hot   0.192                       0.117                         0.783
+ff_cold  0.220                       0.147                         0.388
+ff_hot   0.161                       0.091                         0.707
+=======  ==========================  ============================  ==============================
+
+The channel's column is extracted, on the transfer bench's 5 mV steps; the other two are model. All
+three are run [model].
+
+Offset and gain over mismatch
+-----------------------------
+
+.. image:: mismatch_histograms.png
+   :alt: input offset and closed-loop gain over 200 mismatch samples
+
+Over 200 fixed-seed mismatch samples at tt and 1.08 V the input offset has a sigma of 311 uV at
+-40 C and 325 uV at 85 C, and the extremes are -1,059 and +871 uV (extracted, run [plots]). The
+model projects a sigma of 315 and 329 uV at these conditions, so under 1e-6 ppm of parts fall
+outside +-3 mV and 0.0012 ppm outside +-2 mV (model, run [model]). Every one of the 200 samples lies
+within +-2 mV.
+
+The closed-loop gain over 200 samples at tt has a mean of 9.9937 and a sigma of 0.0180 V/V, from
+9.937 to 10.042 (extracted, run [plots]). Its mean +- 3 sigma lies within 9.927 to 10.074 V/V at
+every corner (extracted, run [ci]).
+
+=======  ======================  ===========================  ==============================
+corner   sigma(G), model (V/V)   outside +-1%, model (ppm)    sigma(G), 200 samples (V/V)
+=======  ======================  ===========================  ==============================
+tt       0.0168                  0.0084                       0.0176
+ss_cold  0.0202                  1.1                          0.0214
+fs_hot   0.0146                  0.18                         0.0152
+ff_cold  0.0205                  4.5                          0.0218
+ff_hot   0.0146                  0.0063                       0.0152
+=======  ======================  ===========================  ==============================
+
+The model's figures are run [model]; the samples' sigma is schematic, run [gain-spread].
+
+Noise
+-----
+
+.. image:: noise_density.png
+   :alt: input noise density from 0.1 Hz to 1 MHz at tt
+
+The input-referred noise at tt, with the bridge noiseless, is 38.4 nV/rtHz at 10 kHz, 4.49 uV rms
+from 0.1 to 10 Hz and 34.5 uV rms from 0.1 Hz to 1 MHz (extracted, run [plots]). The bridge's own
+2.5 kohm at each input adds 9.1 nV/rtHz, and the two bands then read 4.49 and 35.7 uV rms. The
+mirror load sets the largest share at 10 kHz (26.6 nV/rtHz), then the divider (17.0) and each input
+pair (15.4) (schematic, run [noise-devices]). At the other corners the noise at 10 kHz is 29.9 to
+45.6 nV/rtHz (model, run [model], in the table above).
+
+Stability
+---------
+
+.. image:: loop_gain.png
+   :alt: loop gain in gain 10 and as a follower at tt and ff_cold
+
+The loop is broken at FB, pair B's gate, with two injections. At tt the phase margin is 69.9 deg at
+346 kHz in gain 10 and 88.4 deg at 931 kHz as a follower; at ff_cold, the least, 64.9 deg at 490 kHz
+and 80.7 deg at 1,405 kHz (extracted, run [plots]). The compensation is RZ with CC = 4.5 pF in gain
+10, and CT = 18 pF switched beside CC in test mode, so the follower holds its margin with the
+tester's capacitance on TEST.
+
+With REF fed through 50 ohm, the loop broken at FB reads negative at DC at ff_cold. The divider's
+current moves REF through the source resistance, and pair B's reference gate carries REF to OUT as
+positive feedback. This REF loop has a gain of 0.66 at tt and 1.04 at ff_cold with FB held
+(schematic, run [ref-loop]). It acts only while FB is held. In the closed loop pair B sees TAP - REF,
+which the divider fixes whatever REF's source, and the Nyquist curve of T encircles -1 once
+counterclockwise, as a stable loop with one open-loop pole in the right half plane requires
+(extracted, run [plots]). With REF at its source the same break reads +361 at DC and the margins
+move by 0.2 deg at most.
+
+The source resistance of REF enters the gain as (1 + R_REF / (R1 + R2)), with R1 + R2 = 195 kohm:
+50 ohm raises the gain by 0.026%, and 1 kohm would raise it by 0.51% (model).
+
+Phase margin as a follower against the capacitance on TEST (the tester's 1 Gohm beside it):
+
+=======  =====  ====  =====  =====  =====  =========  ==============
+corner   0 pF   5 pF  10 pF  15 pF  20 pF  level      run
+=======  =====  ====  =====  =====  =====  =========  ==============
+tt       96.3   92.4  88.4   84.5   80.9   extracted  [characterise]
+ss_cold  105.5  98.1  90.5   85.3   81.8   extracted  [characterise]
+fs_hot   98.5   95.5  92.4   89.4   86.4   extracted  [characterise]
+ff_cold  92.4   86.5  80.6   75.3   70.8   extracted  [characterise]
+ff_hot   88.2   84.4  80.8   77.2   73.9   extracted  [characterise]
+=======  =====  ====  =====  =====  =====  =========  ==============
+
+The figures are in degrees. TEST is rated for 10 pF or less, where the least margin is 80.6 deg
+(ff_cold), and 20 pF still leaves 70.8 deg.
+
+Start-up and recovery
+---------------------
+
+After supply ramps of 1 us and 100 us, OUT is within 0.55 mV of the mode's gain 50 us after the
+ramp, with 10 mV at the bridge, in both modes at ff_cold, ss_cold and ff_hot. OUT and O1 released
+from every pair of rails return within 2.8 mV in 20 us and 0.31 mV in 50 us. After the bridge is driven to +-100 mV for
+30 us, OUT returns within 2 mV in 4.3 us from VDD and in 22 us from VSS in gain 10 (ff_hot), and
+within 1 us as a follower. No run ends at a rail. Extracted, run [recovery].
+
+Common-mode and supply rejection
+--------------------------------
+
+Input-referred, in normal mode, with REF held by its own source. The common mode is applied by
+lifting the bridge at its foot, and DC is read at 0.1 Hz.
+
+=======  ============  ===============  ============  ===============  =========  ==============
+corner   CMRR DC (dB)  CMRR 1 kHz (dB)  PSRR DC (dB)  PSRR 1 kHz (dB)  level      run
+=======  ============  ===============  ============  ===============  =========  ==============
+tt       70.3          70.2             80.8          58.1             extracted  [characterise]
+ss_cold  70.1          70.1             78.8          59.0             extracted  [characterise]
+fs_hot   68.3          68.3             77.3          55.7             extracted  [characterise]
+ff_cold  73.3          73.3             88.9          61.3             extracted  [characterise]
+ff_hot   70.8          70.8             91.9          57.7             extracted  [characterise]
+=======  ============  ===============  ============  ===============  =========  ==============
+
+Over 50 fixed-seed mismatch samples at tt the CMRR is at least 68.9 dB at DC and at 1 kHz (mean
+70.4 dB, sigma 0.70 dB), and the PSRR at least 79.3 dB at DC (mean 80.9 dB) and 58.1 dB at 1 kHz
+(extracted, run [characterise]). The samples spread little about the corner's figure, so the
+rejection is set by systematic terms rather than by mismatch.
+
+Input common-mode range
+-----------------------
+
+The bridge's common mode is swept in 10 mV steps in normal mode, with the gain read from -10 to
++10 mV at each step. The gain bound is where the gain stays within 9.9 to 10.1 V/V, the offset
+bound where the offset stays within 50 uV of its value at VDD/2. Pair B's common mode stays at
+REF, so the two pairs' operating points part as the bridge's common mode leaves VDD/2, and the gain
+moves by 1.0 to 1.4% per 100 mV. A ratiometric bridge holds its common mode at VDD/2, which lies
+inside every range.
+
+=======  ==========  ===============  =================  =====================  =========  ==============
+corner   VDD/2 (mV)  gain bound (mV)  offset bound (mV)  gain slope (%/100 mV)  level      run
+=======  ==========  ===============  =================  =====================  =========  ==============
+tt       600         530 to 690       440 to 760         1.19                   extracted  [characterise]
+ss_cold  540         480 to 610       410 to 700         1.40                   extracted  [characterise]
+fs_hot   540         480 to 650       420 to 630         1.22                   extracted  [characterise]
+ff_cold  660         570 to 750       440 to 880         1.02                   extracted  [characterise]
+ff_hot   660         580 to 770       490 to 820         1.01                   extracted  [characterise]
+=======  ==========  ===============  =================  =====================  =========  ==============
+
+The offset moves 22 to 38 uV per 100 mV of common mode about VDD/2.
+
+Output swing
+------------
+
+OUT - REF with the bridge swept to +-80 mV in normal mode. The gain bound is where the incremental
+gain stays within 1% of 10 V/V, the error bound where abs(OUT - REF - 10 Vin) stays within 2 mV.
+The bridge's full scale needs +-200 mV.
+
+=======  ================  =================  =========  ==============
+corner   gain bound (mV)   error bound (mV)   level      run
+=======  ================  =================  =========  ==============
+tt       -410 to 359       -458 to 403        extracted  [characterise]
+ss_cold  -391 to 329       -443 to 383        extracted  [characterise]
+fs_hot   -294 to 274       -343 to 323        extracted  [characterise]
+ff_cold  -521 to 424       -578 to 478        extracted  [characterise]
+ff_hot   -429 to 388       -463 to 403        extracted  [characterise]
+=======  ================  =================  =========  ==============
+
+Settling
+--------
+
+The bridge steps from balance to +20 mV and then to -20 mV with 10 ns edges, into the 2 pF load.
+The time runs from the start of each edge until OUT - REF stays within 0.1% of the step about its
+final value.
+
+=======  ==================  ====================  =========  ==============
+corner   0 to +20 mV (us)    +20 to -20 mV (us)    level      run
+=======  ==================  ====================  =========  ==============
+tt       1.56                4.49                  extracted  [characterise]
+ss_cold  1.28                1.83                  extracted  [characterise]
+fs_hot   2.63                9.51                  extracted  [characterise]
+ff_cold  1.44                3.55                  extracted  [characterise]
+ff_hot   1.62                10.54                 extracted  [characterise]
+=======  ==================  ====================  =========  ==============
+
+The falling 400 mV step settles slowest hot (9.5 us at fs_hot and 10.5 us at ff_hot). Its slow
+part has not been traced. An ADC that samples 11 us or more after a full-scale step sees the 0.1%
+band at every corner.
+
+Supply current
+--------------
+
+The VDD pin plus the 5 uA into IBIAS, bridge balanced and settled. The weak pull-down draws the TM
+pin's current from the TM driver in test mode, outside the supply current.
+
+=======  ===========  =========  =================  =========  ============
+corner   normal (uA)  test (uA)  TM pin, test (uA)  level      run
+=======  ===========  =========  =================  =========  ============
+tt       105.2        105.2      1.22               extracted  [production]
+ss_cold  102.3        102.3      1.11               extracted  [production]
+fs_hot   105.1        105.1      0.82               extracted  [production]
+ff_cold  105.9        105.9      2.26               extracted  [production]
+ff_hot   106.7        106.6      1.30               extracted  [production]
+=======  ===========  =========  =================  =========  ============
+
+The supply row reads 106.0 uA at tt (extracted, run [ci]), 35 to 39 us after a 1 us supply ramp,
+before the bias filter has settled. After power-up the supply current settles within 0.1 uA in 60
+to 81 us (extracted, run [production]).
+
+Half-circuit stage 2 against a conventional stage 2
+---------------------------------------------------
+
+The same channel with a conventional stage 2 (MP5 at the load's current density and a sink sized by
+the mirror ratio, with no MN8) reads a systematic offset of 95 to 175 uV. The half-circuit stage 2
+reads 1.3 to 15.0 uV, a reduction of 86.4% at ff_hot to 98.7% at ff_cold (schematic, run
+[technique], ``doc/technique.rst``).
+
+=======  =================  =================  =============
+corner   half-circuit (uV)  conventional (uV)  reduction (%)
+=======  =================  =================  =============
+tt       -1.9               -136.0             98.6
+ss_cold  -6.7               -175.3             96.2
+fs_hot   -7.5               -141.2             94.7
+ff_cold  1.3                -95.3              98.7
+ff_hot   -15.0              -110.5             86.4
+=======  =================  =================  =============
+
+Production test
+---------------
+
+Each part is tested once at 1.2 V and 27 C, with the surroundings of the benches and TM driven
+through 1 kohm with 10 ns edges. The limits hold every part that passes within the specification's
+offset and gain over the whole range of supply and temperature. ``doc/production_test.rst`` gives
+the guard bands and the tester's assumed accuracy (run [production]).
+
+==============  ====  ========  ===============  ===========  ==================
+step            TM    bridge    read             wait (us)    limits
+==============  ====  ========  ===============  ===========  ==================
+power up        0     balanced  IDD              150          94.8 to 199.0 uA
+test mode       VDD   balanced  TEST - REF, IDD  20           +-2742 uV
+normal mode     0     balanced  none             20
+first point     0     +20 mV    OUT - REF        50           gain 9.9297 to
+second point    0     -20 mV    OUT - REF        50           10.0512 V/V
+==============  ====  ========  ===============  ===========  ==================
+
+The gain is (OUT(+20 mV) - OUT(-20 mV)) / 40 mV. The benches' longest waits are 80.9 us after
+power-up, 3.02 us after TM rises and 18.2 us at a bridge point (extracted, run [production]), and
+CI holds the wait after TM rises to 20 us at every corner (project row ``production_settle``). With
+a 1 ms integration for each of the five reads the test takes 5.3 ms a part.
+
+Runs
+----
+
+=================  ==========================================================================  ==========
+key                run                                                                         level
+=================  ==========================================================================  ==========
+[ci]               ``bash .ci/run`` on a clean clone of commit 2695ce3: ``signoff run``         extracted
+                   on ``signoff/yelta.toml`` and ``signoff/core.toml``
+[model]            ``make model`` on commit b92c437 (``doc/model.rst``)                        model and
+                                                                                               extracted
+[plots]            ``make plots JOBS=2`` on commit 753bfba; the loop gain again by ``make      extracted
+                   plot-loop-gain JOBS=2`` on commit 242ea4a
+[ref-loop]         ``make ref-loop JOBS=2`` on commit 0882a6b                                   schematic
+[recovery]         ``make recovery JOBS=2`` on commit 2bc475e                                   extracted
+[characterise]     ``make characterise``, its page ``doc/characterisation.rst`` generated on    extracted
+                   commit ab8a24f
+[production]       ``make production-test`` (100 fixed-seed samples at the test condition and   extracted
+                   at each extreme), its page ``doc/production_test.rst`` generated on commit
+                   6eef8be
+[technique]        ``make technique`` on commit 6478562 (``doc/technique.rst``)                schematic
+[gain-spread]      ``make gain-spread`` on commit e661b09 (``doc/gain_spread.rst``)            schematic
+[noise-devices]    ``make noise-devices`` on commit 2695ce3                                    schematic
+=================  ==========================================================================  ==========

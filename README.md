@@ -15,6 +15,9 @@ The core (`yelta_core`: the DDA and stage 2) is drawn by `layout/core.py` from t
 DRC-clean and LVS-matched, and every bench of the channel simulates its extraction. The bias, the
 divider and the test-mode block are simulated on their schematics.
 
+The datasheet is `doc/datasheet.rst`, with every figure marked model, schematic or extracted and
+the run that made it; the tester's sequence and limits are in `doc/production_test.rst`.
+
 ## Block diagram
 
 ```
@@ -44,29 +47,32 @@ bridge balanced, TEST - REF = Vos.
 
 From `bash .ci/run` on a clean clone of commit 2695ce3 (2026-12-25): `signoff run
 signoff/yelta.toml`, its `spec/table.md` and `spec/values.csv`, ending SIGNOFF OPEN with only the
-model's row open. The level is extracted where the benches simulate the core from Magic's
+model's row open, as it was not built yet. The model's row is from `make model` on commit b92c437
+and the project row production_settle from `make production-test` (commits e1c97f0 to e71210f,
+`doc/production_test.rst`); CI holds both at every corner since. The level is extracted where the benches simulate the core from Magic's
 extraction (the other blocks stay schematic). The schematic column is `signoff sim
 signoff/yelta.toml offset transfer loop --corner tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on
 the same commit. Worst is the worst value over the five locked corners (tt; ss_cold, fs_hot at
 1.08 V; ff_cold, ff_hot at 1.32 V) and, where a row asks, over 200 fixed-seed mismatch samples.
 
-| row | limit | worst | unit | where | level | schematic | status |
-|---|---|---|---|---|---|---|---|
-| systematic input offset | at most 50 | 14.4 | uV | ff_hot | extracted | 15.0 | met |
-| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | | met |
-| closed-loop gain | 9.9 to 10.1 | 9.974 | V/V | fs_hot | extracted | 9.974 | met |
-| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 10.074 | V/V | ff_cold | extracted | | met |
-| phase margin, follower, TEST loaded | at least 50 | 80.6 | deg | ff_cold | extracted | 82.0 (ff_hot) | met |
-| phase margin, gain 10 | at least 55 | 64.9 | deg | ff_cold | extracted | 66.3 | met |
-| test-mode agreement ratio | at most 1 | 0.21 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | | met |
-| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | | met |
-| supply current | at most 200 | 106.0 | uA | tt | extracted | | met |
-| open-loop gain | at least 60 | 70.0 | dB | ss_cold | extracted | 70.0 | met |
-| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.42 | mV | tt | extracted | 0.42 | met |
-| settled error after power-up and steps (function) | at most 2 | 0.43 | mV | ff_hot | extracted | | met |
-| model against transistors, closed-loop gain | at most 0.2 | | % | | | | not built |
-| bandwidth at ss, 85 C (stretch) | at least 300 | 393 | kHz | ss_cold at 85 C | extracted | 387 | met |
-| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | | met |
+| row | limit | worst | unit | where | level | run | schematic | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| systematic input offset | at most 50 | 14.4 | uV | ff_hot | extracted | CI on 2695ce3 | 15.0 | met |
+| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 2695ce3 |  | met |
+| closed-loop gain | 9.9 to 10.1 | 9.974 | V/V | fs_hot | extracted | CI on 2695ce3 | 9.974 | met |
+| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 10.074 | V/V | ff_cold | extracted | CI on 2695ce3 |  | met |
+| phase margin, follower, TEST loaded | at least 50 | 80.6 | deg | ff_cold | extracted | CI on 2695ce3 | 82.0 (ff_hot) | met |
+| phase margin, gain 10 | at least 55 | 64.9 | deg | ff_cold | extracted | CI on 2695ce3 | 66.3 | met |
+| test-mode agreement ratio | at most 1 | 0.21 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | CI on 2695ce3 |  | met |
+| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | CI on 2695ce3 |  | met |
+| supply current | at most 200 | 106.0 | uA | tt | extracted | CI on 2695ce3 |  | met |
+| open-loop gain | at least 60 | 70.0 | dB | ss_cold | extracted | CI on 2695ce3 | 70.0 | met |
+| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.42 | mV | tt | extracted | CI on 2695ce3 | 0.42 | met |
+| settled error after power-up and steps (function) | at most 2 | 0.43 | mV | ff_hot | extracted | CI on 2695ce3 |  | met |
+| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0011 | % | ff_cold | model, extracted | make model on b92c437 (`doc/model.rst`) |  | met |
+| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 3.02 | us | fs_hot | extracted | make production-test (`doc/production_test.rst`) |  | met |
+| bandwidth at ss, 85 C (stretch) | at least 300 | 393 | kHz | ss_cold at 85 C | extracted | CI on 2695ce3 | 387 | met |
+| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 2695ce3 |  | met |
 
 signoff's table labels every row "met on the schematic", since three of the four leaf cells are
 schematics; its note names those three, and each run's `cells.spice` holds `yelta_core, extracted
@@ -256,8 +262,8 @@ minutes on 8 cores for the run above.
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
 | `layout/` | `core.py`, which draws `yelta_core`; `plot.py`, which draws its picture; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `benches/` | ngspice decks: offset, transfer, loop, testmode, noise, supply, channel, core_offset, technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml` and `recovery.toml`, configurations outside CI; `plots.py`, which draws the plots; the gain-sensitivity command bench and the table scripts of the make targets |
+| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production; of the studies: core_offset, technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets |
 | `signoff/` | `yelta.toml` (the channel), `core.toml` (the drawn core), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
-| `tests/` | pytest cases of the rule script, the table scripts, the reader and the measures, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
-| `doc/` | `design_review.rst`, `failures.rst`, `gain_spread.rst`, the generated `crossings.rst` and `technique.rst`, `core_layout.png`, and the plots of `make plots` |
+| `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script and the production limits, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
+| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst` and `technique.rst`; `core_layout.png` and the plots of `make plots` |
