@@ -497,7 +497,7 @@ Runs
 =================  ==========================================================================  ==========
 key                run                                                                         level
 =================  ==========================================================================  ==========
-[ci]               ``bash .ci/run`` on a clean clone of commit 2695ce3: ``signoff run``         extracted
+[ci]               ``bash .ci/run`` on a clean clone of commit 3bdd797: ``signoff run``         extracted
                    on ``signoff/yelta.toml`` and ``signoff/core.toml``
 [model]            ``make model`` on commit b92c437 (``doc/model.rst``)                        model and
                                                                                                extracted

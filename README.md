@@ -45,34 +45,33 @@ bridge balanced, TEST - REF = Vos.
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 2695ce3 (2026-12-25): `signoff run
-signoff/yelta.toml`, its `spec/table.md` and `spec/values.csv`, ending SIGNOFF OPEN with only the
-model's row open, as it was not built yet. The model's row is from `make model` on commit b92c437
-and the project row production_settle from `make production-test` (commits e1c97f0 to e71210f,
-`doc/production_test.rst`); CI holds both at every corner since. The level is extracted where the benches simulate the core from Magic's
-extraction (the other blocks stay schematic). The schematic column is `signoff sim
-signoff/yelta.toml offset transfer loop --corner tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on
-the same commit. Worst is the worst value over the five locked corners (tt; ss_cold, fs_hot at
-1.08 V; ff_cold, ff_hot at 1.32 V) and, where a row asks, over 200 fixed-seed mismatch samples.
+From `bash .ci/run` on a clean clone of commit 3bdd797 (2026-12-25, empty HOME, 22 minutes on 8
+cores): `signoff run signoff/yelta.toml`, its `spec/table.md` and `spec/values.csv`, ending SIGNOFF
+PASS with every row met, and `signoff run signoff/core.toml`, ending SIGNOFF PASS. The level is
+extracted where the benches simulate the core from Magic's extraction (the other blocks stay
+schematic). The schematic column is `signoff sim signoff/yelta.toml offset transfer loop --corner
+tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on commit 2695ce3, whose extracted figures were the
+same. Worst is the worst value over the five locked corners (tt; ss_cold, fs_hot at 1.08 V;
+ff_cold, ff_hot at 1.32 V) and, where a row asks, over 200 fixed-seed mismatch samples.
 
 | row | limit | worst | unit | where | level | run | schematic | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| systematic input offset | at most 50 | 14.4 | uV | ff_hot | extracted | CI on 2695ce3 | 15.0 | met |
-| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 2695ce3 |  | met |
-| closed-loop gain | 9.9 to 10.1 | 9.974 | V/V | fs_hot | extracted | CI on 2695ce3 | 9.974 | met |
-| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 10.074 | V/V | ff_cold | extracted | CI on 2695ce3 |  | met |
-| phase margin, follower, TEST loaded | at least 50 | 80.6 | deg | ff_cold | extracted | CI on 2695ce3 | 82.0 (ff_hot) | met |
-| phase margin, gain 10 | at least 55 | 64.9 | deg | ff_cold | extracted | CI on 2695ce3 | 66.3 | met |
-| test-mode agreement ratio | at most 1 | 0.21 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | CI on 2695ce3 |  | met |
-| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | CI on 2695ce3 |  | met |
-| supply current | at most 200 | 106.0 | uA | tt | extracted | CI on 2695ce3 |  | met |
-| open-loop gain | at least 60 | 70.0 | dB | ss_cold | extracted | CI on 2695ce3 | 70.0 | met |
-| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.42 | mV | tt | extracted | CI on 2695ce3 | 0.42 | met |
-| settled error after power-up and steps (function) | at most 2 | 0.43 | mV | ff_hot | extracted | CI on 2695ce3 |  | met |
-| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0011 | % | ff_cold | model, extracted | make model on b92c437 (`doc/model.rst`) |  | met |
-| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 3.02 | us | fs_hot | extracted | make production-test (`doc/production_test.rst`) |  | met |
-| bandwidth at ss, 85 C (stretch) | at least 300 | 393 | kHz | ss_cold at 85 C | extracted | CI on 2695ce3 | 387 | met |
-| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 2695ce3 |  | met |
+| systematic input offset | at most 50 | 14.4 | uV | ff_hot | extracted | CI on 3bdd797 | 15.0 | met |
+| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 3bdd797 |  | met |
+| closed-loop gain | 9.9 to 10.1 | 9.974 | V/V | fs_hot | extracted | CI on 3bdd797 | 9.974 | met |
+| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 10.074 | V/V | ff_cold | extracted | CI on 3bdd797 |  | met |
+| phase margin, follower, TEST loaded | at least 50 | 80.6 | deg | ff_cold | extracted | CI on 3bdd797 | 82.0 (ff_hot) | met |
+| phase margin, gain 10 | at least 55 | 64.9 | deg | ff_cold | extracted | CI on 3bdd797 | 66.3 | met |
+| test-mode agreement ratio | at most 1 | 0.21 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | CI on 3bdd797 |  | met |
+| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | CI on 3bdd797 |  | met |
+| supply current | at most 200 | 106.0 | uA | tt | extracted | CI on 3bdd797 |  | met |
+| open-loop gain | at least 60 | 70.0 | dB | ss_cold | extracted | CI on 3bdd797 | 70.0 | met |
+| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.42 | mV | tt | extracted | CI on 3bdd797 | 0.42 | met |
+| settled error after power-up and steps (function) | at most 2 | 0.43 | mV | ff_hot | extracted | CI on 3bdd797 |  | met |
+| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0011 | % | ff_cold | model, extracted | CI on 3bdd797 |  | met |
+| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 3.02 | us | fs_hot | extracted | CI on 3bdd797 |  | met |
+| bandwidth at ss, 85 C (stretch) | at least 300 | 393 | kHz | ss_cold at 85 C | extracted | CI on 3bdd797 | 387 | met |
+| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 3bdd797 |  | met |
 
 signoff's table labels every row "met on the schematic", since three of the four leaf cells are
 schematics; its note names those three, and each run's `cells.spice` holds `yelta_core, extracted
@@ -82,12 +81,12 @@ by Magic`. The extraction costs the phase margins 1.0 to 2.3 deg and moves the o
 
 ### The drawn core
 
-`signoff run signoff/core.toml` on the same clean clone ends SIGNOFF PASS: DRC with no error on the
-kit's KLayout deck, LVS matched (Magic and netgen), capacitance extracted (5,987 fF of wiring), and
-the core alone as a unity follower (`benches/core_offset.sp`) within 50 uV of systematic offset:
-2.0 uV at tt, 6.8 uV at ss_cold and 11.0 uV at ff_hot. The core is 245.2 by 390.5 um
-(`yelta_core.area_um2` = 95,770). The planted layout fault (pair A's drain straps swapped) is caught
-by LVS. The project's own measures of the kit's rules LU.b and the wide-line spacing
+`signoff run signoff/core.toml` on the same clean clone (commit 3bdd797) ends SIGNOFF PASS: DRC with
+no error on the kit's KLayout deck, LVS matched (Magic and netgen), capacitance extracted (5,987 fF
+of wiring), and the core alone as a unity follower (`benches/core_offset.sp`) within 50 uV of
+systematic offset: 2.0 uV at tt, 6.8 uV at ss_cold and 11.0 uV at ff_hot. The core is 245.2 by 390.5
+um (`yelta_core.area_um2` = 95,770). The planted layout fault (pair A's drain straps swapped) is
+caught by LVS. The project's own measures of the kit's rules LU.b and the wide-line spacing
 (`layout/rules.py`) find no violation on it.
 
 ![yelta_core layout](doc/core_layout.png)
@@ -242,7 +241,7 @@ make production-test   # the production bench and the limits' mismatch runs; wri
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
 the longer targets (default 4). `.ci/run` installs make and git where they are missing and the
-Python packages of `tests/requirements.txt`, then calls `make test`. The whole of it took 14
+Python packages of `tests/requirements.txt`, then calls `make test`. The whole of it took 22
 minutes on 8 cores for the run above.
 
 ## Tools
