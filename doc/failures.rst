@@ -109,3 +109,15 @@ The plan allowed 250 by 250 um for the core. The drawn core is 245.2 by 390.5 um
 CC and CT are 5 MIM units of 55 by 55 um. Placing the capacitors over the arrays would reach the
 plan's figure, but only over MN8 or the input quad, whose matching it would disturb, so the core
 keeps its size. No row of the specification bounds the area.
+
+Two layout builds at once
+-------------------------
+
+``signoff run signoff/yelta.toml`` on a clean clone of commit 9d46653 failed its faults item: the
+build of ``pair_b_tail_missing`` stopped in ``import sg13g2_pycell_lib`` with ``FileNotFoundError``
+for ``via_stack_code_pre.py`` in the temporary directory. The kit's library writes each preprocessed
+cell module to that fixed name, imports it and removes it, and signoff builds the faults' layouts in
+parallel, so one build removed the other's file. The same run on commit 3bdd797 had passed, as the
+two imports did not overlap. ``layout/core.py`` now gives the kit's library a temporary directory of
+its own for the import; four builds started together then all ended with the same 245.2 by 390.5 um
+core, three times over.

@@ -5,8 +5,21 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path += [os.path.join(KIT, "python"),
              os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 
+import shutil  # noqa: E402
+import tempfile  # noqa: E402
+
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# The kit's library writes each preprocessed cell module to a fixed name in the temporary
+# directory, imports it and removes it. Two layout builds at once (signoff builds its faults in
+# parallel) then remove each other's file, and the import fails. Each build gets its own directory.
+_KIT_TMP = tempfile.mkdtemp(prefix="yelta-pycell-")
+tempfile.tempdir = _KIT_TMP
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_KIT_TMP, ignore_errors=True)
 
 OUTPUT = os.path.join("build", "gds", "yelta_core.gds")
 
