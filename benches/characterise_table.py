@@ -2,13 +2,11 @@
 """Page of the datasheet's benches (make characterise): one table a bench, each figure's netlist level."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from figures import FigureError, commit, grid, read_figures
+from figures import FigureError, commit, grid, mean_sigma, read_figures, run_level, sample_figures
 
-CORE_EXTRACTED = "* yelta_core, extracted by Magic"
 CAPACITANCES_PF = [0, 5, 10, 15, 20]
 
 # (figure, column heading, format) for each bench's table
@@ -36,14 +34,6 @@ TABLES = {
 MISMATCH_FIGURES = ["cmrr_dc_db", "cmrr_1k_db", "psrr_dc_db", "psrr_1k_db"]
 
 
-def level(folder):
-    """'extracted' where the run's cells.spice holds Magic's extraction of the core."""
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise FigureError(f"{cells} is missing")
-    return "extracted" if CORE_EXTRACTED in cells.read_text(errors="replace") else "schematic"
-
-
 def corner_runs(run, corners):
     """{(bench, corner): (figures, level)} for every bench and corner; a missing figure is an error."""
     runs = {}
@@ -56,30 +46,19 @@ def corner_runs(run, corners):
                 raise FigureError(f"{folder / 'run.log'}: {', '.join(missing)} not printed")
             if figures.get("at_sweep_end", 0) != 0:
                 raise FigureError(f"{folder / 'run.log'}: a range reaches the end of its sweep")
-            runs[(bench, corner)] = (figures, level(folder))
+            runs[(bench, corner)] = (figures, run_level(folder))
     return runs
 
 
 def mismatch_runs(run, corner, samples):
     """Each figure of MISMATCH_FIGURES over the rejection bench's samples: (min, mean, sigma), level."""
-    values = {name: [] for name in MISMATCH_FIGURES}
-    levels = set()
-    for sample in range(1, samples + 1):
-        folder = run / "spec" / "rejection" / f"{corner}_sample_{sample}"
-        figures = read_figures(folder / "run.log")
-        for name in MISMATCH_FIGURES:
-            if name not in figures:
-                raise FigureError(f"{folder / 'run.log'}: {name} not printed")
-            values[name].append(figures[name])
-        levels.add(level(folder))
-    extra = run / "spec" / "rejection" / f"{corner}_sample_{samples + 1}"
-    if extra.exists():
-        raise FigureError(f"{extra} exists: the run holds more than {samples} samples")
+    folder = run / "spec" / "rejection"
+    found = sample_figures(folder, corner, samples, MISMATCH_FIGURES)
+    levels = {run_level(folder / f"{corner}_sample_{k}") for k in range(1, samples + 1)}
     stats = {}
-    for name, series in values.items():
-        mean = sum(series) / len(series)
-        sigma = math.sqrt(sum((x - mean) ** 2 for x in series) / (len(series) - 1)) if len(series) > 1 else 0.0
-        stats[name] = (min(series), mean, sigma)
+    for name in MISMATCH_FIGURES:
+        series = [figures[name] for figures in found]
+        stats[name] = (min(series), *mean_sigma(series))
     return stats, " and ".join(sorted(levels))
 
 

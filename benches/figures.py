@@ -8,6 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # "name = value" alone on a line; the spaces never reach across a line break
 FIGURE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
+# the line that marks Magic's extraction of the core in a run's cells.spice
+EXTRACTED_CORE = "* yelta_core, extracted by Magic"
 
 
 class FigureError(Exception):
@@ -27,6 +29,40 @@ def read_figures(log):
             raise FigureError(f"{log}: {name} = {text} is not finite")
         figures[name] = value
     return figures
+
+
+def run_level(folder):
+    """'extracted' where the run's cells.spice holds Magic's extraction of the core, else
+    'schematic'."""
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise FigureError(f"{cells} is missing")
+    return "extracted" if EXTRACTED_CORE in cells.read_text(errors="replace") else "schematic"
+
+
+def sample_figures(folder, condition, samples, names):
+    """The figures of samples 1 to samples of one condition in a bench's folder of a run, each
+    holding every one of names; a run with more samples than that is an error."""
+    found = []
+    for k in range(1, samples + 1):
+        log = folder / f"{condition}_sample_{k}" / "run.log"
+        figures = read_figures(log)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise FigureError(f"{log} holds no {', '.join(missing)}")
+        found.append(figures)
+    extra = folder / f"{condition}_sample_{samples + 1}"
+    if extra.exists():
+        raise FigureError(f"{extra} exists: the run holds more than {samples} samples")
+    return found
+
+
+def mean_sigma(values):
+    """The mean and the sample standard deviation."""
+    if len(values) < 2:
+        raise FigureError("a spread needs at least two values")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
 
 
 def commit():

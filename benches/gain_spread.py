@@ -2,33 +2,22 @@
 """Closed-loop gain over the transfer bench's mismatch samples, per corner."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from figures import FigureError, read_figures
+from figures import FigureError, mean_sigma, sample_figures
 
 TARGET_VV = 10.0
 TOLERANCE_VV = 0.1
 
 
-def read_gain(log):
-    figures = read_figures(log)
-    if "gain_vv" not in figures:
-        raise FigureError(f"{log} holds no gain_vv line")
-    return figures["gain_vv"]
-
-
 def corner_gains(run, corner, samples):
-    folder = run / "spec" / "transfer"
-    return [read_gain(folder / f"{corner}_sample_{k}" / "run.log") for k in range(1, samples + 1)]
+    found = sample_figures(run / "spec" / "transfer", corner, samples, ["gain_vv"])
+    return [figures["gain_vv"] for figures in found]
 
 
 def statistics(gains):
-    if len(gains) < 2:
-        raise FigureError("a spread needs at least two samples")
-    mean = sum(gains) / len(gains)
-    sigma = math.sqrt(sum((g - mean) ** 2 for g in gains) / (len(gains) - 1))
+    mean, sigma = mean_sigma(gains)
     inside = sum(TARGET_VV - TOLERANCE_VV <= g <= TARGET_VV + TOLERANCE_VV for g in gains)
     return {"mean": mean, "sigma": sigma, "share": inside / len(gains),
             "margin": abs(mean - TARGET_VV) + 3 * sigma}

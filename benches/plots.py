@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from figures import ROOT, FigureError, commit, read_figures  # noqa: E402
+from figures import ROOT, FigureError, commit, run_level, sample_figures  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from model import measure, rawfile  # noqa: E402
@@ -34,11 +34,8 @@ class PlotError(Exception):
 
 
 def level(folder):
-    """extracted where the run's cells hold Magic's extraction of the core, else schematic."""
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise PlotError(f"{cells} is missing")
-    if "* yelta_core, extracted by Magic" in cells.read_text(errors="replace"):
+    """The caption's words for the run's netlist level (figures.run_level)."""
+    if run_level(folder) == "extracted":
         return "extracted core (Magic); bias, divider and test mode on their schematics"
     return "schematic"
 
@@ -200,14 +197,8 @@ def noise(run, command, out):
 
 
 def sample_values(run, bench, figure, condition, samples):
-    values = []
-    for k in range(1, samples + 1):
-        log = run / "spec" / bench / f"{condition}_sample_{k}" / "run.log"
-        figures = read_figures(log)
-        if figure not in figures:
-            raise FigureError(f"{log} holds no {figure} line")
-        values.append(figures[figure])
-    return np.array(values)
+    found = sample_figures(run / "spec" / bench, condition, samples, [figure])
+    return np.array([figures[figure] for figures in found])
 
 
 def spread(name, values):

@@ -7,7 +7,10 @@ import sys
 import textwrap
 from pathlib import Path
 
-from figures import FigureError, commit, grid, read_figures
+from figures import ROOT, FigureError, commit, grid, mean_sigma, read_figures, run_level
+
+sys.path.insert(0, str(ROOT))
+from model.yelta_model import ModelError, outside_ppm  # noqa: E402
 
 # the specification's limits, and the 10 uV + 5% between the offset read at TEST and the
 # normal-mode offset (row tm_agreement)
@@ -45,14 +48,6 @@ ALLOTTED_US = {"power_wait_us": 150.0, "test_wait_us": 20.0, "normal_wait_us": 2
 LEVELS = set()
 
 
-def level(folder):
-    """'extracted' where the run's cells.spice holds Magic's extraction of the core."""
-    cells = folder / "cells.spice"
-    if not cells.is_file():
-        raise FigureError(f"{cells} is missing")
-    return "extracted" if "* yelta_core, extracted by Magic" in cells.read_text(errors="replace") else "schematic"
-
-
 def figure(roots, bench, folder, name):
     """The figure of bench/folder, which must be in exactly one of the runs; its level joins LEVELS."""
     found = [root / "spec" / bench / folder for root in roots if (root / "spec" / bench / folder).is_dir()]
@@ -62,7 +57,7 @@ def figure(roots, bench, folder, name):
     figures = read_figures(found[0] / "run.log")
     if name not in figures:
         raise FigureError(f"{found[0] / 'run.log'}: {name} not printed")
-    LEVELS.add(level(found[0]))
+    LEVELS.add(run_level(found[0]))
     return figures[name]
 
 
@@ -72,11 +67,6 @@ def samples(roots, bench, folder, count, name):
     if extra:
         raise FigureError(f"{extra[0]}: {bench}/{folder} holds more than {count} samples")
     return values
-
-
-def mean_sigma(values):
-    mean = sum(values) / len(values)
-    return mean, math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
 
 
 def fit(x, y):
@@ -147,7 +137,7 @@ def bench_runs(run, powerup, corners):
         figures, levels = {}, set()
         for folder in (run / "spec" / "production" / corner, powerup / "spec" / "powerup" / corner):
             figures.update(read_figures(folder / "run.log"))
-            levels.add(level(folder))
+            levels.add(run_level(folder))
         missing = [name for name, _, _ in BENCH if name not in figures]
         if missing:
             raise FigureError(f"{corner}: {', '.join(missing)} not printed")
@@ -183,8 +173,7 @@ def page(runs, result, idd, args, revision):
     n = args.samples
     gain_low, gain_high = low + tester, high - tester
     outside = sum(not gain_low <= g <= gain_high for g in gain_test)
-    rejected = 0.5 * (math.erfc((gain_mean - gain_low) / gain_sigma / math.sqrt(2))
-                      + math.erfc((gain_high - gain_mean) / gain_sigma / math.sqrt(2)))
+    rejected = 1e-6 * outside_ppm(gain_mean, gain_sigma, gain_low, gain_high)
 
     worst = {name: max(runs[c][0][name] for c in runs) for name in ALLOTTED_US}
     gaps = {c: abs(f["test_ref_uv"] - f["out_ref_normal_uv"] / f["gain_vv"]) for c, (f, _) in runs.items()}
@@ -365,7 +354,7 @@ def main(argv=None):
         LEVELS.clear()
         result, idd = limits(args.runs, args)
         text = page(runs, result, idd, args, commit())
-    except (FigureError, OSError) as error:
+    except (FigureError, ModelError, OSError) as error:
         print(f"production_limits: {error}", file=sys.stderr)
         return 1
 

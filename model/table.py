@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from figures import FigureError, commit, grid, read_figures  # noqa: E402
+from figures import FigureError, commit, grid, mean_sigma, read_figures, sample_figures  # noqa: E402
 
 GAIN_SPREAD = ROOT / "doc" / "gain_spread.rst"
 LIMITS_MV = (3, 2)
@@ -31,28 +31,6 @@ def model_figures(run, condition):
     if missing:
         raise FigureError(f"{log} holds no {', '.join(missing)}")
     return figures
-
-
-def offset_samples(run, condition, samples):
-    """vos_uv and the two counts of every sample at one condition of the offset bench."""
-    folder = run / "spec" / "offset"
-    values = []
-    for k in range(1, samples + 1):
-        log = folder / f"{condition}_sample_{k}" / "run.log"
-        figures = read_figures(log)
-        for name in ("vos_uv", "within_3mv", "within_2mv"):
-            if name not in figures:
-                raise FigureError(f"{log} holds no {name}")
-        values.append(figures)
-    return values
-
-
-def statistics(values):
-    if len(values) < 2:
-        raise FigureError("a spread needs at least two values")
-    mean = sum(values) / len(values)
-    sigma = (sum((v - mean) ** 2 for v in values) / (len(values) - 1)) ** 0.5
-    return mean, sigma
 
 
 def gain_spread(path=GAIN_SPREAD):
@@ -104,7 +82,7 @@ def tables(corners, models, yields, samples, spread):
 
     rows = []
     for (condition, figures), sample in zip(yields.items(), samples.values()):
-        mean, sigma = statistics([s["vos_uv"] for s in sample])
+        mean, sigma = mean_sigma([s["vos_uv"] for s in sample])
         row = [label(condition), number(figures["offset_uv"], 3), number(figures["offset_sigma_uv"], 3),
                number(mean, 3), number(sigma, 3)]
         for limit in LIMITS_MV:
@@ -262,7 +240,10 @@ def main(argv=None):
             raise FigureError("--yield-conditions and --sample-conditions differ in length")
         models = {c: model_figures(args.run, c) for c in corners}
         yields = {c: model_figures(args.yield_run, c) for c in conditions}
-        samples = {c: offset_samples(args.offset_run, c, args.samples) for c in sample_conditions}
+        # vos_uv and the two counts of every sample at each condition of the offset bench
+        samples = {c: sample_figures(args.offset_run / "spec" / "offset", c, args.samples,
+                                     ["vos_uv", "within_3mv", "within_2mv"])
+                   for c in sample_conditions}
         parts = tables(corners, models, yields, samples, gain_spread())
         revision = commit()
     except FigureError as error:
