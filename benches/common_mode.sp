@@ -22,13 +22,16 @@ ibias 0 ibias 5u
 rbias ibias 0 10meg
 vtm tms 0 0
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads
 xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 * solver start as in the DC benches
 .nodeset v(xdut.nb)=0.35

@@ -10,7 +10,10 @@ vmid ref 0 {vdd/2}
 * bias as in the channel: 5 uA into the reference diode
 ibias 0 ibias 5u
 rbias ibias 0 10meg
-xbias vdd 0 ibias nb yelta_bias
+* enabled: EN driven high through 1 kohm
+ven ens 0 {vdd}
+ren ens en 1k
+xbias vdd 0 ibias en nb eni yelta_bias
 
 * test mode: CT in, FB on OUT
 vton ton 0 {vdd}
@@ -19,7 +22,7 @@ vtonb tonb 0 0
 * load: the next ADC's sampling capacitor
 xcl out 0 cap_cmim w=36.5u l=36.5u
 
-xcore vdd 0 nb ref ref out ref out ton tonb yelta_core
+xcore vdd 0 nb ref ref out ref out ton tonb eni yelta_core
 
 * solver start as in the channel's benches: NB at a diode's VGS, gmin stepping first, against the
 * false point with NB run to -1e13 V through the bias filter's rppd

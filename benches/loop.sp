@@ -22,6 +22,9 @@ ibias 0 ibias 5u
 rbias ibias 0 10meg
 vtm tms 0 {tm*vdd}
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads: the ADC's 2 pF, the tester on TEST
 xcl out 0 cap_cmim w=36.5u l=36.5u
@@ -29,8 +32,8 @@ rtest test 0 1g
 ctest test 0 10p
 
 * the top cell as ip/yelta.spice wires it, FB cut: fbr the return from the switches, fbg the pair-B gate
-xbias vdd 0 ibias nb yelta_bias
-xcore vdd 0 nb bp bn fbg ref out ton tonb yelta_core
+xbias vdd 0 ibias en nb eni yelta_bias
+xcore vdd 0 nb bp bn fbg ref out ton tonb eni yelta_core
 xdivider out tap ref 0 yelta_divider
 xtestmode vdd 0 tm tap out fbr test ton tonb yelta_testmode
 

@@ -25,13 +25,16 @@ rbias ibs 0 10meg
 vpin ibs ibias 0
 vtm tms 0 0
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads
 xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 * OUT's band of 10 uV on a 0.6 V node asks reltol 1e-6, as in the production bench
 .option method=gear reltol=1e-6 vntol=1e-10 noopiter

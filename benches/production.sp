@@ -32,13 +32,16 @@ vpin ibs ibias 0
 * TM through 1 kohm, raised and lowered with 10 ns edges
 vtm tms 0 pwl(0 0 {edge} 0 {edge + 10n} {vdd} {fall} {vdd} {fall + 10n} 0)
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads: the ADC's 2 pF, the tester on TEST
 xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 * solver start as in the DC benches. A 1 uV band on a 0.6 V node asks reltol 1e-6; gear keeps
 * the kit's MOS from stopping on 'timestep too small'

@@ -14,6 +14,9 @@ ibias 0 ibias 5u
 rbias ibias 0 10meg
 vtm tms 0 {tm*vdd}
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 rb1 vbr bp 5k
 rb2 bp 0 5k
 rb3 vbr bn 5k
@@ -26,7 +29,7 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 * the initial point holds OUT and O1; NB starts at a diode's VGS
 .nodeset v(xdut.nb)=0.35

@@ -23,6 +23,9 @@ ibias 0 ibias 5u
 rbias ibias 0 10meg
 vtm tms 0 {tm*vdd}
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads: the ADC's 2 pF, the tester on TEST
 xcl out 0 cap_cmim w=36.5u l=36.5u
@@ -30,8 +33,8 @@ rtest test 0 1g
 ctest test 0 10p
 
 * the top cell with the core in its two blocks, so that each REF gate can be reached alone
-xbias vdd 0 ibias nb yelta_bias
-xdda vdd 0 nb bp bn fbg refa o1 yelta_dda
+xbias vdd 0 ibias en nb eni yelta_bias
+xdda vdd 0 nb bp bn fbg refa o1 eni yelta_dda
 xstage2 vdd 0 nb refb o1 out ton tonb yelta_stage2
 xdivider out tap refd 0 yelta_divider
 xtestmode vdd 0 tm tap out fbr test ton tonb yelta_testmode

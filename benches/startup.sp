@@ -14,6 +14,9 @@ ibias 0 ibias pwl(0 0 {tr} 5u)
 rbias ibias 0 10meg
 vtm tms 0 pwl(0 0 {tr} {tm*vdd})
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * bridge, 10 mV of differential input
 rb1 vbr bp 5k
@@ -28,7 +31,7 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 .option method=gear reltol=1e-4
 .control

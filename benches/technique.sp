@@ -25,20 +25,23 @@ ibias2 0 ibias2 5u
 rbias2 ibias2 0 10meg
 vtm tms 0 0
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 rtm2 tms tm2 1k
 
 * the channel with the half-circuit stage 2
 xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 * the same blocks and loads with the conventional stage 2
 xcl2 out2 0 cap_cmim w=36.5u l=36.5u
 rtest2 test2 0 1g
 ctest2 test2 0 10p
-xbias2 vdd 0 ibias2 nb2 yelta_bias
-xdda2 vdd 0 nb2 inp inn fb2 ref2 o12 yelta_dda
+xbias2 vdd 0 ibias2 en nb2 eni2 yelta_bias
+xdda2 vdd 0 nb2 inp inn fb2 ref2 o12 eni2 yelta_dda
 xstage2 vdd 0 nb2 ref2 o12 out2 ton2 tonb2 conventional_stage2
 xdivider2 out2 tap2 ref2 0 yelta_divider
 xtestmode2 vdd 0 tm2 tap2 out2 fb2 test2 ton2 tonb2 yelta_testmode

@@ -23,13 +23,16 @@ rbias ibias 0 10meg
 * TM through 1 kohm, low for the null search, raised to vdd for the follower
 vtm tms 0 0
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads: the ADC's 2 pF, the tester on TEST
 xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-xdut vdd 0 inp inn ref ibias tm out test yelta
+xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 * solver start: from a cold start newton can run NB, which only gates and the bias filter's rppd
 * load, to -1e13 V, where the resistor model's current saturates and a false point with OUT and O1

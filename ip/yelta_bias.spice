@@ -1,7 +1,5 @@
-* yelta_bias: the 5 uA reference diode for the tails and the stage-2 sinks
-.subckt yelta_bias VDD VSS IBIAS NB
-
-* vdd unused, kept for the port order of the other blocks
+* yelta_bias: the 5 uA reference diode for the tails and the stage-2 sinks, and the EN decode
+.subckt yelta_bias VDD VSS IBIAS EN NB ENI
 
 * one Un unit, two 30/10 um in series, the stack that every tail and sink unit copies at 1:1
 xmn0_upper IBIAS IBIAS T0 VSS sg13_lv_nmos w=30u l=10u ng=3
@@ -11,8 +9,33 @@ xmn0_lower T0 IBIAS VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 xrf IBIAS NB VSS rppd w=1.2u l=460u
 xcf NB VSS cap_cmim w=36.5u l=36.5u
 
+* EN's weak pull-down, the TM pull-down's stack: four 0.3/10 um in series, 1.2 uA at EN = VDD
+* and nothing at EN = 0, so an open pin powers the amplifier down and power-down draws no pull current
+xmpd1 EN VDD PE1 VSS sg13_lv_nmos w=0.3u l=10u
+xmpd2 PE1 VDD PE2 VSS sg13_lv_nmos w=0.3u l=10u
+xmpd3 PE2 VDD PE3 VSS sg13_lv_nmos w=0.3u l=10u
+xmpd4 PE3 VDD VSS VSS sg13_lv_nmos w=0.3u l=10u
+
+* decode: ENB = !EN drives the NB clamp, ENI = EN buffered drives the PMOS holds in the core;
+* the TM decode's sizes, minimum length, which leaks least in this kit
+xmi1n ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmi1p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u
+xmi2n ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+xmi2p ENI ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
+
+* NB clamp, on in power-down: 1/1 um holds NB within a few mV of VSS against the 5 uA that the
+* filter brings from IBIAS, so every tail and sink is off; off, it leaks well under 1 nA into NB,
+* whose only other load is the filter, so NB moves by under 0.1 mV
+xmcl NB ENB VSS VSS sg13_lv_nmos w=1u l=1u
+
 * wire loads
 xwib IBIAS VSS cparasitic c=2f
 xwnb NB VSS cparasitic c=20f
 xwt0 T0 VSS cparasitic c=2f
+xwen EN VSS cparasitic c=2f
+xwenb ENB VSS cparasitic c=2f
+xweni ENI VSS cparasitic c=20f
+xwpe1 PE1 VSS cparasitic c=2f
+xwpe2 PE2 VSS cparasitic c=2f
+xwpe3 PE3 VSS cparasitic c=2f
 .ends yelta_bias

@@ -1,5 +1,5 @@
 * yelta_dda: two nmos pairs on one pmos mirror; INP and REF pull O1, INN and FB pull D1
-.subckt yelta_dda VDD VSS NB INP INN FB REF O1
+.subckt yelta_dda VDD VSS NB INP INN FB REF O1 ENI
 
 * pair A, Uin = 100/8 um at 5 uA: L = 8 um for gm/gds near 44 (A1 above 20),
 * W/L = 12.5 keeps D1 - SA above 0.2 V at fs_hot, 800 um2 for flicker and A_VT
@@ -28,4 +28,10 @@ xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 * At L = 6 um the channel-length residue, of the opposite sign, largely cancels it.
 xmp3 D1 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
 xmp4 O1 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
+
+* power-down holds, on at ENI = 0: D1 and O1 at VDD cut MP3, MP4 and MP5. 3/3 um, wide enough
+* for the row's three strap tracks; one on each node, so that their off leakage into D1 and O1
+* (tens of pA at ff_hot) is the same on both and cancels through the mirror
+xmh1 D1 ENI VDD VDD sg13_lv_pmos w=3u l=3u
+xmh2 O1 ENI VDD VDD sg13_lv_pmos w=3u l=3u
 .ends yelta_dda

@@ -41,6 +41,8 @@ MN7_UNITS_PER_ROW = 2
 SWITCH_W = 10.0
 SWITCH_L = 0.5
 SWITCH_FINGERS = 2
+HOLD_W = 3.0
+HOLD_L = 3.0
 CAP_SIDE = 55.0
 CAP_PITCH = 58.0
 CT_UNITS = 4
@@ -71,10 +73,10 @@ LAYERS = {
 # bus order, away from the arrays; the sink rows reach the right side only, the
 # passives the left
 BUS = ["VSS", "VDD", "NB", "REF", "INP", "INN", "FB", "SA", "SB", "D1", "O1", "OUT", "S8",
-       "T7", "CZ", "CX", "TON", "TONB"]
+       "T7", "CZ", "CX", "TON", "TONB", "ENI"]
 BUS_SIDES = {"L": [net for net in BUS if net not in ("NB", "T7")],
              "R": [net for net in BUS if net not in ("CZ", "CX", "TON", "TONB")]}
-PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB"]
+PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB", "ENI"]
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -332,6 +334,12 @@ def load_row(inner, mirrored):
     return Row([edge] + mp5 + centre + mp5b + [edge], mirrored)
 
 
+# power-down holds on D1 and O1, side by side in the load's well
+def hold_row():
+    return Row([Segment(mos("pmos", 1, HOLD_L, HOLD_W), "VDD", drain, "ENI") for drain in ("D1", "O1")],
+               finger_w=HOLD_W)
+
+
 # input quad: A1 B1 B2 A2 over A2 B2 B1 A1, each device two segments about the centre
 INPUTS = {"MA1": ("SA", "D1", "INN"), "MA2": ("SA", "O1", "INP"),
           "MB1": ("SB", "D1", "FB"), "MB2": ("SB", "O1", "REF")}
@@ -409,7 +417,8 @@ def main():
     # the sink rows reach the bus on the right only, leaving room on their left for CC,
     # the CT switches and RZ
     groups = [
-        Group([load_row(("D1", "O1"), False), load_row(("O1", "D1"), True)], well=True, rail="VDD"),
+        Group([hold_row(), load_row(("D1", "O1"), False), load_row(("O1", "D1"), True)], well=True,
+              rail="VDD"),
         Group([input_row(("MA1", "MB1", "MB2", "MA2"), False),
                input_row(("MA2", "MB2", "MB1", "MA1"), True)]),
         Group(mn8_rows()),
@@ -423,6 +432,11 @@ def main():
     for group in reversed(groups):
         group.draw((column - group.width) / 2, y)
         y += group.height + GROUP_GAP
+
+    # ENI reaches only the hold row: its spines rise above the arrays, where its pin has room
+    for side in ("L", "R"):
+        if (side, "ENI") in bus.reach:
+            bus.touch(side, "ENI", y)
 
     cap = device("cmim", {"w": f"{CAP_SIDE:g}u", "l": f"{CAP_SIDE:g}u"})
     middle = CAP_SIDE / 2

@@ -135,6 +135,9 @@ vref refs 0 {vdd/2}
 rref refs ref 50
 vtm tms 0 0
 rtm tms tm 1k
+* enabled: EN follows VDD through 1 kohm, from a source of its own
+een ens 0 vdd 0 1
+ren ens en 1k
 
 * loads: the ADC's 2 pF, the tester on TEST
 xcl out 0 cap_cmim w=36.5u l=36.5u
@@ -147,13 +150,13 @@ BIAS = """
 * bias current beside 10 Mohm
 ibias 0 ibias 5u
 rbias ibias 0 10meg
-xbias vdd 0 ibias nbias yelta_bias
+xbias vdd 0 ibias en nbias eni yelta_bias
 vnb nb nbias dc {tail_step}
 """
 
 # fbg is pair B's gate, fbr the return from TG_N
 TOP = """
-xcore vdd 0 nb inp inn fbg ref out ton tonb yelta_core
+xcore vdd 0 nb inp inn fbg ref out ton tonb eni yelta_core
 xdivider out tap ref 0 yelta_divider
 xtestmode vdd 0 tm tap out fbr test ton tonb yelta_testmode
 """
@@ -167,8 +170,9 @@ def held_bias(level):
     the solver lands on a false point (stage 2 at ss_cold).
     """
     return f"""
-* NB held at balance
+* NB held at balance, the core enabled as the bias block's decode leaves it
 vnb nb 0 dc {level:.9f}
+veni eni 0 {{vdd}}
 """
 
 
@@ -361,8 +365,9 @@ vton ton 0 0
 vtonb tonb 0 {{vdd}}
 
 xcl out 0 cap_cmim w=36.5u l=36.5u
-xbias vdd 0 ibias nb yelta_bias
-xcore vdd 0 nb inp inn fb ref out ton tonb yelta_core
+ven en 0 {{vdd}}
+xbias vdd 0 ibias en nb eni yelta_bias
+xcore vdd 0 nb inp inn fb ref out ton tonb eni yelta_core
 rfeedback2 out fb {r2:.6g} noisy=0
 rfeedback1 fb ref {r1:.6g} noisy=0
 .nodeset v(nb)=0.35
