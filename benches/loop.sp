@@ -1,9 +1,10 @@
-yelta loop: loop gain broken at the pair-B gate, gain 10 and follower, Tian's two injections
+yelta loop: loop gain broken at the pair-B gate, gain 10 and follower, Tian's two injections, at the
+* balanced bridge and at both ends of the input range; the worst of the three is each row's figure
 .include ip/core.spice
 .include ip/yelta.spice
 
-* injections: tv series volts, ti shunt amps, tm the mode
-.param tv=1 ti=0 tm=0
+* injections: tv series volts, ti shunt amps, tm the mode; vin half the bridge's imbalance
+.param tv=1 ti=0 tm=0 vin_mv=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -14,6 +15,8 @@ rb1 vbr bp 5k
 rb2 bp 0 5k
 rb3 vbr bn 5k
 rb4 bn 0 5k
+vin inp bp dc {vin_mv*1m}
+ein inn bn inp bp -1
 
 * reference, bias, mode through 1 kohm
 vref refs 0 {vdd/2}
@@ -33,7 +36,7 @@ ctest test 0 10p
 
 * the top cell as ip/yelta.spice wires it, FB cut: fbr the return from the switches, fbg the pair-B gate
 xbias vdd 0 ibias en nb eni yelta_bias
-xcore vdd 0 nb bp bn fbg ref out ton tonb eni yelta_core
+xcore vdd 0 nb inp inn fbg ref out ton tonb eni yelta_core
 xdivider out tap ref 0 yelta_divider
 xtestmode vdd 0 tm tap out fbr test ton tonb yelta_testmode
 
@@ -55,75 +58,123 @@ iinj 0 fbr dc 0 ac {ti}
 save v(fbg) v(fbr) v(ref) v(out) v(xcore.o1) i(vinj)
 + v(xcore.xdda.d1) v(xcore.xdda.sa) v(xcore.xdda.sb) v(xcore.xstage2.s8)
 
-* headroom at the balanced point, normal mode
-op
-let d1 = v(xcore.xdda.d1)
-let o1 = v(xcore.o1)
-let sa = v(xcore.xdda.sa)
-let sb = v(xcore.xdda.sb)
-let drain_low = d1 - (d1 - o1)*(o1 lt d1)
-let source_high = sa + (sb - sa)*(sb gt sa)
-let source_low = sa - (sa - sb)*(sb lt sa)
-let vds_in_mv = 1000*(drain_low - source_high)
-let vds_tail_mv = 1000*source_low
-let vds_sink_mv = 1000*v(xcore.xstage2.s8)
-let d1_ref_mv = 1000*(d1 - v(ref))
-print vds_in_mv vds_tail_mv vds_sink_mv d1_ref_mv
+* the bridge at -20 mV (OUT at REF - 200 mV in gain 10), balanced, and +20 mV; each point's figures
+* are printed under its name, and each row's figure is the worst of the three
+set pm_n_all = ( )
+set pm_f_all = ( )
+set aol_all = ( )
+foreach half_mv -10 0 10
+  alterparam vin_mv=$half_mv
+  set point = bal
+  if $half_mv < 0
+    set point = low
+  end
+  if $half_mv > 0
+    set point = high
+  end
+  alterparam tm=0
+  alterparam tv=1
+  alterparam ti=0
+  reset
 
-* normal mode: voltage injection, then current injection
-ac dec 40 0.1 1g
-alterparam tv=0
-alterparam ti=1
-reset
-ac dec 40 0.1 1g
+  * headroom, normal mode: the input devices, the tails, MN8 (OUT - S8) and MN7
+  op
+  let d1 = v(xcore.xdda.d1)
+  let o1 = v(xcore.o1)
+  let sa = v(xcore.xdda.sa)
+  let sb = v(xcore.xdda.sb)
+  let drain_low = d1 - (d1 - o1)*(o1 lt d1)
+  let source_high = sa + (sb - sa)*(sb gt sa)
+  let source_low = sa - (sa - sb)*(sb lt sa)
+  let fig = 1000*(drain_low - source_high)
+  echo vds_in_{$point}_mv = $&fig
+  let fig = 1000*source_low
+  echo vds_tail_{$point}_mv = $&fig
+  let fig = 1000*(v(out) - v(xcore.xstage2.s8))
+  echo vds_mn8_{$point}_mv = $&fig
+  let fig = 1000*v(xcore.xstage2.s8)
+  echo vds_sink_{$point}_mv = $&fig
+  let fig = 1000*(v(out) - v(ref))
+  echo out_ref_{$point}_mv = $&fig
 
-* test mode, the same two
-alterparam tm=1
-alterparam tv=1
-alterparam ti=0
-reset
-ac dec 40 0.1 1g
-alterparam tv=0
-alterparam ti=1
-reset
-ac dec 40 0.1 1g
+  * normal mode: voltage injection, then current injection
+  ac dec 40 0.1 1g
+  set tv_plot = $curplot
+  alterparam tv=0
+  alterparam ti=1
+  reset
+  ac dec 40 0.1 1g
+  set ti_plot = $curplot
 
-* T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(fbr)/v(fbg), Ti = ib/ia with ia = -i(vinj) into the gate
-* and ib = 1 - ia, written in ia so that the near-open gate does not overflow
-let tv_n = -ac1.v(fbr)/ac1.v(fbg)
-let ia_n = -ac2.i(vinj)
-let t_n = (tv_n - ia_n*(1 + tv_n))/(1 + ia_n*(1 + tv_n))
-let tv_f = -ac3.v(fbr)/ac3.v(fbg)
-let ia_f = -ac4.i(vinj)
-let t_f = (tv_f - ia_f*(1 + tv_f))/(1 + ia_f*(1 + tv_f))
-let mag_n = abs(t_n)
-let mag_f = abs(t_f)
-let ph_n = 180/pi*cph(t_n)
-let ph_f = 180/pi*cph(t_f)
+  * T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(fbr)/v(fbg), Ti = ib/ia with ia = -i(vinj) into the
+  * gate and ib = 1 - ia, written in ia so that the near-open gate does not overflow
+  let tv_n = -{$tv_plot}.v(fbr)/{$tv_plot}.v(fbg)
+  let ia_n = -i(vinj)
+  let t_n = (tv_n - ia_n*(1 + tv_n))/(1 + ia_n*(1 + tv_n))
+  let mag_n = abs(t_n)
+  let ph_n = 180/pi*cph(t_n)
+  meas ac fc_n when mag_n=1 fall=1
+  meas ac phc_n find ph_n when mag_n=1 fall=1
+  let pm_n = 180 + phc_n
+  echo pm_gain10_{$point}_deg = $&pm_n
+  set pm_n_all = ( $pm_n_all $&pm_n )
+  let fig = fc_n/1000
+  echo fc_gain10_{$point}_khz = $&fig
 
-* crossover and phase margin
-meas ac fc_n when mag_n=1 fall=1
-meas ac phc_n find ph_n when mag_n=1 fall=1
-meas ac fc_f when mag_f=1 fall=1
-meas ac phc_f find ph_f when mag_f=1 fall=1
-let pm_gain10_deg = 180 + phc_n
-let pm_follower_deg = 180 + phc_f
-let fc_gain10_khz = fc_n/1000
-let fc_follower_khz = fc_f/1000
+  * gain margin: largest |T| once the phase is past -180 (none found gives 240 dB)
+  let fig = -db(vecmax((ph_n lt -180)*mag_n) + 1e-12)
+  echo gm_gain10_{$point}_db = $&fig
 
-* gain margin: largest |T| once the phase is past -180 (none found gives 240 dB)
-let gm_gain10_db = -db(vecmax((ph_n lt -180)*mag_n) + 1e-12)
-let gm_follower_db = -db(vecmax((ph_f lt -180)*mag_f) + 1e-12)
+  * open-loop gain as loaded at 0.1 Hz, against the pair-B input FB - REF: the divider's current
+  * moves REF by 50 ohm / 194 kohm of OUT, a minor loop that the break leaves in T(DC)/beta
+  let vdiff = {$tv_plot}.v(ref)[0] - {$tv_plot}.v(fbg)[0]
+  let beta_vv = abs({$tv_plot}.v(fbr)[0]/{$tv_plot}.v(out)[0])
+  let aol = db(({$tv_plot}.v(out)[0] - {$tv_plot}.v(ref)[0])/vdiff)
+  echo aol_{$point}_db = $&aol
+  set aol_all = ( $aol_all $&aol )
+  let fig = abs({$tv_plot}.v(xcore.o1)[0]/vdiff)
+  echo a1_{$point}_vv = $&fig
+  let fig = abs({$tv_plot}.v(out)[0]/{$tv_plot}.v(xcore.o1)[0])
+  echo a2_{$point}_vv = $&fig
+  echo beta_{$point}_vv = $&beta_vv
+  let fig = db(mag_n[0]/beta_vv)
+  echo tdc_beta_{$point}_db = $&fig
 
-* open-loop gain as loaded, normal mode at 0.1 Hz, against the pair-B input FB - REF: the divider's
-* current moves REF by 50 ohm / 194 kohm of OUT, a minor loop that the break leaves in T(DC)/beta
-let vdiff = ac1.v(ref)[0] - ac1.v(fbg)[0]
-let beta_vv = abs(ac1.v(fbr)[0]/ac1.v(out)[0])
-let aol_db = db((ac1.v(out)[0] - ac1.v(ref)[0])/vdiff)
-let tdc_beta_db = db(mag_n[0]/beta_vv)
-let a1_vv = abs(ac1.v(xcore.o1)[0]/vdiff)
-let a2_vv = abs(ac1.v(out)[0]/ac1.v(xcore.o1)[0])
+  * test mode, the same two
+  alterparam tm=1
+  alterparam tv=1
+  alterparam ti=0
+  reset
+  ac dec 40 0.1 1g
+  set tv_plot = $curplot
+  alterparam tv=0
+  alterparam ti=1
+  reset
+  ac dec 40 0.1 1g
+  let tv_f = -{$tv_plot}.v(fbr)/{$tv_plot}.v(fbg)
+  let ia_f = -i(vinj)
+  let t_f = (tv_f - ia_f*(1 + tv_f))/(1 + ia_f*(1 + tv_f))
+  let mag_f = abs(t_f)
+  let ph_f = 180/pi*cph(t_f)
+  meas ac fc_f when mag_f=1 fall=1
+  meas ac phc_f find ph_f when mag_f=1 fall=1
+  let pm_f = 180 + phc_f
+  echo pm_follower_{$point}_deg = $&pm_f
+  let fig = fc_f/1000
+  echo fc_follower_{$point}_khz = $&fig
+  let fig = -db(vecmax((ph_f lt -180)*mag_f) + 1e-12)
+  echo gm_follower_{$point}_db = $&fig
+
+  set pm_f_all = ( $pm_f_all $&pm_f )
+end
+
+* the rows' figures: the worst over the three points
+compose pm_n_each values $pm_n_all
+compose pm_f_each values $pm_f_all
+compose aol_each values $aol_all
+let pm_gain10_deg = vecmin(pm_n_each)
+let pm_follower_deg = vecmin(pm_f_each)
+let aol_db = vecmin(aol_each)
 print pm_gain10_deg pm_follower_deg aol_db
-print fc_gain10_khz fc_follower_khz a1_vv a2_vv beta_vv tdc_beta_db gm_gain10_db gm_follower_db
 .endc
 .end

@@ -6,8 +6,13 @@
 * current of each Up into O1 adds input offset (doc/failures.rst)
 xmp5 OUT O1 VDD VDD sg13_lv_pmos w=480u l=6u ng=48
 
-* MN8, 16 Uin (100/8 um, 10/8 um fingers) with its gate at REF: S8 sits at the pair sources
-xmn8 OUT REF S8 VSS sg13_lv_nmos w=1600u l=8u ng=160
+* MN8, 16 Uin's width per length (W/L 200, 10/3 um fingers) with its gate at REF: the input
+* devices' density, so S8 sits at the pair sources. L = 3 um, not Uin's 8 um: at OUT = REF - 200 mV
+* MN8 is in triode (VDS = VGS8 - 200 mV, 24 mV at ff_hot) and its channel loads OUT. At L = 8 um
+* (12800 um2 of gate) the gain-10 phase margin fell to 39 deg there; it follows the gate area,
+* and 1800 um2 keeps it clear of 55 deg. S8 still tracks the pair sources within mV (the row
+* sys_offset), and MN8's mismatch reaches the input only through MN7's VDS, divided by A1
+xmn8 OUT REF S8 VSS sg13_lv_nmos w=600u l=3u ng=60
 
 * MN7, 16 Un (two 30/10 um in series, 10/10 um fingers): the tails' stack and density, so
 * VDS(MN7) = VDS(tail) and the sink matches the tails

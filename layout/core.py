@@ -34,9 +34,10 @@ LOAD_L = 6.0
 LOAD_FINGERS = 6
 LOAD_SEGMENT_FINGERS = 3
 MP5_UNITS = 8
-MN8_UNITS = 16
+MN8_L = 3.0
+MN8_FINGERS = 60
 MN7_UNITS = 16
-MN8_SEGMENTS_PER_ROW = 4
+MN8_SEGMENTS_PER_ROW = 6
 MN7_UNITS_PER_ROW = 2
 SWITCH_W = 10.0
 SWITCH_L = 0.5
@@ -353,12 +354,12 @@ def input_row(order, mirrored):
 
 
 def mn8_rows():
-    segments = MN8_UNITS * INPUT_FINGERS // INPUT_SEGMENT_FINGERS
+    segments = MN8_FINGERS // INPUT_SEGMENT_FINGERS
     rows = []
     for index in range(segments // MN8_SEGMENTS_PER_ROW):
-        units = [unit_segment("nmos", INPUT_SEGMENT_FINGERS, INPUT_L, "S8", "OUT", "REF")
+        units = [unit_segment("nmos", INPUT_SEGMENT_FINGERS, MN8_L, "S8", "OUT", "REF")
                  for _ in range(MN8_SEGMENTS_PER_ROW)]
-        edge = dummy("nmos", INPUT_L, "VSS")
+        edge = dummy("nmos", MN8_L, "VSS")
         rows.append(Row([edge] + units + [edge], index % 2 == 1))
     return rows
 
