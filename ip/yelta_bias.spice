@@ -5,8 +5,10 @@
 xmn0_upper IBIAS IBIAS T0 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmn0_lower T0 IBIAS VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 
-* rc filter: 100 kohm and 2 pF keep pin disturbances off NB above 1 MHz
-xrf IBIAS NB VSS rppd w=1.2u l=460u
+* rc filter: 50 kohm (1.2/230 um) and 2 pF keep pin disturbances off NB above 1 MHz. With the
+* gates of the tails and sinks on NB, this resistor sets the time constant that NB rises with from
+* its power-down clamp, most of the wake: 100 kohm took 57 us at fs_hot against the bound of 50
+xrf IBIAS NB VSS rppd w=1.2u l=230u
 xcf NB VSS cap_cmim w=36.5u l=36.5u
 
 * EN's weak pull-down, the TM pull-down's stack: four 0.3/10 um in series, 1.2 uA at EN = VDD

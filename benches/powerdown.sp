@@ -1,0 +1,56 @@
+yelta powerdown: VDD pin current with EN low, bridge and IBIAS on, after the supply settles
+.include ip/core.spice
+.include ip/yelta.spice
+
+* supply ramps in 1 us with EN already low, then settles
+vdd vdd 0 pwl(0 0 1u {vdd})
+
+* bridge at +20 mV, so OUT would sit at REF + 200 mV were the amplifier on
+vbr vbr 0 {vdd}
+rb1 vbr bp 5k
+rb2 bp 0 5k
+rb3 vbr bn 5k
+rb4 bn 0 5k
+vin inp bp dc 10m
+ein inn bn inp bp -1
+
+* reference, the chip's 5 uA still pushed into IBIAS, normal mode
+vref refs 0 {vdd/2}
+rref refs ref 50
+ibias 0 ibias 5u
+rbias ibias 0 10meg
+vtm tms 0 0
+rtm tms tm 1k
+
+* power-down: EN driven low through 1 kohm
+ven ens 0 0
+ren ens en 1k
+
+* loads
+xcl out 0 cap_cmim w=36.5u l=36.5u
+rtest test 0 1g
+ctest test 0 10p
+
+xdut vdd 0 inp inn ref ibias tm en out test yelta
+
+* the current is read after the nodes that only leakage moves have settled: 200 us, then the
+* mean of the last 50 us; the first half of that window against the second shows it is flat
+.option method=gear reltol=1e-4
+.control
+save i(vdd) v(out) v(ref) v(xdut.nb) v(xdut.xcore.o1)
+tran 100n 200u
+meas tran ivdd avg i(vdd) from=150u to=200u
+meas tran ivdd_early avg i(vdd) from=150u to=175u
+meas tran ivdd_late avg i(vdd) from=175u to=200u
+meas tran out_ref find v(out) at=200u
+meas tran ref_end find v(ref) at=200u
+meas tran nb_end find v(xdut.nb) at=200u
+meas tran o1_end find v(xdut.xcore.o1) at=200u
+let pd_current_na = -1e9*ivdd
+let pd_drift_na = -1e9*(ivdd_late - ivdd_early)
+let pd_out_ref_mv = 1000*(out_ref - ref_end)
+let pd_nb_mv = 1000*nb_end
+let pd_o1_mv = 1000*o1_end
+print pd_current_na pd_drift_na pd_out_ref_mv pd_nb_mv pd_o1_mv
+.endc
+.end
