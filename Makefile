@@ -5,6 +5,10 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS := build/gds/yelta_core.gds
+MACRO_GDS := build/gds/yelta.gds
+LEAVES := core bias divider testmode
+CONFIGS := core bias divider testmode macro
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 comma := ,
 CORNERS := tt,ss_cold,fs_hot,ff_cold,ff_hot
 JOBS ?= 4
@@ -19,31 +23,38 @@ PROCESSES := ss_cold,fs_hot,ff_cold
 
 PLOT_RUNS := build/plots
 
-.PHONY: sim test unit tools layout plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout lef plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
 $(addprefix sim-,$(BENCHES)): sim-%: tools layout
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-# the CI check: the core from its script, the pytest cases, the own rule scripts on the core,
-# then every configuration in signoff/
-test: layout unit rules
+# the CI check: the layouts and the macro's LEF from their scripts, the pytest cases, the own rule
+# scripts on the macro, then every configuration in signoff/: the drawn blocks, the macro, the channel
+test: layout lef unit rules
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@test -s signoff/pending || echo "  none"
-	signoff run signoff/core.toml
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
 
 tools:
-	@for tool in signoff ngspice; do \
+	@for tool in signoff ngspice magic; do \
 	  command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; \
 	done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT holds no ihp-sg13g2 kit"; exit 1; }
 
-# the core's GDS, from the script every time (the kit's rppd PCell draws its own EXTBlock)
+# each block's GDS and then the macro's, from the scripts every time (the kit's rppd PCell draws
+# its own EXTBlock)
 layout: tools
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/core.py
+	for block in $(LEAVES) yelta; do KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$$block.py || exit 1; done
+
+# the macro's LEF abstract, written by Magic from its GDS
+lef: layout
+	mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) < layout/lef.tcl > build/lef/magic.log 2>&1 || { tail -20 build/lef/magic.log; exit 1; }
+	@test -s build/lef/yelta.lef || { echo "Magic wrote no build/lef/yelta.lef"; tail -20 build/lef/magic.log; exit 1; }
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
@@ -68,9 +79,9 @@ plot-mismatch-histograms: tools layout
 	signoff sim $(CONFIG) offset transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only mismatch_histograms --samples 200 --command "make $@"
 
-# LU.b and the wide-line spacing, measured by the project's own script
+# LU.b and the wide-line spacing, measured by the project's own script on the whole macro
 rules: layout
-	$(PYTHON) layout/rules.py $(CORE_GDS) --cell yelta_core
+	$(PYTHON) layout/rules.py $(MACRO_GDS) --cell yelta
 
 unit:
 	$(PYTHON) -m pytest -q tests

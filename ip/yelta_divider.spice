@@ -18,15 +18,4 @@ xr2i n8 n9 VSS rppd w=2.4u l=180u
 xr2t n9 TAP VSS rppd w=2.4u l=5.6u
 xr1 TAP REF VSS rppd w=2.4u l=180u
 
-* wire loads
-xwtap TAP VSS cparasitic c=20f
-xwn1 n1 VSS cparasitic c=2f
-xwn2 n2 VSS cparasitic c=2f
-xwn3 n3 VSS cparasitic c=2f
-xwn4 n4 VSS cparasitic c=2f
-xwn5 n5 VSS cparasitic c=2f
-xwn6 n6 VSS cparasitic c=2f
-xwn7 n7 VSS cparasitic c=2f
-xwn8 n8 VSS cparasitic c=2f
-xwn9 n9 VSS cparasitic c=2f
 .ends yelta_divider

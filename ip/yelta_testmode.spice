@@ -30,14 +30,4 @@ xttp OUT TONB FB VDD sg13_lv_pmos w=12u l=0.3u ng=2
 * the tester's 1 Gohm; 8 um fingers for the least resistance per width
 xtxn OUT TON TEST VSS sg13_lv_nmos w=16u l=0.3u ng=2
 xtxp OUT TONB TEST VDD sg13_lv_pmos w=16u l=0.3u ng=2
-
-* wire loads
-xwfb FB VSS cparasitic c=20f
-xwtm TM VSS cparasitic c=2f
-xwton TON VSS cparasitic c=2f
-xwtonb TONB VSS cparasitic c=2f
-xwtest TEST VSS cparasitic c=2f
-xwpd1 PD1 VSS cparasitic c=2f
-xwpd2 PD2 VSS cparasitic c=2f
-xwpd3 PD3 VSS cparasitic c=2f
 .ends yelta_testmode

@@ -1,25 +1,9 @@
 import os
 import sys
 
-KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-sys.path += [os.path.join(KIT, "python"),
-             os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import shutil  # noqa: E402
-import tempfile  # noqa: E402
-
-import klayout.db as db  # noqa: E402
-
-# The kit's library writes each preprocessed cell module to a fixed name in the temporary
-# directory, imports it and removes it. Two layout builds at once (signoff builds its faults in
-# parallel) then remove each other's file, and the import fails. Each build gets its own directory.
-_KIT_TMP = tempfile.mkdtemp(prefix="yelta-pycell-")
-tempfile.tempdir = _KIT_TMP
-try:
-    import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
-finally:
-    tempfile.tempdir = None
-    shutil.rmtree(_KIT_TMP, ignore_errors=True)
+from draw import LAYERS, VIA, VIA_PAD, db, snap  # noqa: E402  the kit's PCells, layers, grid
 
 OUTPUT = os.path.join("build", "gds", "yelta_core.gds")
 
@@ -60,16 +44,8 @@ GATE_TRACK_PITCH = 0.8
 SPINE_W = 0.5
 SPINE_PITCH = 0.9
 GROUP_GAP = 3.0
-VIA = 0.19
-VIA_PAD = 0.29
 LABEL_PITCH = 5.0
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "pSD": (14, 0),
-}
 
 # bus order, away from the arrays; the sink rows reach the right side only, the
 # passives the left
@@ -88,10 +64,6 @@ cells = {}
 def layer(name, purpose=0):
     number, _ = LAYERS[name]
     return layout.layer(number, purpose)
-
-
-def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
 
 
 def rect(name, x1, y1, x2, y2):
@@ -485,4 +457,5 @@ def main():
     print(f"yelta_core {box.width():.1f} x {box.height():.1f} um")
 
 
-main()
+if __name__ == "__main__":
+    main()
