@@ -25,19 +25,9 @@ xmi1p ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u
 xmi2n ENI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
 xmi2p ENI ENB VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* NB clamp, on in power-down: 1/1 um holds NB within a few mV of VSS against the 5 uA that the
-* filter brings from IBIAS, so every tail and sink is off; off, it leaks well under 1 nA into NB,
-* whose only other load is the filter, so NB moves by under 0.1 mV
+* NB clamp, on in power-down: 1/1 um holds NB near 12 mV, far under a threshold, against the
+* current that the filter brings from IBIAS, so every tail and sink is off; off, it leaks a few nA
+* at ff_hot through the filter, which moves NB by under 0.5 mV, alike for every tail and sink
 xmcl NB ENB VSS VSS sg13_lv_nmos w=1u l=1u
 
-* wire loads
-xwib IBIAS VSS cparasitic c=2f
-xwnb NB VSS cparasitic c=20f
-xwt0 T0 VSS cparasitic c=2f
-xwen EN VSS cparasitic c=2f
-xwenb ENB VSS cparasitic c=2f
-xweni ENI VSS cparasitic c=20f
-xwpe1 PE1 VSS cparasitic c=2f
-xwpe2 PE2 VSS cparasitic c=2f
-xwpe3 PE3 VSS cparasitic c=2f
 .ends yelta_bias

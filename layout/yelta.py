@@ -19,10 +19,10 @@ PORTS = ["INP", "INN", "REF", "IBIAS", "TM", "EN", "OUT", "TEST"]
 
 # tracks
 WIRE = 0.5             # Metal3 trunks and Metal4 wires
-PITCH = 1.2            # between trunks, and between Metal4 wires that run side by side
-CLEAR = 0.6            # from a new Metal4 wire to any Metal4 already there
-RING_W = 3.0
-RING_GAP = 3.0
+PITCH = 1.0            # between trunks, and between Metal4 wires that run side by side
+CLEAR = 0.4            # from a new Metal4 wire to any Metal4 already there
+RING_W = 2.0
+RING_GAP = 2.0
 PIN_LEN = 2.0
 
 sheet = Sheet("yelta")
