@@ -25,8 +25,12 @@ TABLES = {
               ("swing_error_high_mv", "error bound, high (mV)", ".0f")],
     "settling": [("settle_rise_us", "0 to +20 mV (us)", ".2f"),
                  ("settle_fall_us", "+20 to -20 mV (us)", ".2f"),
+                 ("settle_up_us", "-20 to -10 mV (us)", ".2f"),
+                 ("settle_down_us", "-10 to -20 mV (us)", ".2f"),
                  ("step_rise_mv", "first OUT step (mV)", ".1f"),
-                 ("step_fall_mv", "second OUT step (mV)", ".1f")],
+                 ("step_fall_mv", "second OUT step (mV)", ".1f"),
+                 ("step_up_mv", "third OUT step (mV)", ".1f"),
+                 ("step_down_mv", "fourth OUT step (mV)", ".1f")],
     "test_load": [(f"pm_c{c}_deg", f"{c} pF (deg)", ".1f") for c in CAPACITANCES_PF],
     "production": [("idd_normal_ua", "normal (uA)", ".2f"), ("idd_test_ua", "test (uA)", ".2f"),
                    ("tm_pin_ua", "TM pin, test (uA)", ".2f")],
@@ -128,9 +132,10 @@ abs(OUT - REF - 10 Vin) stays within the 2 mV of the function rows (error bound)
 Settling
 --------
 
-``benches/settling.sp``, normal mode. The bridge steps from balance to +20 mV and then to -20 mV
-with 10 ns edges. The time runs from the start of each edge until OUT - REF stays within 0.1% of
-the step about its final value.
+``benches/settling.sp``, normal mode. The bridge steps from balance to +20 mV, to -20 mV, to -10 mV
+and back to -20 mV with 10 ns edges, so that two steps end at the low end of the range (OUT = REF -
+200 mV), where MN8 runs in triode. The time runs from the start of each edge until OUT - REF stays
+within 0.1% of the step about its final value.
 
 {table(runs, "settling", corners)}
 

@@ -51,27 +51,8 @@ let gain = onoise_spectrum/inoise_spectrum
 let vn_10k_nv = 1e9*inoise_spectrum
 print vn_10k_nv
 
-* contributions, squared at OUT, referred to the input by the same gain. The core is drawn and
-* simulated extracted, where devices are renumbered, so it is taken as the remainder; its devices
-* are split out on the schematic by benches/noise_devices.sp
-let divider = onoise_n.xdut.xdivider.xr1.nr1^2 + onoise_n.xdut.xdivider.xr2a.nr1^2
-let divider = divider + onoise_n.xdut.xdivider.xr2b.nr1^2 + onoise_n.xdut.xdivider.xr2c.nr1^2
-let divider = divider + onoise_n.xdut.xdivider.xr2d.nr1^2 + onoise_n.xdut.xdivider.xr2e.nr1^2
-let divider = divider + onoise_n.xdut.xdivider.xr2f.nr1^2 + onoise_n.xdut.xdivider.xr2g.nr1^2
-let divider = divider + onoise_n.xdut.xdivider.xr2h.nr1^2 + onoise_n.xdut.xdivider.xr2i.nr1^2
-let divider = divider + onoise_n.xdut.xdivider.xr2t.nr1^2
-let tg_n = onoise_n.xdut.xtestmode.xtnn.nsg13_lv_nmos^2 + onoise_n.xdut.xtestmode.xtnp.nsg13_lv_pmos^2
-let bias = onoise_n.xdut.xbias.xmn0_upper.nsg13_lv_nmos^2 + onoise_n.xdut.xbias.xmn0_lower.nsg13_lv_nmos^2
-let bias = bias + onoise_n.xdut.xbias.xrf.nr1^2
-
-* the remainder also holds the bench's 50 ohm reference and bias resistors, 0.04 nV/rtHz on the schematic
-let core = onoise_spectrum^2 - divider - tg_n - bias
-let core = core*(core gt 0)
-
-let vn_core_nv = 1e9*sqrt(core)/gain
-let vn_divider_nv = 1e9*sqrt(divider)/gain
-let vn_tg_n_nv = 1e9*sqrt(tg_n)/gain
-let vn_bias_nv = 1e9*sqrt(bias)/gain
-print vn_core_nv vn_divider_nv vn_tg_n_nv vn_bias_nv
+* every block is drawn and simulated extracted, where devices are renumbered, so this bench prints
+* the total only; benches/noise_devices.sp splits it by block and device group on the schematic
+* (make noise-devices)
 .endc
 .end

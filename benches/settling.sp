@@ -1,22 +1,27 @@
-yelta settling: bridge steps to +20 mV and -20 mV, OUT settling to 0.1% into the ADC's 2 pF
+yelta settling: bridge steps to +20 mV, -20 mV, -10 mV and back to -20 mV, OUT settling to 0.1% into
+* the ADC's 2 pF; two of the steps end at the low end of the range (OUT = REF - 200 mV), where MN8
+* runs in triode
 .include ip/core.spice
 .include ip/yelta.spice
 
 * timing in closed-loop time constants: tau is 1/(2 pi f3) at the least bandwidth over the corners,
 * rounded up. Each level is held 40 tau and its final value is the mean of its last 10 tau
 .param tau=500n first=2u
-.param second={first + 40*tau} tstop={first + 80*tau}
+.param second={first + 40*tau} third={first + 80*tau} fourth={first + 120*tau}
+.param tstop={first + 160*tau}
 
 * supply
 vdd vdd 0 {vdd}
 
-* bridge on its own supply; vin steps the differential input to +20 mV, then to -20 mV, 10 ns edges
+* bridge on its own supply; vin steps the differential input to +20 mV, -20 mV, -10 mV and -20 mV
+* again, 10 ns edges
 vbr vbr 0 {vdd}
 rb1 vbr bp 5k
 rb2 bp 0 5k
 rb3 vbr bn 5k
 rb4 bn 0 5k
-vin inp bp pwl(0 0 {first} 0 {first + 10n} 10m {second} 10m {second + 10n} -10m)
+vin inp bp pwl(0 0 {first} 0 {first + 10n} 10m {second} 10m {second + 10n} -10m {third} -10m
++ {third + 10n} -5m {fourth} -5m {fourth + 10n} -10m)
 ein inn bn inp bp -1
 
 * reference, bias, normal mode
@@ -40,7 +45,7 @@ xdut vdd 0 inp inn ref ibias tm en out test yelta
 * solver start as in the DC benches; a band of 0.1% of 200 mV asks reltol well under 1e-3
 .nodeset v(xdut.nb)=0.35
 .option method=gear reltol=1e-6 vntol=1e-10 noopiter
-.csparam first={first} second={second} tstop={tstop} tau={tau}
+.csparam first={first} second={second} third={third} fourth={fourth} tstop={tstop} tau={tau}
 .control
 save v(out) v(ref)
 tran 10n $&tstop
@@ -49,35 +54,54 @@ let reading = v(out) - v(ref)
 * levels: before the first step, and the last 10 tau of each step
 let rest_from = first - 1u
 let high_from = second - 10*tau
-let low_from = tstop - 10*tau
+let low_from = third - 10*tau
+let mid_from = fourth - 10*tau
+let end_from = tstop - 10*tau
 meas tran level_rest avg reading from=$&rest_from to=$&first
 meas tran level_high avg reading from=$&high_from to=$&second
-meas tran level_low avg reading from=$&low_from to=$&tstop
+meas tran level_low avg reading from=$&low_from to=$&third
+meas tran level_mid avg reading from=$&mid_from to=$&fourth
+meas tran level_end avg reading from=$&end_from to=$&tstop
 
 * each step's band is 0.1% of its size; the error is masked to 0 outside the step's own interval,
 * so the last crossing of the band is where OUT enters it for good. A failed meas keeps its old
 * value, so each settle starts at a sentinel
 let band_rise = 1e-3*abs(level_high - level_rest)
 let band_fall = 1e-3*abs(level_low - level_high)
+let band_up = 1e-3*abs(level_mid - level_low)
+let band_down = 1e-3*abs(level_end - level_mid)
 let err_rise = abs(reading - level_high)*(time gt first)*(time lt second)
-let err_fall = abs(reading - level_low)*(time gt second)
+let err_fall = abs(reading - level_low)*(time gt second)*(time lt third)
+let err_up = abs(reading - level_mid)*(time gt third)*(time lt fourth)
+let err_down = abs(reading - level_end)*(time gt fourth)
 let entered_rise = -1
 let entered_fall = -1
+let entered_up = -1
+let entered_down = -1
 meas tran entered_rise when err_rise=$&band_rise cross=last
 meas tran entered_fall when err_fall=$&band_fall cross=last
+meas tran entered_up when err_up=$&band_up cross=last
+meas tran entered_down when err_down=$&band_down cross=last
 meas tran tail_rise max err_rise from=$&high_from to=$&second
-meas tran tail_fall max err_fall from=$&low_from to=$&tstop
-if entered_rise < first or entered_fall < second
+meas tran tail_fall max err_fall from=$&low_from to=$&third
+meas tran tail_up max err_up from=$&mid_from to=$&fourth
+meas tran tail_down max err_down from=$&end_from to=$&tstop
+if entered_rise < first or entered_fall < second or entered_up < third or entered_down < fourth
   echo "error: OUT never crosses its band after a step"
 else
-  if tail_rise >= band_rise or tail_fall >= band_fall
+  if tail_rise >= band_rise or tail_fall >= band_fall or tail_up >= band_up or tail_down >= band_down
     echo "error: OUT leaves its band within the last 10 tau of a step: the hold is too short"
   else
     let settle_rise_us = 1e6*(entered_rise - first)
     let settle_fall_us = 1e6*(entered_fall - second)
+    let settle_up_us = 1e6*(entered_up - third)
+    let settle_down_us = 1e6*(entered_down - fourth)
     let step_rise_mv = 1000*(level_high - level_rest)
     let step_fall_mv = 1000*(level_low - level_high)
-    print settle_rise_us settle_fall_us step_rise_mv step_fall_mv
+    let step_up_mv = 1000*(level_mid - level_low)
+    let step_down_mv = 1000*(level_end - level_mid)
+    print settle_rise_us settle_fall_us settle_up_us settle_down_us
+    print step_rise_mv step_fall_mv step_up_mv step_down_mv
   end
 end
 .endc

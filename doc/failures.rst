@@ -103,12 +103,15 @@ steps. On samples 1 to 20 of the test-mode row the coarser search read the norma
 Core larger than planned
 ------------------------
 
-The plan allowed 250 by 250 um for the core. The drawn core is 245.2 by 390.5 um (95,770 um2, from
-``signoff run signoff/core.toml``). Its devices and capacitors alone take about 48,000 um2: MN8 is
-1,600 um wide at 8 um long, MN7 and the tails doubled when the tail unit became a 20 um stack, and
-CC and CT are 5 MIM units of 55 by 55 um. Placing the capacitors over the arrays would reach the
-plan's figure, but only over MN8 or the input quad, whose matching it would disturb, so the core
-keeps its size. No row of the specification bounds the area.
+The plan allowed 250 by 250 um for the core. The first drawn core was 245.2 by 390.5 um (95,770
+um2, ``signoff run signoff/core.toml`` on commit 9f5f89d). Its devices and capacitors alone took
+about 48,000 um2: MN8 was 1,600 um wide at 8 um long, MN7 and the tails doubled when the tail unit
+became a 20 um stack, and CC and CT are 5 MIM units of 55 by 55 um. Placing the capacitors over the
+arrays would reach the plan's figure, but only over MN8 or the input quad, whose matching it would
+disturb, so the core kept its size. The repair of the phase margin below shortened MN8 to 600/3 um,
+and the core is now 246.2 by 318.0 um (78,290 um2); the whole macro, with the bias, divider and
+test-mode leaves, their wiring and the supply rings, is 346.2 by 342.4 um (118,530 um2), under the
+plan's goal of 0.12 mm2 (``signoff run signoff/macro.toml``, goal ``yelta.area_um2``).
 
 Two layout builds at once
 -------------------------
@@ -121,3 +124,62 @@ parallel, so one build removed the other's file. The same run on commit 3bdd797 
 two imports did not overlap. ``layout/core.py`` now gives the kit's library a temporary directory of
 its own for the import; four builds started together then all ended with the same 245.2 by 390.5 um
 core, three times over.
+
+Phase margin at the low end of the range
+----------------------------------------
+
+With the bridge at -20 mV (OUT = REF - 200 mV) the gain-10 phase margin of the landed design read
+39.4 deg at ff_hot and 49.1 at tt (schematic; 70.9 at balance), against 55 at every corner. The
+loop bench measured only at balance, so the row passed; the step that ended at -200 mV rang for up
+to 10.5 us in the datasheet's settling table. Cause: MN8's gate sits at REF and its source S8 at
+REF - VGS8, so at OUT = REF - 200 mV its VDS is VGS8 - 200 mV, 24 mV at ff_hot: MN8 runs in
+triode and its channel, 1,600/8 um or 12,800 um2 of gate, loads OUT. A larger CC (75 by 75 um) held
+58.8 deg but cut the closed-loop bandwidth by 40%; a level shift of 120 mV under MN8's gate held
+59.5 deg but parted MN7's VDS from the tails' and the systematic offset rose to 91 uV. The margin
+follows MN8's gate area (39.4, 59.5, 65.9 and 71.3 deg at ff_hot for L = 8, 4, 3 and 2 um at the
+same W/L), while S8 still tracks the pair sources. Fix: MN8 is 600/3 um, W/L 200 as before. The loop
+bench now takes both modes at balance and at -20 and +20 mV and prints the worst of the three.
+Extracted, the worst gain-10 margin is 65.5 deg (ff_hot, -20 mV) and the systematic offset at most
+9.5 uV (``signoff sim signoff/yelta.toml loop offset`` on commit 6c5a0ac, five corners).
+
+Wake from power-down
+--------------------
+
+With EN and the NB clamp added, OUT took up to 56.9 us at fs_hot to come within 0.2 mV of its
+settled value after EN rose (schematic), against the plan's 50 us. Cause: NB rises from its clamp
+through the bias filter's 100 kohm into the gates of the tails and sinks, a time constant of about
+7 us. Fix: the filter resistor is 50 kohm (1.2/230 um); the wake is then at most 37.6 us (fs_hot, extracted
+core, ``signoff sim signoff/yelta.toml powerdown wake`` on commit f6239c7),
+and the filter still passes nothing of the pin above 1 MHz.
+
+Power-down holds too narrow to draw
+-----------------------------------
+
+The PMOS holds on D1 and O1 were first 0.5/1 um. The core script finds a device's fingers as poly
+taller than 1 um, so a 0.5 um finger stopped the build; at 1 um the row's three strap tracks (VDD,
+D1, O1) overlapped across the finger and LVS saw D1 and O1 shorted to VDD. The holds are 3/3 um,
+wide enough for three tracks, and still leak only tens of pA into D1 and O1.
+
+Divider ratio low through its wiring
+------------------------------------
+
+The first drawn divider read R2/R1 0.12% under its design ratio at tt with the wiring's resistance
+extracted, against 0.1%. Cause: single Via1 cuts and a long TAP track, about 35 ohm in series with
+R1 (one 19.5 kohm unit), where every ohm counts nine times more than in R2. Fix: REF and TAP reach
+R1's heads directly through arrays of cuts, and their pins stand over R1's column; it reads 0.011%.
+
+A bias tap row reaching VSS only through the substrate
+------------------------------------------------------
+
+The first compact bias leaf had a second p-tap row, which ties a pull-down device's source, as a
+Metal1 island: LVS found that device reaching its net only through the substrate. Both p-tap rows
+of the logic now join the diode's tap ring in Metal1.
+
+Macro leaves placed twice
+-------------------------
+
+The first assembled macro failed LVS with VDD, VSS and most ports shorted. Two slips of the
+assembly script: each leaf was placed once at its first position and again at its final one, and
+the nine-cut via pad where the VDD trunk meets its ring overlapped the neighbouring VSS trunk. Each
+leaf is now placed once, and a trunk meets its ring with a column of cuts within its own width.
+

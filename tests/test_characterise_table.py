@@ -16,8 +16,8 @@ FIGURES = {
                    "offset_slope_uv = 30.9",
     "swing": "swing_gain_low_mv = -409.6\nswing_gain_high_mv = 358.6\nswing_error_low_mv = -458.2\n"
              "swing_error_high_mv = 403.0\nat_sweep_end = 0",
-    "settling": "settle_rise_us = 1.555\nsettle_fall_us = 4.49\nstep_rise_mv = 199.6\n"
-                "step_fall_mv = -399.7",
+    "settling": "settle_rise_us = 1.555\nsettle_fall_us = 4.49\nsettle_up_us = 1.21\nsettle_down_us = 1.37\n"
+                "step_rise_mv = 199.6\nstep_fall_mv = -399.7\nstep_up_mv = 99.9\nstep_down_mv = -99.9",
     "test_load": "\n".join(f"pm_c{c}_deg = {96.3 - 0.8 * c}" for c in (0, 5, 10, 15, 20)),
     "production": "idd_normal_ua = 105.21\nidd_test_ua = 105.2\ntm_pin_ua = 1.22",
 }
