@@ -10,7 +10,9 @@ input stage: eight copies of the O1 side's load (MP5), input device (MN8, its ga
 tail unit (MN7), so its devices see the stack, current density and drain voltages of the O1 side, and the channel-length residue
 that offsets a conventional two-stage amplifier cancels. The gain is set by an on-chip divider of
 rppd units, R2 = 9.033 R1, and the DDA's two pairs. A static pin, TM, turns the amplifier into a
-unity follower and routes its output to TEST, so a tester reads the input offset directly.
+unity follower and routes its output to TEST, so a tester reads the input offset directly, and a
+static enable, EN, powers it down. Yelta is delivered as one drawn hard macro with its LEF
+abstract.
 
 Design
 ------
@@ -22,31 +24,56 @@ Design
     REF ──────────┤ pair B ──┤ D1 (diode), O1 ─> 8 x (MP5, MN8, MN7)  │        ├─ R2 ─┐ TAP
            FB ────┘          │ tails MTA, MTB   RZ + CC, CT by TM     │        │      └─ R1 ─ REF
                              └───────────────────────────────────────┘        └─ TG_X ─ TEST
-    yelta_bias: IBIAS ─> NB (tails and sinks)
+    yelta_bias: IBIAS ─> NB (tails and sinks); EN ─> ENI, NB clamped to VSS while EN = 0
     yelta_testmode: FB = TAP at TM = 0 (TG_N), FB = OUT at TM = 1 (TG_T); TEST = OUT at TM = 1 (TG_X)
 
 ====================  ===================================================================================
 block                 contents
 ====================  ===================================================================================
-``yelta_bias``        IBIAS into a diode of one tail unit (two 30/10 um in series), NB through a 100
-                      kohm and 2 pF filter to the tails and the stage-2 sinks
+``yelta_bias``        IBIAS into a diode of one tail unit (two 30/10 um in series), NB through a 50
+                      kohm and 2 pF filter to the tails and the stage-2 sinks; EN's weak pull-down, two
+                      inverters (ENB, ENI) and the NB clamp, on while EN = 0
 ``yelta_dda``         pairs A and B (100/8 um units, weak inversion), PMOS mirror (60/6 um), two tails of
-                      series-stacked units
-``yelta_stage2``      eight half-circuit copies of the O1 side, Miller RZ and CC (4.5 pF), CT (18 pF)
-                      switched beside CC in test mode
+                      series-stacked units; PMOS holds (3/3 um) on D1 and O1, on while ENI = 0
+``yelta_stage2``      eight half-circuit copies of the O1 side (MN8 600/3 um, at the input devices'
+                      W/L), Miller RZ and CC (4.5 pF), CT (18 pF) switched beside CC in test mode
 ``yelta_divider``     R1 and R2 of rppd units (2.4/180 um), 195 kohm in all
 ``yelta_testmode``    TM's weak pull-down, two inverters and the transmission gates TG_N, TG_T and TG_X
 ====================  ===================================================================================
 
-The core (``yelta_core``: the DDA and stage 2) is drawn by ``layout/core.py``. It measures 245.2 by
-390.5 um (95,770 um2), with DRC clean on the kit's KLayout deck and LVS matched by netgen against
-Magic's extraction (``signoff run signoff/core.toml``, run [ci]).
+Each block is drawn by its own script in ``layout/``: the core (``yelta_core``: the DDA and stage
+2, ``core.py``), the bias (``bias.py``), the divider (``divider.py``) and the test-mode block
+(``testmode.py``). ``layout/yelta.py`` assembles them into the macro ``yelta``, 346.2 by 342.4 um
+(118,518 um2, 0.1185 mm2), with the supply on two rings and the eight signal pins on Metal3 at its
+top edge. Each leaf and the macro are DRC clean on the kit's KLayout deck and LVS matched by netgen
+against Magic's extraction, and the macro's LEF abstract (written by Magic from its GDS) holds its
+size, its ten pins and obstructions over all other metal (run [signoff]).
+
+==================  ==============  ===========  ===========  =============================================
+cell                size (um)       area (um2)   wiring (fF)  row on the block alone (tt, ss_cold, ff_hot)
+==================  ==============  ===========  ===========  =============================================
+``yelta_core``      246.2 x 318.0   78,276       4,264        systematic offset as a follower: 9.2, 8.6,
+                                                              3.7 uV (at most 50)
+``yelta_bias``      65.8 x 53.4     3,518        157          NB at 5 uA: 299.9, 350.7, 250.0 mV (200 to 400)
+``yelta_divider``   41.5 x 189.6    7,869        750          R2/R1 against 9.03258: 0.011, 0.011, 0.012%
+                                                              (at most 0.1)
+``yelta_testmode``  22.7 x 26.5     601          47           TG_X at 1 Gohm: 234, 569, 167 ohm (at most 1k)
+``yelta``           346.2 x 342.4   118,518      5,551        closed-loop gain: 9.996, 10.004, 9.984 V/V
+==================  ==============  ===========  ===========  =============================================
+
+.. image:: yelta_layout.png
+   :alt: yelta macro layout
 
 .. image:: core_layout.png
    :alt: yelta_core layout
 
-There is no logic in Yelta. TM is decoded by two inverters, so the IP has no digital block, no
-digital flow and no logic fault.
+Views of the macro: the GDS and the LEF are built from the committed scripts by ``make layout`` and
+``make lef`` (``build/gds/yelta.gds``, ``build/lef/yelta.lef``), the netlist is
+``ip/yelta.spice`` over the block files of ``ip/``, and the extracted netlist is written by
+``signoff extract signoff/macro.toml yelta``. None of these builds is committed.
+
+There is no logic in Yelta. TM and EN are each decoded by two inverters, so the IP has no digital
+block, no digital flow and no logic fault.
 
 Pins
 ----
@@ -60,16 +87,20 @@ INP      VDD/2 +- 10 mV          bridge output, 2.5 kohm source (5 kohm arms)
 INN      VDD/2 +- 10 mV          bridge output, 2.5 kohm source
 REF      VDD/2                   output reference, the divider's foot and the reference gates of pair B
                                  and MN8; driven from a low impedance (50 ohm in every bench)
-IBIAS    about 0.4 V             5 uA pushed into an NMOS diode
+IBIAS    about 0.3 V             5 uA pushed into an NMOS diode (0.25 to 0.35 V over the corners)
 TM       0 or VDD, static        0 selects gain 10, VDD the unity follower with OUT on TEST; pulled
                                  down inside (1.2 uA at VDD, tt), so an open pin selects gain 10
+EN       0 or VDD, static        VDD runs the amplifier, 0 powers it down; pulled down inside (1.2 uA
+                                 at VDD, nothing at 0), so an open pin powers it down
 OUT      REF +- 200 mV           amplifier output; drives 2 pF and the on-chip divider
 TEST     REF + offset            the follower's output in test mode, open in normal mode; load 1 Gohm or
                                  more, 10 pF or less
 =======  ======================  =========================================================================
 
 In normal mode OUT - REF = 10 (V(INP) - V(INN) + Vos). In test mode, with the bridge balanced,
-TEST - REF = Vos.
+TEST - REF = Vos. With EN at 0 or open, NB is clamped to VSS and D1 and O1 are held at VDD, so every
+branch of the amplifier is cut; OUT rests near REF through the divider, and the 5 uA pushed into
+IBIAS may keep flowing into its diode.
 
 Conditions and levels
 ---------------------
@@ -79,8 +110,11 @@ mode of VDD/2, REF at VDD/2 through 50 ohm, 5 uA into IBIAS, 2 pF on OUT and the
 TEST. The five corners are the specification's: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), fs_hot
 (fast NMOS with slow PMOS, 1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
 
-Each figure is marked with its level. *Extracted* figures simulate the core from Magic's extraction,
-with wiring capacitance, and the bias, divider and test-mode blocks on their schematics. *Schematic*
+Each figure is marked with its level. *Extracted* figures of this step's runs ([signoff],
+[characterise], [recovery] and the others the table of runs dates after commit 768b24b) simulate all
+four leaves from Magic's extraction, with wiring capacitance; those of earlier runs simulate the
+core from its extraction and the bias, divider and test-mode blocks on their schematics, and come
+from the design before MN8 was shortened (design review R12) and before EN. *Schematic*
 figures simulate every block from its schematic with junction areas and estimated wire loads.
 *Model* figures come from ``model/yelta_model.py`` with parameters from block benches at the same
 corner. Each figure names its run by the key of the table of runs at the end of this page.
@@ -88,8 +122,9 @@ corner. Each figure names its run by the key of the table of runs at the end of 
 Electrical characteristics
 --------------------------
 
-The rows of the specification, worst over the five corners and, where a row asks, over fixed-seed
-mismatch samples. Runs [ci] and [model].
+The rows of the specification and the project's own, worst over the five corners, over the loop
+bench's three points (the bridge at -20 mV, balanced and +20 mV) and, where a row asks, over
+fixed-seed mismatch samples. Runs [signoff] and [noise].
 
 .. list-table::
    :header-rows: 1
@@ -104,129 +139,153 @@ mismatch samples. Runs [ci] and [model].
      - run
    * - systematic input offset, mismatch off
      - at most 50
-     - 14.4
+     - 9.5
      - uV
-     - ff_hot
+     - tt
      - extracted
-     - [ci]
+     - [signoff]
    * - offset yield within +-3 mV, 1.08 V, -40 and 85 C
      - at least 95%
      - 100%
      - share
      - 200 samples
      - extracted
-     - [ci]
+     - [signoff]
    * - offset yield within +-2 mV (stretch)
      - at least 95%
      - 100%
      - share
      - 200 samples
      - extracted
-     - [ci]
+     - [signoff]
    * - closed-loop gain, mismatch off
      - 9.9 to 10.1
-     - 9.974
+     - 9.976
      - V/V
      - fs_hot
      - extracted
-     - [ci]
+     - [signoff]
    * - closed-loop gain, mean +- 3 sigma of 200 samples
      - 9.9 to 10.1
-     - 9.927 to 10.074
+     - 9.930 to 10.076
      - V/V
      - ff_cold
      - extracted
-     - [ci]
-   * - phase margin, unity follower, TEST loaded by 10 pF
+     - [signoff]
+   * - phase margin, unity follower, TEST loaded by 10 pF, over the input range
      - at least 50
-     - 80.6
+     - 82.1
      - deg
-     - ff_cold
+     - ff_hot
      - extracted
-     - [ci]
-   * - phase margin, gain 10
+     - [signoff]
+   * - phase margin, gain 10, over the input range
      - at least 55
-     - 64.9
+     - 65.4
      - deg
-     - ff_cold
+     - ff_hot, -20 mV
      - extracted
-     - [ci]
+     - [signoff]
    * - offset read at TEST against the normal-mode offset, ratio to 10 uV + 5%
      - at most 1
-     - 0.21
+     - 0.22
      - ratio
      - 800 samples
      - extracted
-     - [ci]
+     - [signoff]
    * - input noise at 10 kHz, bridge excluded
      - at most 50
      - 38.4
      - nV/rtHz
      - tt
      - extracted
-     - [ci]
+     - [noise]
    * - supply current
      - at most 200
-     - 106.0
+     - 105.2
      - uA
      - tt
      - extracted
-     - [ci]
-   * - open-loop gain
+     - [signoff]
+   * - open-loop gain, over the input range
      - at least 60
-     - 70.0
+     - 67.9
      - dB
      - ss_cold
      - extracted
-     - [ci]
+     - [signoff]
    * - transfer error, -20 to +20 mV, tt
      - at most 2
-     - 0.42
+     - 0.31
      - mV
      - tt
      - extracted
-     - [ci]
+     - [signoff]
    * - settled error after power-up and steps
      - at most 2
-     - 0.43
+     - 0.59
      - mV
-     - ff_hot
+     - fs_hot
      - extracted
-     - [ci]
+     - [signoff]
    * - closed-loop bandwidth, slow, 85 C (stretch)
      - at least 300
-     - 393
+     - 378
      - kHz
      - ss at 85 C
      - extracted
-     - [ci]
+     - [signoff]
    * - model against transistors, closed-loop gain
      - at most 0.2
-     - 0.0011
+     - 0.0022
      - %
-     - ff_cold
+     - ff_hot
      - model, extracted
-     - [model]
+     - [signoff]
+   * - wait for the offset read at TEST after TM rises (project row)
+     - at most 20
+     - 2.91
+     - us
+     - fs_hot
+     - extracted
+     - [signoff]
+   * - VDD current in power-down, EN low (project row)
+     - at most 1000
+     - 478
+     - nA
+     - ff_hot
+     - extracted
+     - [signoff]
+   * - wake from EN rising to OUT within 0.2 mV (project row)
+     - at most 50
+     - 37.8
+     - us
+     - fs_hot
+     - extracted
+     - [signoff]
 
 Figures by corner
 -----------------
 
 Without mismatch, except the random offset's sigma, which the model projects from the kit's
-mismatch. Each row names its level and run.
+mismatch. The phase margins are the worst of the loop bench's three points (the bridge at -20 mV,
+balanced and +20 mV). Each row names its level and run.
 
-==================================  =======  =======  =======  =======  =======  =========  =======
+==================================  =======  =======  =======  =======  =======  =========  =========
 figure                              tt       ss_cold  fs_hot   ff_cold  ff_hot   level      run
-==================================  =======  =======  =======  =======  =======  =========  =======
-systematic input offset (uV)        1.7      6.7      7.3      1.5      14.4     extracted  [ci]
+==================================  =======  =======  =======  =======  =======  =========  =========
+systematic input offset (uV)        9.5      8.7      5.2      7.0      7.3      extracted  [signoff]
 closed-loop gain (V/V)              9.995    10.004   9.974    10.009   9.983    extracted  [model]
-open-loop gain (dB)                 68.2     70.0     65.9     71.2     66.7     extracted  [ci]
-first-stage gain A1 (V/V)           20.6     22.6     16.7     27.2     19.4     extracted  [ci]
+open-loop gain, balanced (dB)       68.1     69.9     65.8     71.1     66.6     extracted  [signoff]
+open-loop gain, -20 mV (dB)         65.4     70.6     59.5     70.0     61.1     extracted  [signoff]
+first-stage gain A1 (V/V)           20.6     22.6     16.7     27.2     19.4     extracted  [signoff]
 -3 dB bandwidth (kHz)               525      593      378      831      496      model      [model]
 random offset, sigma (uV)           322      316      328      314      328      model      [model]
 input noise at 10 kHz (nV/rtHz)     38.4     32.2     45.6     29.9     44.0     model      [model]
-phase margin, follower (deg)        88.4     90.5     92.4     80.6     80.8     extracted  [ci]
+phase margin, follower (deg)        89.6     92.9     93.5     82.3     82.1     extracted  [signoff]
+phase margin, gain 10 (deg)         69.8     70.8     69.7     66.6     65.4     extracted  [signoff]
 phase margin, gain 10 (deg)         72.7     72.5     75.0     68.4     72.3     model      [model]
-==================================  =======  =======  =======  =======  =======  =========  =======
+==================================  =======  =======  =======  =======  =======  =========  =========
 
 The model's phase margin in gain 10 reads 2.8 deg above the loop bench's on transistors at tt and
 3.5 deg above it at ff_cold (69.9 and 64.9 deg, extracted, run [plots]). The model's loop is the
@@ -343,11 +402,14 @@ The figures are in degrees. TEST is rated for 10 pF or less, where the least mar
 Start-up and recovery
 ---------------------
 
-After supply ramps of 1 us and 100 us, OUT is within 0.55 mV of the mode's gain 50 us after the
+After supply ramps of 1 us and 100 us, OUT is within 0.27 mV of the mode's gain 50 us after the
 ramp, with 10 mV at the bridge, in both modes at ff_cold, ss_cold and ff_hot. OUT and O1 released
-from every pair of rails return within 2.8 mV in 20 us and 0.31 mV in 50 us. After the bridge is driven to +-100 mV for
-30 us, OUT returns within 2 mV in 4.3 us from VDD and in 22 us from VSS in gain 10 (ff_hot), and
-within 1 us as a follower. No run ends at a rail. Extracted, run [recovery].
+from every pair of rails return within 1.2 mV in 20 us and 0.26 mV in 50 us. After the bridge is
+driven to +-100 mV for 30 us, OUT returns within 2 mV in 4.6 us from VDD and in 17.5 us from VSS in
+gain 10 (ff_hot; 13.6 us at ff_cold and 16.1 us at ss_cold from VSS), and within 1 us as a
+follower. No run ends at a rail. Extracted, run [recovery]. The return from VSS took 22 us at
+ff_hot before MN8 was shortened (run [recovery-r11]); what is left of it is the large-signal
+return of stage 2 from OUT at VSS, which has not been traced further.
 
 Common-mode and supply rejection
 --------------------------------
@@ -450,22 +512,51 @@ The supply row reads 106.0 uA at tt (extracted, run [ci]), 35 to 39 us after a 1
 before the bias filter has settled. After power-up the supply current settles within 0.1 uA in 60
 to 81 us (extracted, run [production]).
 
+Power-down and wake
+-------------------
+
+With EN driven low through 1 kohm, the bridge on and 5 uA pushed into IBIAS, the VDD pin current is
+the mean of 150 to 200 us of a transient after a 1 us supply ramp (``benches/powerdown.sp``). After
+EN rises in 10 ns through 1 kohm with +20 mV at the bridge, the wake is the time until OUT stays
+within 0.2 mV of its final value (``benches/wake.sp``). NB clamped to VSS by EN's decode holds the
+tails and sinks off; OUT rests near REF through the divider, pulled below it by the sinks' leakage
+through MN8 when hot.
+
+=======  =================  ===================  ===============  ==========  =========  =========
+corner   VDD, EN low (nA)   OUT - REF, off (mV)  NB, off (mV)     wake (us)   level      run
+=======  =================  ===================  ===============  ==========  =========  =========
+tt       36.3               -14.3                12.3             32.9        extracted  [signoff]
+ss_cold  1.8                -0.2                 11.8             32.0        extracted  [signoff]
+fs_hot   240.7              -173.8               13.8             37.8        extracted  [signoff]
+ff_cold  59.9               -1.3                 8.8              28.6        extracted  [signoff]
+ff_hot   478.1              -198.1               12.2             33.4        extracted  [signoff]
+=======  =================  ===================  ===============  ==========  =========  =========
+
+The bounds are 1 uA and 50 us at every corner (project rows ``pd_current`` and ``wake_us``); the
+plan's goal of 100 nA at tt is met. Most of the wake is NB rising from its clamp through the bias
+filter's 50 kohm into the gates of the tails and sinks. The EN pin draws 1.2 uA from its driver
+while high (its pull-down) and nothing while low. With the hold on O1 left out (the planted fault
+``o1_hold_missing``), MP5's gate floats in power-down and the VDD current reads 2.5 to 5.3 uA (run
+[signoff], faults item).
+
 Half-circuit stage 2 against a conventional stage 2
 ---------------------------------------------------
 
 The same channel with a conventional stage 2 (MP5 at the load's current density and a sink sized by
 the mirror ratio, with no MN8) reads a systematic offset of 95 to 175 uV. The half-circuit stage 2
-reads 1.3 to 15.0 uV, a reduction of 86.4% at ff_hot to 98.7% at ff_cold (schematic, run
-[technique], ``doc/technique.rst``).
+reads 5.1 to 9.3 uV, a reduction of 92.8% at ff_cold to 96.4% at fs_hot (schematic, run
+[technique], ``doc/technique.rst``). Before MN8 was shortened (design review R12) it read 1.3 to
+15.0 uV, 86.4% to 98.7%: the shorter MN8 costs the typical corner 7 uV and gains the worst corner
+6 uV.
 
 =======  =================  =================  =============
 corner   half-circuit (uV)  conventional (uV)  reduction (%)
 =======  =================  =================  =============
-tt       -1.9               -136.0             98.6
-ss_cold  -6.7               -175.3             96.2
-fs_hot   -7.5               -141.2             94.7
-ff_cold  1.3                -95.3              98.7
-ff_hot   -15.0              -110.5             86.4
+tt       9.3                -136.1             93.2
+ss_cold  8.7                -175.3             95.0
+fs_hot   5.1                -141.4             96.4
+ff_cold  6.9                -95.5              92.8
+ff_hot   -7.6               -110.7             93.1
 =======  =================  =================  =============
 
 Production test

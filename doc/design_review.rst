@@ -125,14 +125,37 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        REF at its source T reads +361 at DC and the margins move by 0.2 deg at most; ``make
        recovery`` on commit 2bc475e (extracted): no start-up, release from the rails or overload
        run at ff_cold, ss_cold and ff_hot ends at a rail or away from the mode's gain
+   * - R12
+     - the gain-10 phase margin collapses at the low end of the input range
+     - with the bridge at -20 mV (OUT = REF - 200 mV) the loop bench, now run at balance and at -20
+       and +20 mV, read 49.1, 68.9, 45.4, 49.0 and 39.4 deg in gain 10 at the five corners (70.9 at
+       ff_hot at balance), schematic, on the tree of commit a10893c; MN8's VDS is VGS8 - 200 mV
+       there, 24 mV at ff_hot, so MN8 runs in triode and its 12,800 um2 channel loads OUT. The
+       datasheet's falling 400 mV step, which ends at -200 mV, rang for 10.5 us at ff_hot. The
+       loop bench had measured at balance only, so the row passed
+     - high
+     - MN8 is 600/3 um, at the input devices' W/L as before, so S8 still sits at the pair sources,
+       with 1,800 um2 of gate: the margin follows the gate area (59.5, 65.9 and 71.3 deg at ff_hot
+       for L = 4, 3 and 2 um, schematic). A larger CC held 58.8 deg but cost 40% of the bandwidth,
+       and a level shift under MN8's gate held 59.5 deg but raised the systematic offset to 91 uV
+       (``doc/failures.rst``). The loop bench prints the worst of the three points as
+       ``pm_gain10_deg``, ``pm_follower_deg`` and ``aol_db``, each point's figures beside them;
+       the settling bench has two steps that end at -200 mV
+     - ``signoff run signoff/yelta.toml`` on commit 768b24b (every block extracted): gain-10 margin
+       at least 65.4 deg (ff_hot, -20 mV), follower at least 82.1 deg, open-loop gain at ss_cold
+       67.9 dB, systematic offset at most 9.5 uV (tt); ``make technique`` on commit 768b24b: the
+       half-circuit still removes 92.8 to 96.4% of the conventional stage's offset; ``make
+       characterise`` (settling) and ``make recovery`` on commit SETTLE_COMMIT, in the datasheet
 
 Smaller points
 --------------
 
 The pair sources sit near 0.41 V at typical, and the tail headroom is printed by the loop bench as
-``vds_tail_mv`` (255 mV at ss_cold, the least). MN8 leaves saturation in the lower half of the
-output swing, which is benign while MN7 holds the current: the transfer sweep's -20 mV end holds
-the function rows at every corner. TG_N's resistance is in the noise bench (``vn_tg_n_nv``).
+``vds_tail_low_mv``, ``vds_tail_bal_mv`` and ``vds_tail_high_mv``. MN8 leaves saturation in the lower
+half of the output swing; an earlier review called that benign for DC, which holds (the transfer
+sweep's -20 mV end meets the function rows at every corner), but not for the loop: that is R12.
+The loop bench prints MN8's VDS at each point (``vds_mn8_low_mv``). TG_N's noise is split out by
+``benches/noise_devices.sp`` (``vn_tg_n_nv``, schematic).
 
 Found while drawing and extracting
 ----------------------------------

@@ -288,6 +288,9 @@ def main():
             raise SystemExit(f"the trunk of {net} reaches one point only")
         vertical(trunk_x[net], min(ys), max(ys))
 
+    # the macro's lower left corner at the origin, as a chip's floorplan places a LEF macro
+    box = sheet.top.dbbox()
+    sheet.top.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
     sheet.write(OUTPUT)
 
 

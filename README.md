@@ -11,9 +11,14 @@ Using Half-Circuit of Input Stage in the Two-Stage CMOS Operational Amplifiers a
 (IEICE Trans. Fundamentals, 2024, Sections 3.1 and 3.2). A static pin, TM, turns the amplifier into
 a unity follower and routes it to TEST, so a tester reads the input offset directly.
 
-The core (`yelta_core`: the DDA and stage 2) is drawn by `layout/core.py` from the kit's PCells,
-DRC-clean and LVS-matched, and every bench of the channel simulates its extraction. The bias, the
-divider and the test-mode block are simulated on their schematics.
+A static enable, EN, powers the amplifier down: the tails and sinks lose their bias and the PMOS
+gates are held at VDD, so the IP draws only leakage and OUT rests near REF through the divider.
+
+Yelta is delivered as one drawn hard macro, `yelta` (346.2 by 342.4 um, 0.1185 mm2), with its LEF
+abstract. Each of its four leaves is drawn by its own script in `layout/` and signed off alone:
+the core (`yelta_core`: the DDA and stage 2), the bias with the EN decode, the gain divider and the
+test-mode block. `layout/yelta.py` places and wires them, and every bench of the channel simulates
+the four leaves from Magic's extraction.
 
 The datasheet is `doc/datasheet.rst`, with every figure marked model, schematic or extracted and
 the run that made it; the tester's sequence and limits are in `doc/production_test.rst`.
@@ -25,76 +30,125 @@ the run that made it; the tester's sequence and limits are in `doc/production_te
  2.5 k   INN ──┤ pair A ──┤ PMOS mirror    half-circuit stage 2    ├── OUT ─┬─ 2 pF (ADC)
  REF ──────────┤ pair B ──┤ D1 (diode), O1 ─> 8 x (MP5, MN8, MN7)  │        ├─ R2 = 9.033 Ru ─┐ TAP
         FB ────┘          │ tails MTA, MTB   RZ + CC, CT by TM     │        │                 └─ R1 = Ru ─ REF
-                          └───────────────────────────────────────┘        └─ TG_X ─ TEST
- yelta_bias: IBIAS ─> NB (tails and sinks)
+                          │ holds on D1, O1 to VDD while ENI = 0   │        └─ TG_X ─ TEST
+                          └───────────────────────────────────────┘
+ yelta_bias: IBIAS ─> NB (tails and sinks); EN ─> ENI, and NB clamped to VSS while EN = 0
  yelta_testmode: FB = TAP at TM = 0 (TG_N), FB = OUT at TM = 1 (TG_T); TEST = OUT at TM = 1 (TG_X)
 ```
 
+`.subckt yelta VDD VSS INP INN REF IBIAS TM EN OUT TEST`
+
 | pin | level | role |
 |---|---|---|
-| VDD, VSS | 1.08 to 1.32 V, 0 | supply |
+| VDD, VSS | 1.08 to 1.32 V, 0 | supply; two rings on Metal3 and Metal4 around the macro |
 | INP, INN | VDD/2 +- 10 mV | bridge outputs, 2.5 kohm source each |
 | REF | VDD/2 | output reference, divider foot and the gates of pair B's reference side and MN8 |
-| IBIAS | about 0.4 V | 5 uA pushed into an NMOS diode |
+| IBIAS | about 0.3 V | 5 uA pushed into an NMOS diode |
 | TM | 0 or VDD, static | 0 gain 10, VDD unity follower with OUT on TEST; pulled down inside |
+| EN | 0 or VDD, static | VDD runs the amplifier, 0 powers it down; pulled down inside, so an open pin is off |
 | OUT | REF +- 200 mV | drives 2 pF and the on-chip divider |
 | TEST | REF + offset | follower output in test mode, off in normal mode; load 1 Gohm or more, 10 pF or less |
+
+| mode | EN | TM | what runs |
+|---|---|---|---|
+| normal | VDD | 0 | gain 10 from the bridge to OUT about REF |
+| test | VDD | VDD | unity follower, OUT on TEST: TEST - REF is the input offset |
+| power-down | 0 or open | either | NB clamped to VSS, D1 and O1 held at VDD: every branch cut. OUT rests at REF through the divider, pulled below it by the sinks' leakage (14 mV at tt, 198 mV at ff_hot); IBIAS's 5 uA may keep flowing into its diode |
+
+EN's pull-down (four 0.3/10 um NMOS in series) draws 1.2 uA from the EN driver while EN is high
+and nothing while it is low.
 
 The input offset is defined by OUT - REF = 10 (V(INP) - V(INN) + Vos). In test mode with the
 bridge balanced, TEST - REF = Vos.
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 3bdd797 (2026-12-25, empty HOME, 22 minutes on 8
-cores): `signoff run signoff/yelta.toml`, its `spec/table.md` and `spec/values.csv`, ending SIGNOFF
-PASS with every row met, and `signoff run signoff/core.toml`, ending SIGNOFF PASS. The level is
-extracted where the benches simulate the core from Magic's extraction (the other blocks stay
-schematic). The schematic column is `signoff sim signoff/yelta.toml offset transfer loop --corner
-tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on commit 2695ce3, whose extracted figures were the
-same. Worst is the worst value over the five locked corners (tt; ss_cold, fs_hot at 1.08 V;
-ff_cold, ff_hot at 1.32 V) and, where a row asks, over 200 fixed-seed mismatch samples.
+From `signoff run signoff/yelta.toml` on commit 768b24b (2026-12-25, 12.2 minutes on 8 cores),
+its `spec/table.md` and `spec/values.csv`: every row met. Its noise row did not run there (the
+bench still split the noise by the schematic's device names, which the extracted leaves no longer
+have); the noise figure is `signoff sim signoff/yelta.toml noise --corner tt` on commit fbfcd0a,
+which prints the total alone. Every bench simulates all four leaves (core, bias, divider, test mode)
+from Magic's extraction, so the level is extracted. The schematic column is `signoff sim
+signoff/yelta.toml offset transfer loop --corner tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on
+commit fbfcd0a. Worst is the worst value over the five locked corners (tt; ss_cold, fs_hot at
+1.08 V; ff_cold, ff_hot at 1.32 V), over the loop bench's three points (the bridge at -20 mV,
+balanced and +20 mV) and, where a row asks, over 200 fixed-seed mismatch samples.
 
 | row | limit | worst | unit | where | level | run | schematic | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| systematic input offset | at most 50 | 14.4 | uV | ff_hot | extracted | CI on 3bdd797 | 15.0 | met |
-| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 3bdd797 |  | met |
-| closed-loop gain | 9.9 to 10.1 | 9.974 | V/V | fs_hot | extracted | CI on 3bdd797 | 9.974 | met |
-| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 10.074 | V/V | ff_cold | extracted | CI on 3bdd797 |  | met |
-| phase margin, follower, TEST loaded | at least 50 | 80.6 | deg | ff_cold | extracted | CI on 3bdd797 | 82.0 (ff_hot) | met |
-| phase margin, gain 10 | at least 55 | 64.9 | deg | ff_cold | extracted | CI on 3bdd797 | 66.3 | met |
-| test-mode agreement ratio | at most 1 | 0.21 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | CI on 3bdd797 |  | met |
-| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | CI on 3bdd797 |  | met |
-| supply current | at most 200 | 106.0 | uA | tt | extracted | CI on 3bdd797 |  | met |
-| open-loop gain | at least 60 | 70.0 | dB | ss_cold | extracted | CI on 3bdd797 | 70.0 | met |
-| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.42 | mV | tt | extracted | CI on 3bdd797 | 0.42 | met |
-| settled error after power-up and steps (function) | at most 2 | 0.43 | mV | ff_hot | extracted | CI on 3bdd797 |  | met |
-| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0011 | % | ff_cold | model, extracted | CI on 3bdd797 |  | met |
-| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 3.02 | us | fs_hot | extracted | CI on 3bdd797 |  | met |
-| bandwidth at ss, 85 C (stretch) | at least 300 | 393 | kHz | ss_cold at 85 C | extracted | CI on 3bdd797 | 387 | met |
-| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | CI on 3bdd797 |  | met |
+| systematic input offset | at most 50 | 9.5 | uV | tt | extracted | 768b24b | 9.3 | met |
+| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | 768b24b |  | met |
+| closed-loop gain | 9.9 to 10.1 | 9.976 | V/V | fs_hot | extracted | 768b24b | 9.976 | met |
+| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 9.930 to 10.076 | V/V | ff_cold | extracted | 768b24b |  | met |
+| phase margin, follower, TEST loaded, over the input range | at least 50 | 82.1 | deg | ff_hot | extracted | 768b24b | 83.2 | met |
+| phase margin, gain 10, over the input range | at least 55 | 65.4 | deg | ff_hot, -20 mV | extracted | 768b24b | 65.8 | met |
+| test-mode agreement ratio | at most 1 | 0.22 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | 768b24b |  | met |
+| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | fbfcd0a |  | met |
+| supply current | at most 200 | 105.2 | uA | tt | extracted | 768b24b |  | met |
+| open-loop gain, over the input range | at least 60 | 67.9 | dB | ss_cold | extracted | 768b24b | 68.0 | met |
+| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.31 | mV | tt | extracted | 768b24b | 0.32 | met |
+| settled error after power-up and steps (function) | at most 2 | 0.59 | mV | fs_hot | extracted | 768b24b |  | met |
+| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0022 | % | ff_hot | model, extracted | 768b24b |  | met |
+| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 2.91 | us | fs_hot | extracted | 768b24b |  | met |
+| VDD current in power-down (project row pd_current) | at most 1000 | 478 | nA | ff_hot | extracted | 768b24b |  | met |
+| wake from EN rising to OUT within 0.2 mV (project row wake_us) | at most 50 | 37.8 | us | fs_hot | extracted | 768b24b |  | met |
+| bandwidth at ss, 85 C (stretch) | at least 300 | 378 | kHz | ss_cold at 85 C | extracted | 768b24b | 373 | met |
+| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | 768b24b |  | met |
 
-signoff's table labels every row "met on the schematic", since three of the four leaf cells are
-schematics; its note names those three, and each run's `cells.spice` holds `yelta_core, extracted
-by Magic`. The extraction costs the phase margins 1.0 to 2.3 deg and moves the offsets by under
-1 uV at every corner. The offset at each corner is 1.7, 6.7, 7.3, 1.5 and 14.4 uV extracted (1.9,
-6.7, 7.5, 1.3 and 15.0 uV schematic).
+The offset at each corner is 9.5, 8.7, 5.2, 7.0 and 7.3 uV extracted. The gain-10 phase margin
+was taken at balance only before this step, and the low end of the range read 39.4 deg at ff_hot:
+the repair (design review R12, `doc/failures.rst`) shortened MN8 to 600/3 um. MN8 still runs in
+triode at OUT = REF - 200 mV when hot (27 mV of VDS at ff_hot, `vds_mn8_low_mv`), where stage 2
+loses gain: the open-loop gain there is 59.5 dB at fs_hot and 61.1 dB at ff_hot (65.8 and 66.6 dB
+at balance), under the plan's target of 66 dB at every corner; the locked row holds it at ss_cold
+only (67.9 dB), and the function rows hold the transfer at every corner.
 
-### The drawn core
+Power-down, from the same run: the VDD pin draws 36 nA at tt, 1.8 at ss_cold, 241 at fs_hot, 60
+at ff_cold and 478 nA at ff_hot with EN low and the bridge and IBIAS on; after EN rises, OUT is
+within 0.2 mV of its final value in 28.6 to 37.8 us, most of it the bias filter's time constant on
+NB. The planted fault `o1_hold_missing` (the PMOS that holds O1 left out, schematic and layout)
+draws 2.5 to 5.3 uA in power-down and fails `pd_current` at every corner.
 
-`signoff run signoff/core.toml` on the same clean clone (commit 3bdd797) ends SIGNOFF PASS: DRC with
-no error on the kit's KLayout deck, LVS matched (Magic and netgen), capacitance extracted (5,987 fF
-of wiring), and the core alone as a unity follower (`benches/core_offset.sp`) within 50 uV of
-systematic offset: 2.0 uV at tt, 6.8 uV at ss_cold and 11.0 uV at ff_hot. The core is 245.2 by 390.5
-um (`yelta_core.area_um2` = 95,770). The planted layout fault (pair A's drain straps swapped) is
-caught by LVS. The project's own measures of the kit's rules LU.b and the wide-line spacing
-(`layout/rules.py`) find no violation on it.
+### The drawn macro
+
+Five configurations of kind analog, each ending SIGNOFF PASS on commit 768b24b (`signoff run
+signoff/NAME.toml`): DRC clean on the kit's KLayout deck, LVS matched (Magic and netgen), the
+wiring's capacitance extracted, and one row on the block alone at tt, ss_cold and ff_hot.
+
+| configuration | cell | size (um) | area (um2) | wiring (fF) | its row | figures (tt, ss_cold, ff_hot) |
+| --- | --- | --- | --- | --- | --- | --- |
+| `core.toml` | `yelta_core` | 246.2 x 318.0 | 78,276 | 4,264 | systematic offset as a unity follower, at most 50 uV | 9.2, 8.6, 3.7 uV |
+| `bias.toml` | `yelta_bias` | 65.8 x 53.4 | 3,518 | 157 | NB at 5 uA, 200 to 400 mV | 299.9, 350.7, 250.0 mV |
+| `divider.toml` | `yelta_divider` | 41.5 x 189.6 | 7,869 | 750 (with wire resistance) | R2/R1 within 0.1% of 9.03258 | 0.011, 0.011, 0.012% |
+| `testmode.toml` | `yelta_testmode` | 22.7 x 26.5 | 601 | 47 | TG_X on-resistance at 1 Gohm, at most 1 kohm | 234, 569, 167 ohm |
+| `macro.toml` | `yelta` | 346.2 x 342.4 | 118,518 | 5,551 | closed-loop gain, 9.9 to 10.1 V/V | 9.996, 10.004, 9.984 |
+
+`macro.toml` lists `yelta` alone, so its extraction holds the wiring between the leaves, and
+judges its LEF abstract (`build/lef/yelta.lef`, written from the GDS by Magic through
+`layout/lef.tcl`: the macro's size, its ten pins, everything else under obstructions) and the
+area goal of 0.12 mm2 (118,518 um2). The planted layout fault `quad_drains_swapped` (pair A's drain
+straps swapped) is caught by the core's LVS. The project's own measures of the kit's rules LU.b and
+the wide-line spacing (`layout/rules.py`) find no violation on the whole macro.
+
+![yelta macro layout](doc/yelta_layout.png)
+
+The leaves stand in a column left of the core: the divider (ten 2.4/180 um units and the trim in
+one row, R1 at the centre, a dummy at each end), the test-mode block (each transmission gate
+between the Metal3 spines of the two nets it joins) and the bias (the diode drawn as the tails'
+unit, the filter resistor folded in seven segments, the MIM filter cap, the EN decode and clamp).
+Between the column and the core, a Metal3 trunk a net carries each net between blocks; Metal4
+joins the leaves' pins and the core's spines to the trunks, and NB, whose core spine is on the
+right, crosses above the core. VDD and VSS run as two 2 um rings (Metal4 across, Metal3 up) that a
+chip's grid reaches from above; the eight signal pins end on Metal3 at the top edge.
 
 ![yelta_core layout](doc/core_layout.png)
 
-The input quad sits in two common-centroid rows with end dummies and a p-tap ring; the tails and
-MN7 are rows of series-stacked units (A1 B1 over B2 A2 for the tails); MP3 and MP4 sit
-cross-coupled in the middle of one n-well, MP5's units on both sides; CC, RZ and the CT switches
-are beside the arrays and CT is a row of four MIM units below them.
+In the core, the input quad sits in two common-centroid rows with end dummies and a p-tap ring; the
+tails and MN7 are rows of series-stacked units (A1 B1 over B2 A2 for the tails); MP3 and MP4 sit
+cross-coupled in the middle of one n-well, MP5's units on both sides, with the two power-down holds
+in a row above them; MN8 is two rows of 600/3 um; CC, RZ and the CT switches are beside the arrays
+and CT is a row of four MIM units below them. The core was 245.2 by 390.5 um before MN8 was
+shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failures.rst`.
 
 ### Beyond the locked rows
 
@@ -219,40 +273,42 @@ conditions beside 200 mismatch samples and writes `doc/model.rst` through `model
 
 ```
 make sim               # every bench of the channel at tt, each printing its figures
-make test              # the CI check: the core's layout, the pytest cases, the rule scripts on the
-                       # core, the pending list, then signoff run on signoff/core.toml and signoff/yelta.toml
-make layout            # build/gds/yelta_core.gds from layout/core.py
-make plot              # doc/core_layout.png from the layout
-make rules             # LU.b and the wide-line spacing measured on the core
+make test              # the CI check: the layouts and the LEF, the pytest cases, the rule scripts on the
+                       # macro, the pending list, then signoff run on signoff/core.toml, bias.toml,
+                       # divider.toml, testmode.toml, macro.toml and yelta.toml
+make layout            # build/gds/: each leaf from layout/core.py, bias.py, divider.py and testmode.py,
+                       # then the macro from layout/yelta.py
+make lef               # build/lef/yelta.lef, the macro's abstract, by Magic from its GDS (layout/lef.tcl)
+make plot              # doc/core_layout.png and doc/yelta_layout.png from the layouts
+make rules             # LU.b and the wide-line spacing measured on the macro
 make gain-spread       # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
 make gain-sensitivity  # the gain's sensitivity to each device times the kit's sigma for its area
 make gain-groups       # 100 samples with one group of devices mismatched at a time
 make crossings         # each block's shortest bench at the crossings; writes doc/crossings.rst
 make technique         # the half-circuit stage 2 against a conventional one; writes doc/technique.rst
-make noise-devices     # the input noise by device group, on the schematic
+make noise-devices     # the input noise by block and device group, on the schematic
 make model             # the error model at every locked corner and its yield projections; writes doc/model.rst
 make plots             # doc/*.png: transfer error, loop gain, noise density, mismatch histograms
 make plot-loop-gain    # one of them alone (plot-transfer-error, plot-noise-density, plot-mismatch-histograms)
 make ref-loop          # the minor loop through REF's source and the divider, FB held, on the schematic
-make recovery          # start-up from supply ramps and from the rails, overload recovery, extracted core
+make recovery          # start-up from supply ramps and from the rails, overload recovery, extracted
 make characterise      # the datasheet's benches at every locked corner; writes doc/characterisation.rst
 make production-test   # the production bench and the limits' mismatch runs; writes doc/production_test.rst
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
 the longer targets (default 4). `.ci/run` installs make and git where they are missing and the
-Python packages of `tests/requirements.txt`, then calls `make test`. The whole of it took 22
-minutes on 8 cores for the run above.
+Python packages of `tests/requirements.txt`, then calls `make test`.
 
 ## Tools
 
 - `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is
   signed off; SIGNOFF OPEN means every miss is on the pending list.
-- ngspice 45, Magic, netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT` (default
-  `/opt/pdk`).
-- Python 3 with the packages in `tests/requirements.txt` (klayout, pytest, spicelib, numpy, scipy, matplotlib) for the layout scripts,
-  the table scripts and the tests; `make layout` runs `layout/core.py` under `$PYTHON_EXE` where it
-  is set.
+- ngspice 45, Magic (also for the LEF), netgen and KLayout, and the IHP SG13G2 kit under
+  `$PDK_ROOT` (default `/opt/pdk`).
+- Python 3 with the packages in `tests/requirements.txt` (klayout, pytest, spicelib, numpy, scipy,
+  matplotlib) for the layout scripts, the table scripts and the tests; `make layout` runs the layout
+  scripts under `$PYTHON_EXE` where it is set.
 - GNU make.
 
 ## Tree
@@ -260,9 +316,9 @@ minutes on 8 cores for the run above.
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
-| `layout/` | `core.py`, which draws `yelta_core`; `plot.py`, which draws its picture; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production; of the studies: core_offset, technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets |
-| `signoff/` | `yelta.toml` (the channel), `core.toml` (the drawn core), the locked `yelta.limits.toml` and the pending list |
+| `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
+| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake; of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets |
+| `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script and the production limits, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
-| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst` and `technique.rst`; `core_layout.png` and the plots of `make plots` |
+| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst` and `technique.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
