@@ -1,5 +1,5 @@
 CONFIG := signoff/yelta.toml
-BENCHES := offset transfer loop testmode noise supply channel
+BENCHES := offset transfer loop testmode noise supply channel powerdown wake
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3

@@ -157,20 +157,22 @@ shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failu
 - Crossings of the ranges that no locked corner names: `doc/crossings.rst`, every row met, on the
   extracted core.
 - The half-circuit stage 2 against a conventional one on the same bench: `doc/technique.rst`, a
-  reduction of the systematic offset of 86.4% (ff_hot) to 98.7%, on the schematic.
+  reduction of the systematic offset of 92.8% (ff_cold) to 96.4%, on the schematic (`make
+  technique` on commit 768b24b; 86.4 to 98.7% before MN8 was shortened).
 - The REF loop alone, with FB held by 1 GH and 1 F, on the schematic (`make ref-loop JOBS=2` on
   commit 0882a6b): 0.45 at fs_hot, 0.61 at ff_hot, 0.66 at tt, 0.74 at ss_cold and 1.04 at ff_cold
   in gain 10, the follower within 0.002 of it. All of it passes MB2. Stage 2's REF gates (MN8 and
   the CT switches) alone make a loop of 0.014 at ff_cold and under 0.002 elsewhere. The loop reaches
   1 at a REF source resistance of 48 ohm at ff_cold and 110 ohm at fs_hot. It acts only while FB is
   held.
-- Start-up and recovery in both modes on the extracted core at ff_cold, ss_cold and ff_hot (`make
-  recovery JOBS=2` on commit 2bc475e), with 10 mV at the bridge. After supply ramps of 1 us and
-  100 us the error against the mode's gain is 0.55 mV at most 50 us after the ramp (ff_hot, gain
-  10), and OUT and O1 released from every pair of rails return within 2.8 mV in 20 us and 0.31 mV
-  in 50 us. After the bridge is driven to +-100 mV for 30 us, OUT returns within 2 mV in 4.3 us from
-  VDD and 22 us from VSS in gain 10 (ff_hot), and within 1 us in the follower. No run ends at a
-  rail or away from the mode's gain. The slow cases are those that start with OUT at VSS.
+- Start-up and recovery in both modes, every leaf extracted, at ff_cold, ss_cold and ff_hot (`make
+  recovery JOBS=3` on commit fbfcd0a), with 10 mV at the bridge. After supply ramps of 1 us and
+  100 us the error against the mode's gain is 0.27 mV at most 50 us after the ramp (ff_hot, gain
+  10), and OUT and O1 released from every pair of rails return within 1.2 mV in 20 us and 0.26 mV
+  in 50 us. After the bridge is driven to +-100 mV for 30 us, OUT returns within 2 mV in 4.6 us from
+  VDD and 17.5 us from VSS in gain 10 (ff_hot; 22 us before MN8 was shortened), and within 1 us in
+  the follower. No run ends at a rail or away from the mode's gain. The slow cases are those that
+  start with OUT at VSS.
 - The datasheet's benches outside CI (rejection, common-mode range, swing, settling, the follower
   against the capacitance on TEST, supply current in each mode): `doc/characterisation.rst`, from
   `make characterise` on the extracted core.
