@@ -365,7 +365,8 @@ vton ton 0 0
 vtonb tonb 0 {{vdd}}
 
 xcl out 0 cap_cmim w=36.5u l=36.5u
-ven en 0 {{vdd}}
+ven ens 0 {{vdd}}
+ren ens en 1k noisy=0
 xbias vdd 0 ibias en nb eni yelta_bias
 xcore vdd 0 nb inp inn fb ref out ton tonb eni yelta_core
 rfeedback2 out fb {r2:.6g} noisy=0
