@@ -102,8 +102,10 @@ gain-groups: tools
 	signoff sim benches/studies.toml gain_sensitivity --corner $(CORNER) --samples 100 -j $(JOBS) --out build/gain_groups
 
 # each block's shortest bench once at the crossings that no locked corner names; writes doc/crossings.rst
+# signoff sim exits 1 when a row is missed; the table is written all the same, refuses a missing
+# figure, and exits 2 on a miss
 crossings: tools layout
-	signoff sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || true
 	$(PYTHON) benches/crossings_table.py build/crossings --config benches/crossings.toml --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --command "make crossings" --out doc/crossings.rst
 
 # the half-circuit stage 2 against the conventional one at every locked corner; writes doc/technique.rst
