@@ -275,24 +275,25 @@ balanced and +20 mV). Each row names its level and run.
 figure                              tt       ss_cold  fs_hot   ff_cold  ff_hot   level      run
 ==================================  =======  =======  =======  =======  =======  =========  =========
 systematic input offset (uV)        9.5      8.7      5.2      7.0      7.3      extracted  [signoff]
-closed-loop gain (V/V)              9.995    10.004   9.974    10.009   9.983    extracted  [model]
+closed-loop gain (V/V)              9.996    10.004   9.976    10.009   9.984    extracted  [model]
 open-loop gain, balanced (dB)       68.1     69.9     65.8     71.1     66.6     extracted  [signoff]
 open-loop gain, -20 mV (dB)         65.4     70.6     59.5     70.0     61.1     extracted  [signoff]
 first-stage gain A1 (V/V)           20.6     22.6     16.7     27.2     19.4     extracted  [signoff]
--3 dB bandwidth (kHz)               525      593      378      831      496      model      [model]
+-3 dB bandwidth (kHz)               506      573      365      803      473      model      [model]
 random offset, sigma (uV)           322      316      328      314      328      model      [model]
-input noise at 10 kHz (nV/rtHz)     38.4     32.2     45.6     29.9     44.0     model      [model]
+input noise at 10 kHz (nV/rtHz)     38.4     32.1     45.5     29.9     44.0     model      [model]
 phase margin, follower (deg)        89.6     92.9     93.5     82.3     82.1     extracted  [signoff]
 phase margin, gain 10 (deg)         69.8     70.8     69.7     66.6     65.4     extracted  [signoff]
-phase margin, gain 10 (deg)         72.7     72.5     75.0     68.4     72.3     model      [model]
+phase margin, gain 10, balanced     74.5     74.1     76.7     70.6     74.5     model      [model]
 ==================================  =======  =======  =======  =======  =======  =========  =========
 
-The model's phase margin in gain 10 reads 2.8 deg above the loop bench's on transistors at tt and
-3.5 deg above it at ff_cold (69.9 and 64.9 deg, extracted, run [plots]). The model's loop is the
+The model's phase margin in gain 10 at balance reads 2.7 deg above the loop bench's on transistors
+at tt and 3.3 deg above it at ff_cold (71.8 and 67.2 deg at balance, extracted, run [plots]). The model's loop is the
 open-loop gain measured against pair B's input with the loop closed at DC, times the divider's
 feedback factor with the pole at pair B's gate; the cause of the difference has not been traced.
-The model's closed-loop gain agrees with the transistor channel within 0.0011% at every corner
-(``doc/model.rst``).
+The model's closed-loop gain agrees with the transistor channel within 0.0022% at every corner
+(``doc/model.rst``). The model holds the balanced operating point; the loss of stage-2 gain at the
+low end of the range (MN8 in triode, design review R12) is in the transistor rows above.
 
 Transfer and linearity
 ----------------------
@@ -300,20 +301,20 @@ Transfer and linearity
 .. image:: transfer_error.png
    :alt: OUT - REF - 10 Vin against the bridge input at the five corners
 
-The error OUT - REF - 10 Vin over the bridge's +-20 mV, in 0.5 mV steps, is 0.42 mV at most at tt
-and 0.75 mV at most at fs_hot, where the gain is lowest (extracted, run [plots]). Most of it is the
+The error OUT - REF - 10 Vin over the bridge's +-20 mV, in 0.5 mV steps, is 0.31 mV at most at tt
+and 0.63 mV at most at fs_hot, where the gain is lowest (extracted, run [plots]). Most of it is the
 gain's own error. The deviation from the best straight line over +-20 mV, in 0.05 mV steps, is
-0.16 to 0.32 mV, or 0.08 to 0.16% of the 200 mV full scale (model, run [model]). The same figure on
-the transistor channel's 5 mV steps is 0.09 to 0.21 mV (extracted, run [model]).
+0.17 to 0.32 mV, or 0.09 to 0.16% of the 200 mV full scale (model, run [model]). The same figure on
+the transistor channel's 5 mV steps is 0.10 to 0.21 mV (extracted, run [model]).
 
 =======  ==========================  ============================  ==============================
 corner   line deviation, model (mV)  line deviation, channel (mV)  worst error, model (mV)
 =======  ==========================  ============================  ==============================
-tt       0.242                       0.162                         0.492
-ss_cold  0.321                       0.208                         0.612
-fs_hot   0.192                       0.117                         0.783
-ff_cold  0.220                       0.147                         0.388
-ff_hot   0.161                       0.091                         0.707
+tt       0.244                       0.167                         0.387
+ss_cold  0.316                       0.207                         0.440
+fs_hot   0.210                       0.137                         0.672
+ff_cold  0.219                       0.148                         0.332
+ff_hot   0.174                       0.104                         0.649
 =======  ==========================  ============================  ==============================
 
 The channel's column is extracted, on the transfer bench's 5 mV steps; the other two are model. All
@@ -325,27 +326,27 @@ Offset and gain over mismatch
 .. image:: mismatch_histograms.png
    :alt: input offset and closed-loop gain over 200 mismatch samples
 
-Over 200 fixed-seed mismatch samples at tt and 1.08 V the input offset has a sigma of 311 uV at
--40 C and 325 uV at 85 C, and the extremes are -1,059 and +871 uV (extracted, run [plots]). The
+Over 200 fixed-seed mismatch samples at tt and 1.08 V the input offset has a sigma of 312 uV at
+-40 C and 323 uV at 85 C, and the extremes are -1,380 and +780 uV (extracted, run [plots]). The
 model projects a sigma of 315 and 329 uV at these conditions, so under 1e-6 ppm of parts fall
 outside +-3 mV and 0.0012 ppm outside +-2 mV (model, run [model]). Every one of the 200 samples lies
 within +-2 mV.
 
-The closed-loop gain over 200 samples at tt has a mean of 9.9937 and a sigma of 0.0180 V/V, from
-9.937 to 10.042 (extracted, run [plots]). Its mean +- 3 sigma lies within 9.927 to 10.074 V/V at
-every corner (extracted, run [ci]).
+The closed-loop gain over 200 samples at tt has a mean of 9.9954 and a sigma of 0.0180 V/V, from
+9.937 to 10.033 (extracted, run [plots]). Its mean +- 3 sigma lies within 9.930 to 10.076 V/V at
+every corner (extracted, run [signoff]).
 
 =======  ======================  ===========================  ==============================
 corner   sigma(G), model (V/V)   outside +-1%, model (ppm)    sigma(G), 200 samples (V/V)
 =======  ======================  ===========================  ==============================
-tt       0.0168                  0.0084                       0.0176
-ss_cold  0.0202                  1.1                          0.0214
-fs_hot   0.0146                  0.18                         0.0152
-ff_cold  0.0205                  4.5                          0.0218
-ff_hot   0.0146                  0.0063                       0.0152
+tt       0.0169                  0.0076                       0.0180
+ss_cold  0.0202                  1.0                          0.0222
+fs_hot   0.0146                  0.11                         0.0154
+ff_cold  0.0206                  4.5                          0.0226
+ff_hot   0.0146                  0.0051                       0.0155
 =======  ======================  ===========================  ==============================
 
-The model's figures are run [model]; the samples' sigma is schematic, run [gain-spread].
+The model's figures are run [model]; the samples' sigma is extracted, run [gain-spread].
 
 Noise
 -----
@@ -357,8 +358,8 @@ The input-referred noise at tt, with the bridge noiseless, is 38.4 nV/rtHz at 10
 from 0.1 to 10 Hz and 34.5 uV rms from 0.1 Hz to 1 MHz (extracted, run [plots]). The bridge's own
 2.5 kohm at each input adds 9.1 nV/rtHz, and the two bands then read 4.49 and 35.7 uV rms. The
 mirror load sets the largest share at 10 kHz (26.6 nV/rtHz), then the divider (17.0) and each input
-pair (15.4) (schematic, run [noise-devices]). At the other corners the noise at 10 kHz is 29.9 to
-45.6 nV/rtHz (model, run [model], in the table above).
+pair (15.4) (schematic, run [noise-devices], on the design before MN8 was shortened). At the other
+corners the noise at 10 kHz is 29.9 to 45.5 nV/rtHz (model, run [model], in the table above).
 
 Stability
 ---------
@@ -366,9 +367,11 @@ Stability
 .. image:: loop_gain.png
    :alt: loop gain in gain 10 and as a follower at tt and ff_cold
 
-The loop is broken at FB, pair B's gate, with two injections. At tt the phase margin is 69.9 deg at
-346 kHz in gain 10 and 88.4 deg at 931 kHz as a follower; at ff_cold, the least, 64.9 deg at 490 kHz
-and 80.7 deg at 1,405 kHz (extracted, run [plots]). The compensation is RZ with CC = 4.5 pF in gain
+The loop is broken at FB, pair B's gate, with two injections. With the bridge balanced, at tt the
+phase margin is 71.8 deg at 349 kHz in gain 10 and 89.6 deg at 932 kHz as a follower; at ff_cold
+67.2 deg at 495 kHz and 82.3 deg at 1,412 kHz (extracted, run [plots]). Over the input range the
+least gain-10 margin is 65.4 deg, at ff_hot with the bridge at -20 mV, where MN8 runs in triode
+(extracted, run [signoff]); with MN8 at 1,600/8 um it was 39.4 deg there (design review R12). The compensation is RZ with CC = 4.5 pF in gain
 10, and CT = 18 pF switched beside CC in test mode, so the follower holds its margin with the
 tester's capacitance on TEST.
 
@@ -378,7 +381,7 @@ positive feedback. This REF loop has a gain of 0.66 at tt and 1.04 at ff_cold wi
 (schematic, run [ref-loop]). It acts only while FB is held. In the closed loop pair B sees TAP - REF,
 which the divider fixes whatever REF's source, and the Nyquist curve of T encircles -1 once
 counterclockwise, as a stable loop with one open-loop pole in the right half plane requires
-(extracted, run [plots]). With REF at its source the same break reads +361 at DC and the margins
+(extracted, run [plots]). With REF at its source the same break reads +358 at DC and the margins
 move by 0.2 deg at most.
 
 The source resistance of REF enters the gain as (1 + R_REF / (R1 + R2)), with R1 + R2 = 195 kohm:
@@ -389,15 +392,15 @@ Phase margin as a follower against the capacitance on TEST (the tester's 1 Gohm 
 =======  =====  ====  =====  =====  =====  =========  ==============
 corner   0 pF   5 pF  10 pF  15 pF  20 pF  level      run
 =======  =====  ====  =====  =====  =====  =========  ==============
-tt       96.3   92.4  88.4   84.5   80.9   extracted  [characterise]
-ss_cold  105.5  98.1  90.5   85.3   81.8   extracted  [characterise]
-fs_hot   98.5   95.5  92.4   89.4   86.4   extracted  [characterise]
-ff_cold  92.4   86.5  80.6   75.3   70.8   extracted  [characterise]
-ff_hot   88.2   84.4  80.8   77.2   73.9   extracted  [characterise]
+tt       97.5   93.6  89.6   85.7   82.0   extracted  [characterise]
+ss_cold  107.2  100.5 92.9   87.1   83.2   extracted  [characterise]
+fs_hot   99.6   96.6  93.5   90.4   87.5   extracted  [characterise]
+ff_cold  94.1   88.3  82.3   76.8   72.0   extracted  [characterise]
+ff_hot   89.6   85.8  82.1   78.5   75.1   extracted  [characterise]
 =======  =====  ====  =====  =====  =====  =========  ==============
 
-The figures are in degrees. TEST is rated for 10 pF or less, where the least margin is 80.6 deg
-(ff_cold), and 20 pF still leaves 70.8 deg.
+The figures are in degrees. TEST is rated for 10 pF or less, where the least margin is 82.1 deg
+(ff_hot), and 20 pF still leaves 72.0 deg (ff_cold).
 
 Start-up and recovery
 ---------------------
@@ -420,15 +423,15 @@ lifting the bridge at its foot, and DC is read at 0.1 Hz.
 =======  ============  ===============  ============  ===============  =========  ==============
 corner   CMRR DC (dB)  CMRR 1 kHz (dB)  PSRR DC (dB)  PSRR 1 kHz (dB)  level      run
 =======  ============  ===============  ============  ===============  =========  ==============
-tt       70.3          70.2             80.8          58.1             extracted  [characterise]
-ss_cold  70.1          70.1             78.8          59.0             extracted  [characterise]
-fs_hot   68.3          68.3             77.3          55.7             extracted  [characterise]
-ff_cold  73.3          73.3             88.9          61.3             extracted  [characterise]
-ff_hot   70.8          70.8             91.9          57.7             extracted  [characterise]
+tt       70.0          70.0             82.0          58.2             extracted  [characterise]
+ss_cold  69.8          69.8             80.2          59.0             extracted  [characterise]
+fs_hot   68.2          68.2             78.2          55.8             extracted  [characterise]
+ff_cold  73.2          73.2             90.3          61.3             extracted  [characterise]
+ff_hot   70.6          70.6             94.6          57.7             extracted  [characterise]
 =======  ============  ===============  ============  ===============  =========  ==============
 
-Over 50 fixed-seed mismatch samples at tt the CMRR is at least 68.9 dB at DC and at 1 kHz (mean
-70.4 dB, sigma 0.70 dB), and the PSRR at least 79.3 dB at DC (mean 80.9 dB) and 58.1 dB at 1 kHz
+Over 50 fixed-seed mismatch samples at tt the CMRR is at least 68.8 dB at DC and at 1 kHz (mean
+70.2 dB, sigma 0.67 dB), and the PSRR at least 80.6 dB at DC (mean 82.2 dB) and 58.1 dB at 1 kHz
 (extracted, run [characterise]). The samples spread little about the corner's figure, so the
 rejection is set by systematic terms rather than by mismatch.
 
@@ -445,14 +448,14 @@ inside every range.
 =======  ==========  ===============  =================  =====================  =========  ==============
 corner   VDD/2 (mV)  gain bound (mV)  offset bound (mV)  gain slope (%/100 mV)  level      run
 =======  ==========  ===============  =================  =====================  =========  ==============
-tt       600         530 to 690       440 to 760         1.19                   extracted  [characterise]
-ss_cold  540         480 to 610       410 to 700         1.40                   extracted  [characterise]
+tt       600         530 to 690       450 to 750         1.19                   extracted  [characterise]
+ss_cold  540         480 to 610       410 to 690         1.40                   extracted  [characterise]
 fs_hot   540         480 to 650       420 to 630         1.22                   extracted  [characterise]
-ff_cold  660         570 to 750       440 to 880         1.02                   extracted  [characterise]
-ff_hot   660         580 to 770       490 to 820         1.01                   extracted  [characterise]
+ff_cold  660         570 to 750       440 to 700         1.01                   extracted  [characterise]
+ff_hot   660         580 to 770       500 to 820         1.01                   extracted  [characterise]
 =======  ==========  ===============  =================  =====================  =========  ==============
 
-The offset moves 22 to 38 uV per 100 mV of common mode about VDD/2.
+The offset moves 22 to 39 uV per 100 mV of common mode about VDD/2.
 
 Output swing
 ------------
@@ -464,33 +467,35 @@ The bridge's full scale needs +-200 mV.
 =======  ================  =================  =========  ==============
 corner   gain bound (mV)   error bound (mV)   level      run
 =======  ================  =================  =========  ==============
-tt       -410 to 359       -458 to 403        extracted  [characterise]
-ss_cold  -391 to 329       -443 to 383        extracted  [characterise]
-fs_hot   -294 to 274       -343 to 323        extracted  [characterise]
-ff_cold  -521 to 424       -578 to 478        extracted  [characterise]
-ff_hot   -429 to 388       -463 to 403        extracted  [characterise]
+tt       -410 to 359       -458 to 408        extracted  [characterise]
+ss_cold  -391 to 329       -443 to 388        extracted  [characterise]
+fs_hot   -294 to 274       -343 to 328        extracted  [characterise]
+ff_cold  -526 to 424       -578 to 483        extracted  [characterise]
+ff_hot   -429 to 388       -468 to 408        extracted  [characterise]
 =======  ================  =================  =========  ==============
 
 Settling
 --------
 
-The bridge steps from balance to +20 mV and then to -20 mV with 10 ns edges, into the 2 pF load.
-The time runs from the start of each edge until OUT - REF stays within 0.1% of the step about its
-final value.
+The bridge steps from balance to +20 mV, to -20 mV, to -10 mV and back to -20 mV with 10 ns edges,
+into the 2 pF load, so that two steps end at the low end of the range (OUT = REF - 200 mV), where
+MN8 runs in triode. The time runs from the start of each edge until OUT - REF stays within 0.1% of
+the step about its final value.
 
-=======  ==================  ====================  =========  ==============
-corner   0 to +20 mV (us)    +20 to -20 mV (us)    level      run
-=======  ==================  ====================  =========  ==============
-tt       1.56                4.49                  extracted  [characterise]
-ss_cold  1.28                1.83                  extracted  [characterise]
-fs_hot   2.63                9.51                  extracted  [characterise]
-ff_cold  1.44                3.55                  extracted  [characterise]
-ff_hot   1.62                10.54                 extracted  [characterise]
-=======  ==================  ====================  =========  ==============
+=======  ================  ==================  ==================  ==================  =========  ==============
+corner   0 to +20 mV (us)  +20 to -20 mV (us)  -20 to -10 mV (us)  -10 to -20 mV (us)  level      run
+=======  ================  ==================  ==================  ==================  =========  ==============
+tt       1.89              1.66                1.60                2.04                extracted  [characterise]
+ss_cold  1.61              1.42                1.32                1.48                extracted  [characterise]
+fs_hot   2.83              3.07                4.98                5.61                extracted  [characterise]
+ff_cold  1.39              1.47                1.39                1.50                extracted  [characterise]
+ff_hot   2.03              2.86                4.56                5.05                extracted  [characterise]
+=======  ================  ==================  ==================  ==================  =========  ==============
 
-The falling 400 mV step settles slowest hot (9.5 us at fs_hot and 10.5 us at ff_hot). Its slow
-part has not been traced. An ADC that samples 11 us or more after a full-scale step sees the 0.1%
-band at every corner.
+The steps near the low end settle slowest hot (5.6 us at fs_hot for the 100 mV step that ends at
+-200 mV), where MN8's triode lowers stage 2's gain. Before MN8 was shortened (design review R12) the
+falling 400 mV step rang for up to 10.5 us at ff_hot (run [characterise-r11]). An ADC that samples
+6 us or more after a full-scale step sees the 0.1% band at every corner.
 
 Supply current
 --------------
@@ -498,17 +503,17 @@ Supply current
 The VDD pin plus the 5 uA into IBIAS, bridge balanced and settled. The weak pull-down draws the TM
 pin's current from the TM driver in test mode, outside the supply current.
 
-=======  ===========  =========  =================  =========  ============
+=======  ===========  =========  =================  =========  ==============
 corner   normal (uA)  test (uA)  TM pin, test (uA)  level      run
-=======  ===========  =========  =================  =========  ============
-tt       105.2        105.2      1.22               extracted  [production]
-ss_cold  102.3        102.3      1.11               extracted  [production]
-fs_hot   105.1        105.1      0.82               extracted  [production]
-ff_cold  105.9        105.9      2.26               extracted  [production]
-ff_hot   106.7        106.6      1.30               extracted  [production]
-=======  ===========  =========  =================  =========  ============
+=======  ===========  =========  =================  =========  ==============
+tt       105.17       105.16     1.22               extracted  [characterise]
+ss_cold  101.98       101.98     1.11               extracted  [characterise]
+fs_hot   105.11       105.10     0.82               extracted  [characterise]
+ff_cold  106.10       106.09     2.26               extracted  [characterise]
+ff_hot   106.72       106.67     1.30               extracted  [characterise]
+=======  ===========  =========  =================  =========  ==============
 
-The supply row reads 106.0 uA at tt (extracted, run [ci]), 35 to 39 us after a 1 us supply ramp,
+The supply row reads 105.2 uA at tt (extracted, run [signoff]), 35 to 39 us after a 1 us supply ramp,
 before the bias filter has settled. After power-up the supply current settles within 0.1 uA in 60
 to 81 us (extracted, run [production]).
 

@@ -153,9 +153,14 @@ shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failu
 ### Beyond the locked rows
 
 - Gain spread: `doc/gain_spread.rst` (sensitivity of the gain to each device, and 200 samples at
-  each corner).
-- Crossings of the ranges that no locked corner names: `doc/crossings.rst`, every row met, on the
-  extracted core.
+  each corner, from runs before this step). `make gain-spread` on the tree of commit ee654b6, every
+  leaf extracted: worst |mean - 10| + 3 sigma 0.076 V/V at ff_cold, every sample within 1%.
+- Crossings of the ranges that no locked corner names: `doc/crossings.rst` (`make crossings` on the
+  tree of commit ee654b6, every leaf extracted): 81 judgements, one missed. The open-loop gain at
+  the bridge's -20 mV end reads 58.98 dB at ff_hot_low (ff, 1.08 V, 85 C), where MN8 has 24 mV of
+  VDS; the page holds every row at every crossing, while the specification states the open-loop
+  gain at slow and cold only (67.9 dB there). The transfer error at that crossing is 0.90 mV
+  (limit 2 mV). It stays a listed miss of the page; design review R12 records it.
 - The half-circuit stage 2 against a conventional one on the same bench: `doc/technique.rst`, a
   reduction of the systematic offset of 92.8% (ff_cold) to 96.4%, on the schematic (`make
   technique` on commit 768b24b; 86.4 to 98.7% before MN8 was shortened).
@@ -173,9 +178,10 @@ shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failu
   VDD and 17.5 us from VSS in gain 10 (ff_hot; 22 us before MN8 was shortened), and within 1 us in
   the follower. No run ends at a rail or away from the mode's gain. The slow cases are those that
   start with OUT at VSS.
-- The datasheet's benches outside CI (rejection, common-mode range, swing, settling, the follower
-  against the capacitance on TEST, supply current in each mode): `doc/characterisation.rst`, from
-  `make characterise` on the extracted core.
+- The datasheet's benches outside CI (rejection, common-mode range, swing, settling with two steps
+  that end at -200 mV, the follower against the capacitance on TEST, supply current in each mode):
+  `doc/characterisation.rst`, from `make characterise` on the tree of commit ee654b6, every leaf
+  extracted. The slowest step is the 100 mV step that ends at -200 mV: 5.6 us at fs_hot to 0.1%.
 - The production test: `doc/production_test.rst`, the tester's sequence from power-up (supply
   current, the offset read at TEST in test mode, the gain at two bridge points in normal mode), its
   waits from `benches/production.sp` at every corner, and limits guard-banded from 100 fixed-seed
@@ -186,41 +192,36 @@ shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failu
 
 ### Plots
 
-From `make plots` on commit 753bfba (`JOBS=2`), except `doc/loop_gain.png`, which `make
-plot-loop-gain JOBS=2` drew again on commit 242ea4a. Every plot is on the extracted core with the
-bias, divider and test mode on their schematics. Each plot's caption names its run and level, and
-`benches/plots.py` prints the figures below.
+From `make plots JOBS=6` on the tree of commit ee654b6 (every leaf extracted). Each plot's caption
+names its run and level, and `benches/plots.py` prints the figures below.
 
 - `doc/transfer_error.png`: OUT - REF - 10 Vin over -20 to +20 mV in 0.5 mV steps at the five
-  corners; worst 0.42 mV at tt, 0.75 mV at fs_hot.
-- `doc/loop_gain.png`: T in gain 10 and follower at tt (69.9 and 88.4 deg of phase margin at 346
-  and 931 kHz) and ff_cold (64.9 and 80.7 deg at 490 and 1,405 kHz), as the loop bench reads them
-  with REF through the bench's 50 ohm (solid), and again with REF at its source (dotted). At ff_cold
-  the solid curves are negative at DC in both modes (-8,707 in gain 10), and their phase rises from
-  -180 to -90 deg by 1 kHz. The loop broken at FB has a pole in the right half plane there, and
-  the cause is a second path from OUT that the break leaves closed. The divider's current flows into
-  REF and moves it through the 50 ohm, and pair B's reference gate (MB2) carries REF to O1 and OUT
-  with the open-loop gain, as positive feedback. With FB held this REF loop has a gain L of 0.66 at
-  tt and 1.04 at ff_cold in both modes (T0/T - 1 of the plot's run, printed as -0.66 and -1.04, the
-  sign of a return ratio in positive feedback). T = T0/(1 - L), so an L above 1 turns the sign of T
-  at DC. With REF at its source the same break reads T0 = +361 at ff_cold, and the margins move by
-  0.2 deg at most, because L has fallen to about 0.1 by 10 kHz, far below the crossover.
-  The closed loop holds no such pole. Pair B then sees TAP - REF = (OUT - REF) R1/(R1 + R2),
-  whatever the source resistance of REF, and 1 + T turns by +180 deg from 0.1 Hz to 1 GHz, so the
-  Nyquist curve of T encircles -1 once counterclockwise, as a stable loop with one open-loop pole in
-  the right half plane requires. The schematic reads the same (`signoff sim benches/plots.toml
-  loop_gain --corner tt,ff_cold --schematic` and `benches/plots.py` on commit 2bc475e): -9,230 at
-  DC at ff_cold, a REF loop of 1.04, and 66.3 and 82.4 deg of margin.
+  corners; worst 0.31 mV at tt, 0.63 mV at fs_hot.
+- `doc/loop_gain.png`: T in gain 10 and follower with the bridge balanced, at tt (71.8 and 89.6 deg
+  of phase margin at 349 and 932 kHz) and ff_cold (67.2 and 82.3 deg at 495 and 1,412 kHz), as the
+  loop bench reads them with REF through the bench's 50 ohm (solid), and again with REF at its
+  source (dotted). The least margins over the input range are at its -20 mV end (the loop bench,
+  table above). At ff_cold the solid curves are negative at DC in both modes (-11,382 in gain 10),
+  and their phase rises from -180 to -90 deg by 1 kHz. The loop broken at FB has a pole in the right
+  half plane there, and the cause is a second path from OUT that the break leaves closed. The
+  divider's current flows into REF and moves it through the 50 ohm, and pair B's reference gate
+  (MB2) carries REF to O1 and OUT with the open-loop gain, as positive feedback. With FB held this
+  REF loop has a gain L of 0.65 at tt and 1.03 at ff_cold in both modes (T0/T - 1 of the plot's run,
+  printed as -0.65 and -1.03, the sign of a return ratio in positive feedback). T = T0/(1 - L), so
+  an L above 1 turns the sign of T at DC. With REF at its source the same break reads T0 = +358 at
+  ff_cold, and the margins move by 0.2 deg at most, because L has fallen to about 0.1 by 10 kHz,
+  far below the crossover. The closed loop holds no such pole. Pair B then sees TAP - REF =
+  (OUT - REF) R1/(R1 + R2), whatever the source resistance of REF, and 1 + T turns by +180 deg from
+  0.1 Hz to 1 GHz, so the Nyquist curve of T encircles -1 once counterclockwise, as a stable loop
+  with one open-loop pole in the right half plane requires (design review R11).
 - `doc/noise_density.png`: the input noise density 0.1 Hz to 1 MHz at tt, bridge noiseless as in
   the noise row: 4.49 uV rms from 0.1 to 10 Hz and 34.5 uV rms from 0.1 Hz to 1 MHz (38.4
   nV/rtHz at 10 kHz). The integrals of the sweeps at 40 and 160 points a decade agree within
-  0.004%; ngspice's own integral of the wide band reads 35.0 uV at 40 points a decade and 34.6 at
-  160, and converges more slowly. With the bridge's four 5 kohm arms noisy the two bands read
-  4.49 and 35.7 uV rms; the bridge adds 9.1 nV/rtHz at 10 kHz, the thermal noise of 2.5 kohm at
-  each input.
+  0.004%. With the bridge's four 5 kohm arms noisy the two bands read 4.49 and 35.7 uV rms; the
+  bridge adds 9.1 nV/rtHz at 10 kHz, the thermal noise of 2.5 kohm at each input.
 - `doc/mismatch_histograms.png`: 200 fixed-seed mismatch samples. Input offset at tt, 1.08 V (the
-  offset yield rows' conditions): sigma 311 uV at -40 C and 325 uV at 85 C, extremes -1,059 and
-  +871 uV. Closed-loop gain at tt: mean 9.9937, sigma 0.0180 V/V, 9.937 to 10.042.
+  offset yield rows' conditions): sigma 312 uV at -40 C and 323 uV at 85 C, extremes -1,380 and
+  +780 uV. Closed-loop gain at tt: mean 9.9954, sigma 0.0180 V/V, 9.937 to 10.033.
 
 ## Measurement code
 
