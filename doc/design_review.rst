@@ -145,7 +145,13 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        at least 65.4 deg (ff_hot, -20 mV), follower at least 82.1 deg, open-loop gain at ss_cold
        67.9 dB, systematic offset at most 9.5 uV (tt); ``make technique`` on commit 768b24b: the
        half-circuit still removes 92.8 to 96.4% of the conventional stage's offset; ``make
-       characterise`` (settling) and ``make recovery`` on commit SETTLE_COMMIT, in the datasheet
+       characterise`` on the tree of commit ee654b6: the falling 400 mV step settles to 0.1% in
+       3.1 us at most (was 10.5), the 100 mV step that ends at -200 mV in 5.6 us (fs_hot);
+       ``make recovery`` on commit fbfcd0a: OUT returns from VSS in 17.5 us at ff_hot (was 22).
+       Left open: stage 2's gain at the -20 mV end stays low when hot (MN8 still in triode), so
+       ``make crossings`` on the tree of commit ee654b6 reads 58.98 dB of open-loop gain at
+       ff_hot_low, its one miss of 81; the specification states that row at ss_cold only
+       (67.9 dB), and the transfer error there is 0.90 mV
 
 Smaller points
 --------------
