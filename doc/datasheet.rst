@@ -110,11 +110,11 @@ mode of VDD/2, REF at VDD/2 through 50 ohm, 5 uA into IBIAS, 2 pF on OUT and the
 TEST. The five corners are the specification's: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), fs_hot
 (fast NMOS with slow PMOS, 1.08 V, 85 C), ff_cold (1.32 V, -40 C) and ff_hot (1.32 V, 85 C).
 
-Each figure is marked with its level. *Extracted* figures of this step's runs ([signoff],
-[characterise], [recovery] and the others the table of runs dates after commit 768b24b) simulate all
-four leaves from Magic's extraction, with wiring capacitance; those of earlier runs simulate the
-core from its extraction and the bias, divider and test-mode blocks on their schematics, and come
-from the design before MN8 was shortened (design review R12) and before EN. *Schematic*
+Each figure is marked with its level. *Extracted* figures simulate all four leaves from Magic's
+extraction, with wiring capacitance, except those of the runs that the table of runs marks "before
+R12": these simulate the core from its extraction and the bias, divider and test-mode blocks on
+their schematics, and come from the design before MN8 was shortened (design review R12) and
+before EN. *Schematic*
 figures simulate every block from its schematic with junction areas and estimated wire loads.
 *Model* figures come from ``model/yelta_model.py`` with parameters from block benches at the same
 corner. Each figure names its run by the key of the table of runs at the end of this page.
@@ -590,23 +590,27 @@ a 1 ms integration for each of the five reads the test takes 5.3 ms a part.
 Runs
 ----
 
-=================  ==========================================================================  ==========
-key                run                                                                         level
-=================  ==========================================================================  ==========
-[ci]               ``bash .ci/run`` on a clean clone of commit 3bdd797: ``signoff run``         extracted
-                   on ``signoff/yelta.toml`` and ``signoff/core.toml``
-[model]            ``make model`` on commit b92c437 (``doc/model.rst``)                        model and
-                                                                                               extracted
-[plots]            ``make plots JOBS=2`` on commit 753bfba; the loop gain again by ``make      extracted
-                   plot-loop-gain JOBS=2`` on commit 242ea4a
-[ref-loop]         ``make ref-loop JOBS=2`` on commit 0882a6b                                   schematic
-[recovery]         ``make recovery JOBS=2`` on commit 2bc475e                                   extracted
-[characterise]     ``make characterise``, its page ``doc/characterisation.rst`` generated on    extracted
-                   commit ab8a24f
-[production]       ``make production-test`` (100 fixed-seed samples at the test condition and   extracted
-                   at each extreme), its page ``doc/production_test.rst`` generated on commit
-                   6eef8be
-[technique]        ``make technique`` on commit 6478562 (``doc/technique.rst``)                schematic
-[gain-spread]      ``make gain-spread`` on commit e661b09 (``doc/gain_spread.rst``)            schematic
-[noise-devices]    ``make noise-devices`` on commit 2695ce3                                    schematic
-=================  ==========================================================================  ==========
+The runs of this step simulate all four leaves from Magic's extraction; the runs marked "before
+R12" simulate the design with MN8 at 1,600/8 um and without EN, with only the core extracted.
+
+=====================  =========================================================================  ==========
+key                    run                                                                        level
+=====================  =========================================================================  ==========
+[signoff]              ``signoff run`` on ``signoff/yelta.toml`` (every row but noise) and on      extracted
+                       ``signoff/core.toml``, ``bias.toml``, ``divider.toml``, ``testmode.toml``
+                       and ``macro.toml``, on commit 768b24b
+[noise]                ``signoff sim signoff/yelta.toml noise --corner tt`` on commit fbfcd0a      extracted
+[model]                ``make model JOBS=6`` on the tree of commit ee654b6 (``doc/model.rst``)     model and
+                                                                                                  extracted
+[plots]                ``make plots JOBS=6`` on the tree of commit ee654b6                         extracted
+[characterise]         ``make characterise`` on the tree of commit ee654b6                         extracted
+                       (``doc/characterisation.rst``)
+[recovery]             ``make recovery JOBS=3`` on commit fbfcd0a                                  extracted
+[gain-spread]          ``make gain-spread JOBS=6`` on the tree of commit ee654b6                   extracted
+[technique]            ``make technique JOBS=3`` on commit 768b24b (``doc/technique.rst``)         schematic
+[production]           PRODUCTION_RUN
+[characterise-r11]     ``make characterise`` on commit ab8a24f, before R12                         extracted
+[recovery-r11]         ``make recovery JOBS=2`` on commit 2bc475e, before R12                      extracted
+[ref-loop]             ``make ref-loop JOBS=2`` on commit 0882a6b, before R12                      schematic
+[noise-devices]        ``make noise-devices`` on commit 2695ce3, before R12                        schematic
+=====================  =========================================================================  ==========

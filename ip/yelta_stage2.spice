@@ -20,8 +20,10 @@ xmn7_upper S8 NB T7 VSS sg13_lv_nmos w=480u l=10u ng=48
 xmn7_lower T7 NB VSS VSS sg13_lv_nmos w=480u l=10u ng=48
 
 * miller compensation, CC = 4.5 pF: GBW = gmB/CC near 5 MHz at tt; MP5's gate (about 22 pF on O1)
-* keeps p2 low, so CC is sized for the phase margin at gain 10 at ff_cold, the fastest corner;
-* RZ = 21 squares, about 5.5 kohm, puts the zero beyond the crossings of both modes
+* keeps p2 low, so CC is sized for the phase margin at gain 10 at ff_cold, the fastest corner, with
+* the bridge balanced (the low end of the range is held by MN8's length, above);
+* RZ = 21 squares, about 5.5 kohm, puts the zero beyond the crossings of both modes; a longer RZ
+* costs the follower its margin, since RZ is in series with CC and CT in test mode
 xrz OUT CZ VSS rppd w=2u l=42u
 xcc O1 CZ cap_cmim w=55u l=55u
 
