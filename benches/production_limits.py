@@ -235,7 +235,7 @@ Sequence
 
 The waits come from two benches. ``benches/powerup.sp`` ramps the supply, the bridge's supply and
 REF from 0 in 10 us and times, from the end of the ramp, the supply current into a band of 0.1 uA
-and OUT - REF into 10 uV (1 uV at the input) about their final values. The bias filter's 100 kohm
+and OUT - REF into 10 uV (1 uV at the input) about their final values. The bias filter's 50 kohm
 into the gates of every tail and sink sets this wait. ``benches/production.sp`` starts settled, as
 the part is once that wait is over, and times each later wait from the edge that starts it. After TM
 rises TEST - REF must come within 1 uV of its final value, a tenth of the 10 uV that the reading may

@@ -514,8 +514,8 @@ ff_hot   106.72       106.67     1.30               extracted  [characterise]
 =======  ===========  =========  =================  =========  ==============
 
 The supply row reads 105.2 uA at tt (extracted, run [signoff]), 35 to 39 us after a 1 us supply ramp,
-before the bias filter has settled. After power-up the supply current settles within 0.1 uA in 60
-to 81 us (extracted, run [production]).
+before the bias filter has settled. After power-up the supply current and OUT settle in 35 to
+48 us (extracted, run [production]).
 
 Power-down and wake
 -------------------
@@ -575,15 +575,15 @@ the guard bands and the tester's assumed accuracy (run [production]).
 ==============  ====  ========  ===============  ===========  ==================
 step            TM    bridge    read             wait (us)    limits
 ==============  ====  ========  ===============  ===========  ==================
-power up        0     balanced  IDD              150          94.8 to 199.0 uA
-test mode       VDD   balanced  TEST - REF, IDD  20           +-2742 uV
+power up        0     balanced  IDD              150          94.2 to 199.0 uA
+test mode       VDD   balanced  TEST - REF, IDD  20           +-2745 uV
 normal mode     0     balanced  none             20
-first point     0     +20 mV    OUT - REF        50           gain 9.9297 to
-second point    0     -20 mV    OUT - REF        50           10.0512 V/V
+first point     0     +20 mV    OUT - REF        50           gain 9.9311 to
+second point    0     -20 mV    OUT - REF        50           10.0503 V/V
 ==============  ====  ========  ===============  ===========  ==================
 
-The gain is (OUT(+20 mV) - OUT(-20 mV)) / 40 mV. The benches' longest waits are 80.9 us after
-power-up, 3.02 us after TM rises and 18.2 us at a bridge point (extracted, run [production]), and
+The gain is (OUT(+20 mV) - OUT(-20 mV)) / 40 mV. The benches' longest waits are 48.0 us after
+power-up, 2.91 us after TM rises and 16.2 us at a bridge point (extracted, run [production]), and
 CI holds the wait after TM rises to 20 us at every corner (project row ``production_settle``). With
 a 1 ms integration for each of the five reads the test takes 5.3 ms a part.
 
@@ -608,7 +608,8 @@ key                    run                                                      
 [recovery]             ``make recovery JOBS=3`` on commit fbfcd0a                                  extracted
 [gain-spread]          ``make gain-spread JOBS=6`` on the tree of commit ee654b6                   extracted
 [technique]            ``make technique JOBS=3`` on commit 768b24b (``doc/technique.rst``)         schematic
-[production]           PRODUCTION_RUN
+[production]           ``make production-test`` (100 fixed-seed samples at the test condition and    extracted
+                       at each extreme) on the tree of commit 82848ca (``doc/production_test.rst``)
 [characterise-r11]     ``make characterise`` on commit ab8a24f, before R12                         extracted
 [recovery-r11]         ``make recovery JOBS=2`` on commit 2bc475e, before R12                      extracted
 [ref-loop]             ``make ref-loop JOBS=2`` on commit 0882a6b, before R12                      schematic
