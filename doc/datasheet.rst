@@ -389,15 +389,15 @@ The source resistance of REF enters the gain as (1 + R_REF / (R1 + R2)), with R1
 
 Phase margin as a follower against the capacitance on TEST (the tester's 1 Gohm beside it):
 
-=======  =====  ====  =====  =====  =====  =========  ==============
-corner   0 pF   5 pF  10 pF  15 pF  20 pF  level      run
-=======  =====  ====  =====  =====  =====  =========  ==============
-tt       97.5   93.6  89.6   85.7   82.0   extracted  [characterise]
-ss_cold  107.2  100.5 92.9   87.1   83.2   extracted  [characterise]
-fs_hot   99.6   96.6  93.5   90.4   87.5   extracted  [characterise]
-ff_cold  94.1   88.3  82.3   76.8   72.0   extracted  [characterise]
-ff_hot   89.6   85.8  82.1   78.5   75.1   extracted  [characterise]
-=======  =====  ====  =====  =====  =====  =========  ==============
+=======  =====  =====  =====  =====  =====  =========  ==============
+corner   0 pF   5 pF   10 pF  15 pF  20 pF  level      run
+=======  =====  =====  =====  =====  =====  =========  ==============
+tt       97.5   93.6   89.6   85.7   82.0   extracted  [characterise]
+ss_cold  107.2  100.5  92.9   87.1   83.2   extracted  [characterise]
+fs_hot   99.6   96.6   93.5   90.4   87.5   extracted  [characterise]
+ff_cold  94.1   88.3   82.3   76.8   72.0   extracted  [characterise]
+ff_hot   89.6   85.8   82.1   78.5   75.1   extracted  [characterise]
+=======  =====  =====  =====  =====  =====  =========  ==============
 
 The figures are in degrees. TEST is rated for 10 pF or less, where the least margin is 82.1 deg
 (ff_hot), and 20 pF still leaves 72.0 deg (ff_cold).
