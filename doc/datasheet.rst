@@ -608,8 +608,9 @@ key                    run                                                      
 [recovery]             ``make recovery JOBS=3`` on commit fbfcd0a                                  extracted
 [gain-spread]          ``make gain-spread JOBS=6`` on the tree of commit ee654b6                   extracted
 [technique]            ``make technique JOBS=3`` on commit 768b24b (``doc/technique.rst``)         schematic
-[production]           ``make production-test`` (100 fixed-seed samples at the test condition and    extracted
-                       at each extreme) on the tree of commit 82848ca (``doc/production_test.rst``)
+[production]           ``make production-test`` (100 fixed-seed samples at the test condition      extracted
+                       and at each extreme) on the tree of commit 82848ca
+                       (``doc/production_test.rst``)
 [characterise-r11]     ``make characterise`` on commit ab8a24f, before R12                         extracted
 [recovery-r11]         ``make recovery JOBS=2`` on commit 2bc475e, before R12                      extracted
 [ref-loop]             ``make ref-loop JOBS=2`` on commit 0882a6b, before R12                      schematic
