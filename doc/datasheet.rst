@@ -600,8 +600,8 @@ key                    run                                                      
                        ``signoff/core.toml``, ``bias.toml``, ``divider.toml``, ``testmode.toml``
                        and ``macro.toml``, on commit 768b24b
 [noise]                ``signoff sim signoff/yelta.toml noise --corner tt`` on commit fbfcd0a      extracted
-[model]                ``make model JOBS=6`` on the tree of commit ee654b6 (``doc/model.rst``)     model and
-                                                                                                  extracted
+[model]                ``make model JOBS=6`` on the tree of commit ee654b6 (``doc/model.rst``);    model
+                       its channel figures are extracted
 [plots]                ``make plots JOBS=6`` on the tree of commit ee654b6                         extracted
 [characterise]         ``make characterise`` on the tree of commit ee654b6                         extracted
                        (``doc/characterisation.rst``)
