@@ -598,8 +598,9 @@ key                    run                                                      
 =====================  =========================================================================  ==========
 [signoff]              ``signoff run`` on ``signoff/yelta.toml`` (every row but noise) and on      extracted
                        ``signoff/core.toml``, ``bias.toml``, ``divider.toml``, ``testmode.toml``
-                       and ``macro.toml``, on commit 768b24b
-[noise]                ``signoff sim signoff/yelta.toml noise --corner tt`` on commit fbfcd0a      extracted
+                       and ``macro.toml``, on commit 768b24b; ``bash .ci/run`` on a clean clone
+                       of commit 1b3134d gave the same figures
+[noise]                the noise row of ``bash .ci/run`` on a clean clone of commit 1b3134d        extracted
 [model]                ``make model JOBS=6`` on the tree of commit ee654b6 (``doc/model.rst``);    model
                        its channel figures are extracted
 [plots]                ``make plots JOBS=6`` on the tree of commit ee654b6                         extracted

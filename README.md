@@ -63,16 +63,18 @@ bridge balanced, TEST - REF = Vos.
 
 ## Results
 
-From `signoff run signoff/yelta.toml` on commit 768b24b (2026-12-25, 12.2 minutes on 8 cores),
-its `spec/table.md` and `spec/values.csv`: every row met. Its noise row did not run there (the
-bench still split the noise by the schematic's device names, which the extracted leaves no longer
-have); the noise figure is `signoff sim signoff/yelta.toml noise --corner tt` on commit fbfcd0a,
-which prints the total alone. Every bench simulates all four leaves (core, bias, divider, test mode)
-from Magic's extraction, so the level is extracted. The schematic column is `signoff sim
-signoff/yelta.toml offset transfer loop --corner tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on
-commit fbfcd0a. Worst is the worst value over the five locked corners (tt; ss_cold, fs_hot at
-1.08 V; ff_cold, ff_hot at 1.32 V), over the loop bench's three points (the bridge at -20 mV,
-balanced and +20 mV) and, where a row asks, over 200 fixed-seed mismatch samples.
+From `bash .ci/run` on a clean clone of commit 1b3134d (2026-12-25, empty HOME, 12.3 minutes on 8
+cores, 85.5 CPU minutes of user and system time): `signoff run` on `signoff/yelta.toml` and on the
+five drawn configurations, all ending SIGNOFF PASS, with `signoff/pending` empty. Its
+`spec/values.csv` holds the same figures, to the last digit, as `signoff run signoff/yelta.toml` on
+commit 768b24b, the design commit that the rows' run column names; the later commits changed
+documents, the noise bench's split and the fault patches' context. Every bench simulates all four
+leaves (core, bias, divider, test mode) from Magic's extraction, so the level is extracted. The
+schematic column is `signoff sim signoff/yelta.toml offset transfer loop --corner
+tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on commit fbfcd0a. Worst is the worst value over the
+five locked corners (tt; ss_cold, fs_hot at 1.08 V; ff_cold, ff_hot at 1.32 V), over the loop
+bench's three points (the bridge at -20 mV, balanced and +20 mV) and, where a row asks, over 200
+fixed-seed mismatch samples.
 
 | row | limit | worst | unit | where | level | run | schematic | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -83,7 +85,7 @@ balanced and +20 mV) and, where a row asks, over 200 fixed-seed mismatch samples
 | phase margin, follower, TEST loaded, over the input range | at least 50 | 82.1 | deg | ff_hot | extracted | 768b24b | 83.2 | met |
 | phase margin, gain 10, over the input range | at least 55 | 65.4 | deg | ff_hot, -20 mV | extracted | 768b24b | 65.8 | met |
 | test-mode agreement ratio | at most 1 | 0.22 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | 768b24b |  | met |
-| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | fbfcd0a |  | met |
+| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | CI on 1b3134d |  | met |
 | supply current | at most 200 | 105.2 | uA | tt | extracted | 768b24b |  | met |
 | open-loop gain, over the input range | at least 60 | 67.9 | dB | ss_cold | extracted | 768b24b | 68.0 | met |
 | transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.31 | mV | tt | extracted | 768b24b | 0.32 | met |
@@ -301,7 +303,8 @@ make production-test   # the production bench and the limits' mismatch runs; wri
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
 the longer targets (default 4). `.ci/run` installs make and git where they are missing and the
-Python packages of `tests/requirements.txt`, then calls `make test`.
+Python packages of `tests/requirements.txt`, then calls `make test`. The whole of it took 12.3
+minutes on 8 cores and 85.5 CPU minutes for the run above, so a 2-core machine needs about 45.
 
 ## Tools
 
