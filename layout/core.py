@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from draw import LAYERS, VIA, VIA_PAD, db, snap  # noqa: E402  the kit's PCells, layers, grid
+from draw import VIA, VIA_PAD, Sheet, db, snap  # noqa: E402  the kit's PCells and primitives
 
 OUTPUT = os.path.join("build", "gds", "yelta_core.gds")
 
@@ -55,43 +55,14 @@ BUS_SIDES = {"L": [net for net in BUS if net not in ("NB", "T7")],
              "R": [net for net in BUS if net not in ("CZ", "CX", "TON", "TONB")]}
 PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB", "ENI"]
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("yelta_core")
-cells = {}
-
-
-def layer(name, purpose=0):
-    number, _ = LAYERS[name]
-    return layout.layer(number, purpose)
-
-
-def rect(name, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
-    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y, trans=db.DTrans.R0):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, db.DVector(snap(x, 0.01), snap(y, 0.01)))))
-
-
-def device(kind, params):
-    key = (kind, tuple(sorted(params.items())))
-    if key not in cells:
-        cells[key] = layout.create_cell(kind, "SG13_dev", params)
-    return cells[key]
+# the sheet's own layout, top cell and primitives (layout/draw.py), under the names this script uses
+sheet = Sheet("yelta_core")
+layout, top = sheet.layout, sheet.top
+layer, rect, place, device, via_stack = sheet.layer, sheet.rect, sheet.place, sheet.device, sheet.via_stack
 
 
 def mos(kind, fingers, length, finger_w=FINGER_W):
     return device(kind, {"w": f"{fingers * finger_w:g}u", "l": f"{length:g}u", "ng": str(fingers)})
-
-
-def via_stack(x, y, bottom, top_metal):
-    # single cut from Metal(bottom) to Metal(top_metal), pads on every metal between
-    for level in range(bottom, top_metal + 1):
-        rect(f"Metal{level}", x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
-    for level in range(bottom, top_metal):
-        rect(f"Via{level}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 class Bus:
@@ -451,10 +422,7 @@ def main():
     plate_tab(ct_x[0] + 8.0, ct_y - 0.6, "CX")
 
     bus.draw()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = top.dbbox()
-    print(f"yelta_core {box.width():.1f} x {box.height():.1f} um")
+    sheet.write(OUTPUT)
 
 
 if __name__ == "__main__":
