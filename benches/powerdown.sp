@@ -1,4 +1,4 @@
-yelta powerdown: VDD pin current with EN low, bridge and IBIAS on, after the supply settles
+yelta powerdown: VDD and REF pin currents with EN low, bridge and IBIAS on, after the supply settles
 .include ip/core.spice
 .include ip/yelta.spice
 
@@ -33,24 +33,31 @@ ctest test 0 10p
 
 xdut vdd 0 inp inn ref ibias tm en out test yelta
 
-* the current is read after the nodes that only leakage moves have settled: 200 us, then the
-* mean of the last 50 us; the first half of that window against the second shows it is flat
+* the currents are read after the nodes that only leakage moves have settled: 200 us, then the
+* mean of the last 50 us; the first half of that window against the second shows it is flat.
+* REF counts where the chip's buffer sources it. What the IP pushes into REF, the buffer sinks, and
+* it has come from VDD, which already counts it
 .option method=gear reltol=1e-4
 .control
-save i(vdd) v(out) v(ref) v(xdut.nb) v(xdut.xcore.o1)
+save i(vdd) i(vref) v(out) v(ref) v(xdut.nb) v(xdut.xcore.o1)
 tran 100n 200u
+let drawn = i(vdd) + i(vref)*(i(vref) lt 0)
 meas tran ivdd avg i(vdd) from=150u to=200u
-meas tran ivdd_early avg i(vdd) from=150u to=175u
-meas tran ivdd_late avg i(vdd) from=175u to=200u
+meas tran iref avg i(vref) from=150u to=200u
+meas tran idrawn avg drawn from=150u to=200u
+meas tran idrawn_early avg drawn from=150u to=175u
+meas tran idrawn_late avg drawn from=175u to=200u
 meas tran out_ref find v(out) at=200u
 meas tran ref_end find v(ref) at=200u
 meas tran nb_end find v(xdut.nb) at=200u
 meas tran o1_end find v(xdut.xcore.o1) at=200u
-let pd_current_na = -1e9*ivdd
-let pd_drift_na = -1e9*(ivdd_late - ivdd_early)
+let pd_vdd_na = -1e9*ivdd
+let pd_ref_na = -1e9*iref
+let pd_current_na = -1e9*idrawn
+let pd_drift_na = -1e9*(idrawn_late - idrawn_early)
 let pd_out_ref_mv = 1000*(out_ref - ref_end)
 let pd_nb_mv = 1000*nb_end
 let pd_o1_mv = 1000*o1_end
-print pd_current_na pd_drift_na pd_out_ref_mv pd_nb_mv pd_o1_mv
+print pd_vdd_na pd_ref_na pd_current_na pd_drift_na pd_out_ref_mv pd_nb_mv pd_o1_mv
 .endc
 .end

@@ -14,14 +14,28 @@ xmb2 O1 REF SB VSS sg13_lv_nmos w=100u l=8u ng=10
 * tails sets the gain (each pair's gm follows its tail), and a unit's current error is gm/Id times
 * its threshold error, so Un is two 30/10 um devices in series: the 20 um stack doubles the area
 * and lowers gm/Id, and its Vdsat still fits the 0.25 V the tails have at ss_cold
-xmta1_upper SA NB TA1 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta1_upper DTA1 NB TA1 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmta1_lower TA1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
-xmta2_upper SA NB TA2 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta2_upper DTA2 NB TA2 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmta2_lower TA2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
-xmtb1_upper SB NB TB1 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb1_upper DTB1 NB TB1 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmtb1_lower TB1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
-xmtb2_upper SB NB TB2 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb2_upper DTB2 NB TB2 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+
+* power-down cuts, on at ENI = VDD: NB's clamp leaves each unit a few percent of its bias at ff,
+* 85 C, so every tail unit gets two minimum-length 10 um switches in series on its drain side,
+* the length that leaks least in this kit, and off they hold the unit's drain near VSS. On, they
+* drop under a mV at 5 uA, which the unit's long channel does not see, so the diode needs no copy.
+* The sinks under MN8 carry the same pair at the same current per unit
+xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa2_lower KTA2 ENI DTA2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb1_upper SB ENI KTB1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb1_lower KTB1 ENI DTB1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb2_upper SB ENI KTB2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb2_lower KTB2 ENI DTB2 VSS sg13_lv_nmos w=10u l=0.13u
 
 * load, Up = 60/6 um at 10 uA: VSG near 0.49 V leaves the inputs 0.33 V of VDS.
 * Up is kept small because the gate tunnelling current of MP5 (N Up on O1) offsets the input.

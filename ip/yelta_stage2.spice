@@ -1,5 +1,5 @@
 * yelta_stage2: half-circuit output stage, N = 8 copies of the O1 half of yelta_dda
-.subckt yelta_stage2 VDD VSS NB REF O1 OUT TON TONB
+.subckt yelta_stage2 VDD VSS NB REF O1 OUT TON TONB ENI
 
 * MP5, 8 Up (60/6 um, 10/6 um fingers): the load's density, so VSG(MP5) = VSG(MP4) and O1
 * rests at D1; N = 8 gives 80 uA and A2 near 120 into the divider, and no more, since the gate
@@ -16,8 +16,13 @@ xmn8 OUT REF S8 VSS sg13_lv_nmos w=600u l=3u ng=60
 
 * MN7, 16 Un (two 30/10 um in series, 10/10 um fingers): the tails' stack and density, so
 * VDS(MN7) = VDS(tail) and the sink matches the tails
-xmn7_upper S8 NB T7 VSS sg13_lv_nmos w=480u l=10u ng=48
+xmn7_upper D7 NB T7 VSS sg13_lv_nmos w=480u l=10u ng=48
 xmn7_lower T7 NB VSS VSS sg13_lv_nmos w=480u l=10u ng=48
+
+* power-down cut, on at ENI = VDD: the tails' switch pair once for each of the 16 units, so the
+* drop and VDS(MN7) stay the tails'. Off, MN7's leakage no longer pulls OUT below REF
+xms7_upper S8 ENI K7 VSS sg13_lv_nmos w=160u l=0.13u ng=16
+xms7_lower K7 ENI D7 VSS sg13_lv_nmos w=160u l=0.13u ng=16
 
 * miller compensation, CC = 4.5 pF: GBW = gmB/CC near 5 MHz at tt; MP5's gate (about 22 pF on O1)
 * keeps p2 low, so CC is sized for the phase margin at gain 10 at ff_cold, the fastest corner, with

@@ -28,6 +28,7 @@ SWITCH_L = 0.5
 SWITCH_FINGERS = 2
 HOLD_W = 3.0
 HOLD_L = 3.0
+CUT_L = 0.13
 CAP_SIDE = 55.0
 CAP_PITCH = 58.0
 CT_UNITS = 4
@@ -50,8 +51,8 @@ LABEL_PITCH = 5.0
 # bus order, away from the arrays; the sink rows reach the right side only, the
 # passives the left
 BUS = ["VSS", "VDD", "NB", "REF", "INP", "INN", "FB", "SA", "SB", "D1", "O1", "OUT", "S8",
-       "T7", "CZ", "CX", "TON", "TONB", "ENI"]
-BUS_SIDES = {"L": [net for net in BUS if net not in ("NB", "T7")],
+       "T7", "D7", "K7", "CZ", "CX", "TON", "TONB", "ENI"]
+BUS_SIDES = {"L": [net for net in BUS if net not in ("NB", "T7", "D7", "K7")],
              "R": [net for net in BUS if net not in ("CZ", "CX", "TON", "TONB")]}
 PORTS = ["VDD", "VSS", "NB", "INP", "INN", "FB", "REF", "OUT", "TON", "TONB", "ENI"]
 
@@ -195,8 +196,11 @@ class Row:
             strips.sort()
             fingers.sort()
 
-            # gate bar over the finger ends, one contact per finger
+            # gate bar over the finger ends, one contact per finger; a finger narrower than
+            # its contact's poly enclosure gets the bar widened beyond it
             poly_left, poly_right = fingers[0][0], fingers[-1][1]
+            if fingers[0][1] - fingers[0][0] < 0.3:
+                poly_left, poly_right = poly_left - 0.1, poly_right + 0.1
             rect("GatPoly", poly_left, y0 + w + 0.18, poly_right, y0 + w + 0.68)
             for a, b in fingers:
                 c = (a + b) / 2
@@ -315,15 +319,25 @@ def sink_unit(drain, inner):
     return Segment(cell, "VSS", drain, "NB", strip_nets=lower[:SINK_FINGERS] + upper)
 
 
-# tails A1 B1 over B2 A2, the lower row mirrored, then the MN7 sink units at the same pitch
+# a unit's power-down cut: two minimum-length fingers in series in one diffusion, from the
+# leg's net through the inner node to the unit's drain
+def cut_pair(leg, inner, drain):
+    return Segment(mos("nmos", 2, CUT_L), leg, drain, "ENI", strip_nets=[leg, inner, drain])
+
+
+# tails A1 B1 over B2 A2, the lower row mirrored, each unit's cut on its outer side, then the
+# MN7 sink units at the same pitch
 def sink_rows():
     edge = dummy("nmos", SINK_L, "VSS")
-    rows = [Row([edge, sink_unit("SA", "TA1"), sink_unit("SB", "TB1"), edge]),
-            Row([edge, sink_unit("SB", "TB2"), sink_unit("SA", "TA2"), edge], True)]
+    rows = [Row([edge, cut_pair("SA", "KTA1", "DTA1"), sink_unit("DTA1", "TA1"),
+                 sink_unit("DTB1", "TB1"), cut_pair("SB", "KTB1", "DTB1"), edge]),
+            Row([edge, cut_pair("SB", "KTB2", "DTB2"), sink_unit("DTB2", "TB2"),
+                 sink_unit("DTA2", "TA2"), cut_pair("SA", "KTA2", "DTA2"), edge], True)]
     for index, first in enumerate(range(0, MN7_UNITS, MN7_UNITS_PER_ROW)):
         count = min(MN7_UNITS_PER_ROW, MN7_UNITS - first)
-        units = [sink_unit("S8", "T7") for _ in range(count)]
-        rows.append(Row([edge] + units + [edge], index % 2 == 0))
+        units = [sink_unit("D7", "T7") for _ in range(count)]
+        cuts = [cut_pair("S8", "K7", "D7") for _ in range(count)]
+        rows.append(Row([edge, cuts[0]] + units + cuts[1:] + [edge], index % 2 == 0))
     return rows
 
 
@@ -388,7 +402,7 @@ def main():
     # CC at the top of the sinks' left, its O1 drop above it
     cc_x = 1.0
     cc_y = sinks.height - 8.0 - 0.6 - CAP_SIDE
-    assert cc_x + CAP_SIDE + 0.6 + 4.0 < column - sinks.width
+    assert cc_x + CAP_SIDE + 0.6 + 1.0 < column - sinks.width
     place(cap, cc_x, cc_y)
     cap_drop(cc_x + 6.0, cc_y + CAP_SIDE, cc_y + CAP_SIDE + 4.6)
     plate_tab(cc_x + 8.0, cc_y - 0.6, "CZ")
@@ -410,16 +424,26 @@ def main():
         rect("Via1", rz_x + 1.0 - VIA / 2, head - VIA / 2, rz_x + 1.0 + VIA / 2, head + VIA / 2)
         bus.track(net, head, rz_x, rz_x + 2.0, ("L",))
 
-    # CT as a row of CC's unit under the arrays, one Metal5 bottom plate, top plates joined
-    ct_y = -8.0 - 0.6 - CAP_SIDE
-    ct_x = [cc_x + i * CAP_PITCH for i in range(CT_UNITS)]
+    # CT as two rows of two of CC's unit over the sink array, which reaches no higher than
+    # Metal3: one Metal5 bottom plate, top plates joined on TopMetal1, the O1 drop above
+    columns = CT_UNITS // 2
+    block = columns * CAP_PITCH - (CAP_PITCH - CAP_SIDE)
+    ct_x0 = snap(column - sinks.width + (sinks.width - block) / 2, 0.01)
+    ct_y0 = 6.0
+    ct_x = [ct_x0 + i * CAP_PITCH for i in range(columns)]
+    ct_y = [ct_y0 + j * CAP_PITCH for j in range(2)]
+    assert ct_x0 > cc_x + CAP_SIDE + 0.6 + 1.0 and ct_y[-1] + CAP_SIDE + 5.6 < cc_y + CAP_SIDE
     for x in ct_x:
-        place(cap, x, ct_y)
-    rect("Metal5", ct_x[0] - 0.6, ct_y - 0.6, ct_x[-1] + CAP_SIDE + 0.6, ct_y + CAP_SIDE + 0.6)
-    rect("TopMetal1", ct_x[0] + middle - 1.0, ct_y + middle - 1.0, ct_x[-1] + middle + 1.0,
-         ct_y + middle + 1.0)
-    cap_drop(ct_x[0] + 6.0, ct_y + CAP_SIDE, ct_y + CAP_SIDE + 4.6)
-    plate_tab(ct_x[0] + 8.0, ct_y - 0.6, "CX")
+        for y in ct_y:
+            place(cap, x, y)
+    rect("Metal5", ct_x[0] - 0.6, ct_y[0] - 0.6, ct_x[-1] + CAP_SIDE + 0.6, ct_y[-1] + CAP_SIDE + 0.6)
+    for y in ct_y:
+        rect("TopMetal1", ct_x[0] + middle - 1.0, y + middle - 1.0, ct_x[-1] + middle + 1.0,
+             y + middle + 1.0)
+    rect("TopMetal1", ct_x[0] + middle - 1.0, ct_y[0] + middle - 1.0, ct_x[0] + middle + 1.0,
+         ct_y[-1] + middle + 1.0)
+    cap_drop(ct_x[0] + 6.0, ct_y[-1] + CAP_SIDE, ct_y[-1] + CAP_SIDE + 4.6)
+    plate_tab(ct_x[0] + 8.0, ct_y[0] - 0.6, "CX")
 
     bus.draw()
     sheet.write(OUTPUT)
