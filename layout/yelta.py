@@ -2,8 +2,9 @@
 and divider leaves, each read from its own GDS. Nets between blocks run on fixed tracks: a Metal3
 trunk a net in the channel between the column and the core, Metal4 from each leaf pin and to the
 core's left spines; NB, whose core spine is on the right only, crosses above the core. VDD and VSS
-run as two rings (Metal4 across, Metal3 up) that a chip's grid reaches from above; the signal
-ports end on Metal3 at the macro's top edge."""
+run as two rings (Metal4 across, Metal3 up, a Metal5 ring over both) whose sides carry TopMetal1
+straps, the macro's power pins, for a chip's TopMetal2 grid to land on; the signal ports end on
+Metal3 at the macro's top edge. Every leaf's size and pins are read from its GDS."""
 import os
 import sys
 
@@ -24,6 +25,9 @@ CLEAR = 0.4            # from a new Metal4 wire to any Metal4 already there
 RING_W = 2.0
 RING_GAP = 2.0
 PIN_LEN = 2.0
+BAR_VIA_PITCH = 20.0   # Via4 arrays along a ring's bar
+TV1 = 0.42             # the only TopVia1 size
+TV1_ENCLOSURE = 0.42   # TopMetal1 around TopVia1
 
 sheet = Sheet("yelta")
 rect = sheet.rect
@@ -133,6 +137,21 @@ def via_array(x, y):
             rect("Via3", x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
 
 
+def via4_array(x, y):
+    """Nine Via4 cuts where a ring's Metal4 bar meets the Metal5 ring above it."""
+    for dx in (-0.8, 0.0, 0.8):
+        for dy in (-0.8, 0.0, 0.8):
+            rect("Via4", x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
+
+
+def topvia1_pair(x, end, direction):
+    """Two TopVia1 cuts in a ring's side, from the end of the side inwards (TopMetal1 encloses a
+    cut by 0.42 um, Metal5 by 0.1 um)."""
+    for k in (0, 1):
+        y = end + direction * (TV1_ENCLOSURE + TV1 / 2 + k * 2 * TV1)
+        rect("TopVia1", x - TV1 / 2, y - TV1 / 2, x + TV1 / 2, y + TV1 / 2)
+
+
 def vertical(x, y1, y2):
     rect("Metal3", x - WIRE / 2, min(y1, y2) - WIRE / 2, x + WIRE / 2, max(y1, y2) + WIRE / 2)
 
@@ -181,7 +200,8 @@ def main():
     # room their facing pins' stubs take
     centre.place(0.0, 0.0)
     spines = core_spines(centre)
-    core_left = min(b.left for (side, _), b in spines.items() if side == "L")
+    # the channel starts left of the core's left spines and of anything else the core draws there
+    core_left = min([centre.x] + [b.left for (side, _), b in spines.items() if side == "L"])
     col_right = core_left - PITCH * (len(trunk_nets) + 2)
     trunk_x = {net: snap(col_right + PITCH * (i + 1), 0.01) for i, net in enumerate(trunk_nets)}
     width = max(leaf.box.width() for leaf in column)
@@ -245,7 +265,8 @@ def main():
     via3(nb.center().x, y)
     reach["NB"].append(above)
 
-    # rings, VDD inside VSS, beyond everything drawn so far
+    # rings, VDD inside VSS, beyond everything drawn so far: Metal4 bars and Metal3 sides for the
+    # wiring inside, under a Metal5 ring whose sides carry the TopMetal1 pins
     low = bottom_of_stubs - RING_GAP
     high = above + RING_GAP
     rings = {}
@@ -258,12 +279,22 @@ def main():
                     db.DBox(box.left, box.top - w, box.right, box.top)):
             rect("Metal4", bar.left, bar.bottom, bar.right, bar.top)
             metal4.boxes.append(bar)
-        rect("Metal3", box.left, box.bottom, box.left + w, box.top)
-        rect("Metal3", box.right - w, box.bottom, box.right, box.top)
-        for cx in (box.left + w / 2, box.right - w / 2):
-            for cy in (box.bottom + w / 2, box.top - w / 2):
-                via_array(cx, cy)
-        sheet.pin(net, "Metal4", box.left + w, box.bottom, box.left + w + 4 * PIN_LEN, box.bottom + w)
+            steps = int((bar.width() - w) // BAR_VIA_PITCH)
+            for k in range(steps + 1):
+                via4_array(bar.left + w / 2 + k * (bar.width() - w) / steps, bar.center().y)
+        for side in (db.DBox(box.left, box.bottom, box.left + w, box.top),
+                     db.DBox(box.right - w, box.bottom, box.right, box.top)):
+            rect("Metal3", side.left, side.bottom, side.right, side.top)
+            rect("TopMetal1", side.left, side.bottom, side.right, side.top)
+            for cy in (side.bottom, side.top):
+                via_array(side.center().x, cy + (w / 2 if cy == side.bottom else -w / 2))
+                topvia1_pair(side.center().x, cy, 1 if cy == side.bottom else -1)
+            sheet.pin(net, "TopMetal1", side.left, side.bottom, side.right, side.top)
+        for edge in (db.DBox(box.left, box.bottom, box.right, box.bottom + w),
+                     db.DBox(box.left, box.top - w, box.right, box.top),
+                     db.DBox(box.left, box.bottom, box.left + w, box.top),
+                     db.DBox(box.right - w, box.bottom, box.right, box.top)):
+            rect("Metal5", edge.left, edge.bottom, edge.right, edge.top)
 
     # the power trunks reach their ring's bottom bar; the core's right power spines its right side
     for net in ("VDD", "VSS"):
