@@ -23,7 +23,7 @@ PROCESSES := ss_cold,fs_hot,ff_cold
 
 PLOT_RUNS := build/plots
 
-.PHONY: sim test unit tools layout lef plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout lef pdn plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -55,6 +55,11 @@ lef: layout
 	mkdir -p build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) < layout/lef.tcl > build/lef/magic.log 2>&1 || { tail -20 build/lef/magic.log; exit 1; }
 	@test -s build/lef/yelta.lef || { echo "Magic wrote no build/lef/yelta.lef"; tail -20 build/lef/magic.log; exit 1; }
+
+# the abstract placed alone in a floorplan and powered by the kit's OpenROAD grid (macro.toml's
+# bench pdn runs the same); prints pdn_unconnected
+pdn: lef
+	$(PYTHON) flow/macro_pdn.py --netlist ip/yelta.spice --out build/pdn
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
