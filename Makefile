@@ -57,9 +57,9 @@ lef: layout
 	@test -s build/lef/yelta.lef || { echo "Magic wrote no build/lef/yelta.lef"; tail -20 build/lef/magic.log; exit 1; }
 
 # the abstract placed alone in a floorplan and powered by the kit's OpenROAD grid (macro.toml's
-# bench pdn runs the same); prints pdn_unconnected
+# bench pdn runs the same, with signoff's default FLOW_HOME); prints pdn_unconnected
 pdn: lef
-	$(PYTHON) flow/macro_pdn.py --netlist ip/yelta.spice --out build/pdn
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} $(PYTHON) flow/macro_pdn.py --netlist ip/yelta.spice --out build/pdn
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py
