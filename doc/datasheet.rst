@@ -44,10 +44,13 @@ block                 contents
 Each block is drawn by its own script in ``layout/``: the core (``yelta_core``: the DDA and stage
 2, ``core.py``), the bias (``bias.py``), the divider (``divider.py``) and the test-mode block
 (``testmode.py``). ``layout/yelta.py`` assembles them into the macro ``yelta``, 346.2 by 342.4 um
-(118,518 um2, 0.1185 mm2), with the supply on two rings and the eight signal pins on Metal3 at its
-top edge. Each leaf and the macro are DRC clean on the kit's KLayout deck and LVS matched by netgen
-against Magic's extraction, and the macro's LEF abstract (written by Magic from its GDS) holds its
-size, its ten pins and obstructions over all other metal (run [signoff]).
+(118,518 um2, 0.1185 mm2), with the supply on two rings, whose sides carry the VDD and VSS pins on
+TopMetal1, and the eight signal pins on Metal3 at its top edge. Each leaf and the macro are DRC
+clean on the kit's KLayout deck and LVS matched by netgen against Magic's extraction, and the
+macro's LEF abstract (written by Magic from its GDS) holds its size, its ten pins with their
+direction and use (REF, IBIAS, OUT and TEST analog) and obstructions over all other metal. Placed
+alone under the kit's OpenROAD power grid, every VDD and VSS shape is connected (runs [signoff] and
+[macro]).
 
 ==================  ==============  ===========  ===========  =============================================
 cell                size (um)       area (um2)   wiring (fF)  row on the block alone (tt, ss_cold, ff_hot)
@@ -58,7 +61,7 @@ cell                size (um)       area (um2)   wiring (fF)  row on the block a
 ``yelta_divider``   41.5 x 189.6    7,869        750          R2/R1 against 9.03258: 0.011, 0.011, 0.012%
                                                               (at most 0.1)
 ``yelta_testmode``  22.7 x 26.5     601          47           TG_X at 1 Gohm: 234, 569, 167 ohm (at most 1k)
-``yelta``           346.2 x 342.4   118,518      5,551        closed-loop gain: 9.996, 10.004, 9.984 V/V
+``yelta``           346.2 x 342.4   118,518      5,703        closed-loop gain: 9.996, 10.004, 9.984 V/V
 ==================  ==============  ===========  ===========  =============================================
 
 .. image:: yelta_layout.png
@@ -601,6 +604,8 @@ key                    run                                                      
                        and ``macro.toml``, on commit 768b24b; ``bash .ci/run`` on a clean clone
                        of commit 1b3134d gave the same figures
 [noise]                the noise row of ``bash .ci/run`` on a clean clone of commit 1b3134d        extracted
+[macro]                ``make layout lef && signoff run signoff/macro.toml -j 2`` on commit        extracted
+                       981de49: the macro's row, wiring and power grid (``pdn_unconnected`` 0)
 [model]                ``make model JOBS=6`` on the tree of commit ee654b6 (``doc/model.rst``);    model
                        its channel figures are extracted
 [plots]                ``make plots JOBS=6`` on the tree of commit ee654b6                         extracted

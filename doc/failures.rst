@@ -183,3 +183,15 @@ assembly script: each leaf was placed once at its first position and again at it
 the nine-cut via pad where the VDD trunk meets its ring overlapped the neighbouring VSS trunk. Each
 leaf is now placed once, and a trunk meets its ring with a column of cuts within its own width.
 
+An abstract that a chip's grid could not power
+----------------------------------------------
+
+The first LEF of the macro gave VDD and VSS as two short Metal4 bars in its lower left corner, kept
+the rings under obstructions, covered Metal5 and TopMetal1 over nearly the whole macro, and gave no
+signal pin a direction or use. Placed alone with the kit's OpenROAD grid (``flow/macro_pdn.py``),
+``pdngen`` stopped with PDN-0232 (the macro grid holds no shapes or vias) and PDN-0233. Cause: the
+pins were a corner of the Metal4 ring, which no stripe of the platform's TopMetal1 and TopMetal2
+grid crosses. Fix: each ring carries a Metal5 ring and a TopMetal1 strap on each side, and the
+straps are the power pins, with nothing above them; ``layout/lef.tcl`` sets every port's class and
+use. The script then finds every VDD and VSS shape connected (``pdn_unconnected`` 0, ``make layout
+lef && signoff run signoff/macro.toml -j 2`` on commit 981de49), at the same area.

@@ -40,7 +40,7 @@ the run that made it; the tester's sequence and limits are in `doc/production_te
 
 | pin | level | role |
 |---|---|---|
-| VDD, VSS | 1.08 to 1.32 V, 0 | supply; two rings on Metal3 and Metal4 around the macro |
+| VDD, VSS | 1.08 to 1.32 V, 0 | supply; two rings around the macro, pins on TopMetal1 along their left and right sides |
 | INP, INN | VDD/2 +- 10 mV | bridge outputs, 2.5 kohm source each |
 | REF | VDD/2 | output reference, divider foot and the gates of pair B's reference side and MN8 |
 | IBIAS | about 0.3 V | 5 uA pushed into an NMOS diode |
@@ -113,8 +113,9 @@ draws 2.5 to 5.3 uA in power-down and fails `pd_current` at every corner.
 
 ### The drawn macro
 
-Five configurations of kind analog, each ending SIGNOFF PASS on commit 768b24b (`signoff run
-signoff/NAME.toml`): DRC clean on the kit's KLayout deck, LVS matched (Magic and netgen), the
+Five configurations of kind analog, each ending SIGNOFF PASS (`signoff run signoff/NAME.toml`;
+the leaves on commit 768b24b, the macro by `make layout lef && signoff run signoff/macro.toml -j 2`
+on commit 981de49): DRC clean on the kit's KLayout deck, LVS matched (Magic and netgen), the
 wiring's capacitance extracted, and one row on the block alone at tt, ss_cold and ff_hot.
 
 | configuration | cell | size (um) | area (um2) | wiring (fF) | its row | figures (tt, ss_cold, ff_hot) |
@@ -123,14 +124,50 @@ wiring's capacitance extracted, and one row on the block alone at tt, ss_cold an
 | `bias.toml` | `yelta_bias` | 65.8 x 53.4 | 3,518 | 157 | NB at 5 uA, 200 to 400 mV | 299.9, 350.7, 250.0 mV |
 | `divider.toml` | `yelta_divider` | 41.5 x 189.6 | 7,869 | 750 (with wire resistance) | R2/R1 within 0.1% of 9.03258 | 0.011, 0.011, 0.012% |
 | `testmode.toml` | `yelta_testmode` | 22.7 x 26.5 | 601 | 47 | TG_X on-resistance at 1 Gohm, at most 1 kohm | 234, 569, 167 ohm |
-| `macro.toml` | `yelta` | 346.2 x 342.4 | 118,518 | 5,551 | closed-loop gain, 9.9 to 10.1 V/V | 9.996, 10.004, 9.984 |
+| `macro.toml` | `yelta` | 346.2 x 342.4 | 118,518 | 5,703 | closed-loop gain, 9.9 to 10.1 V/V | 9.996, 10.004, 9.984 |
 
 `macro.toml` lists `yelta` alone, so its extraction holds the wiring between the leaves, and
 judges its LEF abstract (`build/lef/yelta.lef`, written from the GDS by Magic through
 `layout/lef.tcl`: the macro's size, its ten pins, everything else under obstructions) and the
-area goal of 0.12 mm2 (118,518 um2). The planted layout fault `quad_drains_swapped` (pair A's drain
-straps swapped) is caught by the core's LVS. The project's own measures of the kit's rules LU.b and
-the wide-line spacing (`layout/rules.py`) find no violation on the whole macro.
+area goal of 0.12 mm2 (118,518 um2). The rings' Metal5 and TopMetal1 added about 150 fF to the
+wiring (5,551 fF on commit 768b24b); the gain figures did not move. The planted layout fault
+`quad_drains_swapped` (pair A's drain straps swapped) is caught by the core's LVS. The project's own
+measures of the kit's rules LU.b and the wide-line spacing (`layout/rules.py`, `make rules` on
+commit 981de49) find no violation on the whole macro.
+
+The abstract's pins, each with the DIRECTION and USE that `layout/lef.tcl` gives its port before
+Magic writes the LEF (shapes as in the LEF of the macro's run above):
+
+| pins | DIRECTION | USE | shapes |
+| --- | --- | --- | --- |
+| VDD | INOUT | POWER | two TopMetal1 straps, 2 by 330 um, at x 4.1 and 340.1 um (the inner ring's sides) |
+| VSS | INOUT | GROUND | two TopMetal1 straps, 2 by 338 um, at the macro's left and right edges (the outer ring's sides) |
+| INP, INN, TM, EN | INPUT | SIGNAL | Metal3 trunks, 0.5 um wide, ending at the top edge |
+| REF, IBIAS | INPUT | ANALOG | as above; REF sets OUT's level and is the divider's foot, IBIAS takes a current into a diode |
+| OUT, TEST | OUTPUT | ANALOG | as above |
+
+Nothing of the macro is on TopMetal2 and its TopMetal1 obstruction covers the MIM capacitors' top
+plates only (x 20.5 to 337.1 um), so every horizontal TopMetal2 stripe of a chip's grid that
+crosses the macro lands on the four straps. The bench `pdn` of `macro.toml` (`flow/macro_pdn.py`
+running `flow/macro_pdn.tcl` in the kit's OpenROAD, `make pdn` alone) shows it: it places the
+abstract alone in a floorplan, draws the platform's core grid (TopMetal1 and TopMetal2 ring and
+stripes at 75.6 um, Metal1 rails) and a macro grid from TopMetal2 and TopMetal1 down to the power
+pins' layers, runs `pdngen` and `check_power_grid` on VDD and VSS, and prints the shapes and pins
+left unconnected. Row `pdn_unconnected`, at most 0: 0 (same run). The abstract before this change
+(VDD and VSS as two short Metal4 bars in the lower left corner, the rings under obstructions) stops
+the same script with PDN-0232 and PDN-0233 and gives no figure (`python3 flow/macro_pdn.py --lef`
+on the LEF that `make lef` writes on commit d5af568); the kit's own SRAM macro
+RM_IHPSG13_1P_64x64_c2_bm_bist (`--power 'VDD!' --ground 'VSS!'`) has every VDD and VSS shape
+connected and counts 1, its VDDARRAY! pin, which the script ties to no net (both with the script of
+commit 981de49).
+
+The area is 118,518 um2 against the limit of 120,000 and the goal of 100,000. The column's width is
+the bias leaf's (65.8 um), and its empty space (24 um beside the divider, 43 um beside the test-mode
+block) is narrower than the bias, which keeps the tails' orientation and cannot turn; no leaf can
+move out of the column without a taller macro or room inside the core, so the area stays as it was.
+The 1,482 um2 left under the limit is about 4.3 um of the core's width or height: `layout/yelta.py`
+reads every leaf's size and pins from its GDS, so a larger core moves the column, the channel and
+the rings with it.
 
 ![yelta macro layout](doc/yelta_layout.png)
 
@@ -140,8 +177,10 @@ between the Metal3 spines of the two nets it joins) and the bias (the diode draw
 unit, the filter resistor folded in seven segments, the MIM filter cap, the EN decode and clamp).
 Between the column and the core, a Metal3 trunk a net carries each net between blocks; Metal4
 joins the leaves' pins and the core's spines to the trunks, and NB, whose core spine is on the
-right, crosses above the core. VDD and VSS run as two 2 um rings (Metal4 across, Metal3 up) that a
-chip's grid reaches from above; the eight signal pins end on Metal3 at the top edge.
+right, crosses above the core. VDD and VSS run as two 2 um rings (Metal4 across, Metal3 up) under a
+Metal5 ring each, joined to it by Via4 arrays every 20 um along the bars; each ring's sides carry a
+TopMetal1 strap, its pins, joined to the Metal5 ring by two TopVia1 cuts at each end. The eight
+signal pins end on Metal3 at the top edge.
 
 ![yelta_core layout](doc/core_layout.png)
 
