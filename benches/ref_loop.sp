@@ -35,7 +35,7 @@ ctest test 0 10p
 * the top cell with the core in its two blocks, so that each REF gate can be reached alone
 xbias vdd 0 ibias en nb eni yelta_bias
 xdda vdd 0 nb bp bn fbg refa o1 eni yelta_dda
-xstage2 vdd 0 nb refb o1 out ton tonb yelta_stage2
+xstage2 vdd 0 nb refb o1 out ton tonb eni yelta_stage2
 xdivider out tap refd 0 yelta_divider
 xtestmode vdd 0 tm tap out fbr test ton tonb yelta_testmode
 

@@ -42,7 +42,7 @@ rtest2 test2 0 1g
 ctest2 test2 0 10p
 xbias2 vdd 0 ibias2 en nb2 eni2 yelta_bias
 xdda2 vdd 0 nb2 inp inn fb2 ref2 o12 eni2 yelta_dda
-xstage2 vdd 0 nb2 ref2 o12 out2 ton2 tonb2 conventional_stage2
+xstage2 vdd 0 nb2 ref2 o12 out2 ton2 tonb2 eni2 conventional_stage2
 xdivider2 out2 tap2 ref2 0 yelta_divider
 xtestmode2 vdd 0 tm2 tap2 out2 fb2 test2 ton2 tonb2 yelta_testmode
 
