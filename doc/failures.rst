@@ -195,3 +195,37 @@ grid crosses. Fix: each ring carries a Metal5 ring and a TopMetal1 strap on each
 straps are the power pins, with nothing above them; ``layout/lef.tcl`` sets every port's class and
 use. The script then finds every VDD and VSS shape connected (``pdn_unconnected`` 0, ``make layout
 lef && signoff run signoff/macro.toml -j 2`` on commit 981de49), at the same area.
+
+Power-down current through REF
+------------------------------
+
+With EN low, the first power-down design clamped NB to VSS and held D1 and O1 at VDD, and row
+``pd_current`` read the VDD pin alone: 478 nA at ff_hot. The REF pin carried 1117 nA more there
+(1595 nA in all, 1043 at fs_hot and 110 at tt), against the bound of 1 uA, and OUT sat 198 mV under
+REF (extracted, ``signoff sim signoff/yelta.toml powerdown`` with REF's current printed, on commit
+d5af568). Cause: the NB mirror family runs in weak inversion, so at NB = 12 mV each unit still
+carries a few percent of its bias at ff, 85 C. MN7's 16 units leak about 1.1 uA, which MN8 (gate
+at REF) draws out of OUT, and the divider feeds OUT from REF; the four tail units leak about
+0.3 uA from VDD through the PMOS holds and the input pairs. Three cuts were tried on the schematic,
+on trial netlists that were not committed (``signoff sim signoff/yelta.toml powerdown --schematic``,
+five corners):
+
+- A minimum-length 10 um switch at the foot of every unit, the diode's included so that the drops
+  stay equal: 405 nA at ff_hot (283 VDD, 122 REF). The diode's switch, off while ENI is low, cuts
+  IBIAS's path: at power-up the 5 uA into IBIAS lifts NB above 1.5 V before ENI rises, the tails
+  and sinks draw 1.35 mA, and the supply current had not settled 40 us after the ramp (113.7 against
+  102.0 uA at ss_cold).
+- One such switch on the drain side of every unit, where the diode needs no copy because the long
+  unit does not see a drop of under a mV at its drain: 506 nA at ff_hot (256 VDD, 250 REF). Off, the
+  switch holds its unit's drain near VSS but leaks at the full drain voltage of S8 or SA.
+- Two such switches in series on the drain side: 291 nA at ff_hot (209 VDD, 82 REF), 20 nA at tt.
+
+Fix: the third. Every tail unit and each of MN7's 16 units carries a pair of 10/0.13 um switches in
+series between its drain and its leg, gated by ENI, drawn as two fingers in one diffusion beside
+the unit. The normal-mode figures did not move: systematic offset, open-loop gain, phase margin,
+supply current and noise agree with the design before the cut to within 0.4 deg, 0.2 uV and
+0.1 dB (the extracted run of the datasheet). What remains in power-down at ff_hot is gate current
+and decode leakage: the weak pull-downs of EN and TM (four 0.3/10 um NMOS each, gates at VDD) and
+their inverters, about 80 nA in each of the bias and test-mode blocks, and the DDA's switches,
+about 34 nA. The bench now prints the VDD and REF pin currents and their sum, REF counted where the
+chip's buffer sources it.
