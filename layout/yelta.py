@@ -1,5 +1,5 @@
-"""yelta, the whole IP as a hard macro: the core and, in a column on its left, the bias, test-mode
-and divider leaves, each read from its own GDS. Nets between blocks run on fixed tracks: a Metal3
+"""yelta, the whole IP as a hard macro: the core and, in a column on its left, the divider with the
+test-mode leaf beside it and the bias above them, each read from its own GDS. Nets between blocks run on fixed tracks: a Metal3
 trunk a net in the channel between the column and the core, Metal4 from each leaf pin and to the
 core's left spines; NB, whose core spine is on the right only, crosses above the core. VDD and VSS
 run as two rings (Metal4 across, Metal3 up, a Metal5 ring over both) whose sides carry TopMetal1
@@ -15,7 +15,8 @@ from draw import VIA, VIA_PAD, Sheet, db, snap  # noqa: E402
 
 OUTPUT = os.path.join("build", "gds", "yelta.gds")
 LEAVES = ["yelta_core", "yelta_bias", "yelta_testmode", "yelta_divider"]
-COLUMN = ["yelta_divider", "yelta_testmode", "yelta_bias"]   # bottom to top
+COLUMN = ["yelta_divider", "yelta_bias"]   # bottom to top, each against the channel
+BESIDE = {"yelta_testmode": "yelta_divider"}   # at the column's left edge, halfway up its neighbour
 PORTS = ["INP", "INN", "REF", "IBIAS", "TM", "EN", "OUT", "TEST"]
 
 # tracks
@@ -25,6 +26,7 @@ CLEAR = 0.4            # from a new Metal4 wire to any Metal4 already there
 RING_W = 2.0
 RING_GAP = 2.0
 PIN_LEN = 2.0
+LEAF_GAP = 1.0         # at least, between leaves side by side
 BAR_VIA_PITCH = 20.0   # Via4 arrays along a ring's bar
 TV1 = 0.42             # the only TopVia1 size
 TV1_ENCLOSURE = 0.42   # TopMetal1 around TopVia1
@@ -139,6 +141,8 @@ def via_array(x, y):
 
 def via4_array(x, y):
     """Nine Via4 cuts where a ring's Metal4 bar meets the Metal5 ring above it."""
+    # a centre off the 5 nm grid would snap a cut's edges to 0.185 or 0.195 um (V4.a)
+    x, y = snap(x), snap(y)
     for dx in (-0.8, 0.0, 0.8):
         for dy in (-0.8, 0.0, 0.8):
             rect("Via4", x + dx - VIA / 2, y + dy - VIA / 2, x + dx + VIA / 2, y + dy + VIA / 2)
@@ -189,10 +193,11 @@ def main():
     leaves = {name: Leaf(name) for name in LEAVES}
     centre = leaves["yelta_core"]
     column = [leaves[name] for name in COLUMN]
+    beside = [leaves[name] for name in BESIDE]
 
     # a trunk for each net that a leaf or a port has
     nets = set(PORTS)
-    for leaf in column:
+    for leaf in column + beside:
         nets |= set(leaf.pins)
     trunk_nets = sorted(nets, key=lambda n: (n not in ("VSS", "VDD"), n))
 
@@ -209,9 +214,22 @@ def main():
     below = None
     for leaf in column:
         if below is not None:
-            y = below.top + PITCH * (len(edge_pins(below, "top")) + len(leaf.pins) + 2)
+            y = below.top + PITCH * (len(edge_pins(below, "top")) + len(edge_pins(leaf, "bottom")) + 2)
         leaf.place(col_right - leaf.box.width(), y)
         below = leaf
+    # a leaf beside another stands at the column's left edge, its stubs and their Metal4 wires to
+    # the trunks halfway up its neighbour, clear of the neighbour's own, over a leaf with no Metal4
+    for leaf in beside:
+        neighbour = leaves[BESIDE[leaf.cell.name]]
+        if flat_boxes(neighbour.cell, M4):
+            raise SystemExit(f"{leaf.cell.name} would wire over the Metal4 of {neighbour.cell.name}")
+        if leaf.box.width() + LEAF_GAP > neighbour.x - (col_right - width):
+            raise SystemExit(f"{leaf.cell.name} does not fit beside {neighbour.cell.name}")
+        top_room = PITCH * (len(edge_pins(neighbour, "top")) + len(edge_pins(leaf, "top")) + 2)
+        bottom_room = PITCH * (len(edge_pins(neighbour, "bottom")) + len(edge_pins(leaf, "bottom")) + 2)
+        if leaf.box.height() + top_room + bottom_room > neighbour.box.height():
+            raise SystemExit(f"{leaf.cell.name} is too tall to stand beside {neighbour.cell.name}")
+        leaf.place(col_right - width, neighbour.y + (neighbour.box.height() - leaf.box.height()) / 2)
 
     metal4 = Metal4([centre.at(b) for b in flat_boxes(centre.cell, M4)])
     reach = {net: [] for net in trunk_nets}
@@ -220,7 +238,7 @@ def main():
 
     # each leaf pin: a Metal3 stub out of its edge, staggered so that the Metal4 wires of one edge
     # to the trunks never run on one line; the pin nearest the trunks gets the shortest stub
-    for leaf in column:
+    for leaf in column + beside:
         for edge in ("top", "bottom"):
             for k, (net, placed) in enumerate(edge_pins(leaf, edge)):
                 x = placed.center().x
