@@ -195,3 +195,14 @@ grid crosses. Fix: each ring carries a Metal5 ring and a TopMetal1 strap on each
 straps are the power pins, with nothing above them; ``layout/lef.tcl`` sets every port's class and
 use. The script then finds every VDD and VSS shape connected (``pdn_unconnected`` 0, ``make layout
 lef && signoff run signoff/macro.toml -j 2`` on commit 981de49), at the same area.
+
+Ring vias off the grid
+----------------------
+
+The macro of commit 4c5ab0a, 345.1 um wide once the core had shrunk, failed DRC with 12 V4.a errors
+at x 215.2 um: Via4 cuts of 0.185 or 0.195 um in the top ring bars (``signoff run
+signoff/macro.toml -j 2`` on that commit's layout; the same errors in the first build of the shorter
+macro). Cause: ``layout/yelta.py`` spreads each bar's Via4 arrays evenly over its length, and at the
+new width the spacing put their centres off the 5 nm grid, so each cut's edges snapped apart. Fix:
+each array's centre is snapped to the grid first; ``make layout lef && signoff run
+signoff/macro.toml -j 2`` on commit e93315d then passed DRC.
