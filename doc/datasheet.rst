@@ -43,8 +43,8 @@ block                 contents
 
 Each block is drawn by its own script in ``layout/``: the core (``yelta_core``: the DDA and stage
 2, ``core.py``), the bias (``bias.py``), the divider (``divider.py``) and the test-mode block
-(``testmode.py``). ``layout/yelta.py`` assembles them into the macro ``yelta``, 346.2 by 342.4 um
-(118,518 um2, 0.1185 mm2), with the supply on two rings, whose sides carry the VDD and VSS pins on
+(``testmode.py``). ``layout/yelta.py`` assembles them into the macro ``yelta``, 345.1 by 281.2 um
+(97,035 um2, 0.0970 mm2), with the supply on two rings, whose sides carry the VDD and VSS pins on
 TopMetal1, and the eight signal pins on Metal3 at its top edge. Each leaf and the macro are DRC
 clean on the kit's KLayout deck and LVS matched by netgen against Magic's extraction, and the
 macro's LEF abstract (written by Magic from its GDS) holds its size, its ten pins with their
@@ -61,7 +61,7 @@ cell                size (um)       area (um2)   wiring (fF)  row on the block a
 ``yelta_divider``   41.5 x 189.6    7,869        750          R2/R1 against 9.03258: 0.011, 0.011, 0.012%
                                                               (at most 0.1)
 ``yelta_testmode``  22.7 x 26.5     601          47           TG_X at 1 Gohm: 234, 569, 167 ohm (at most 1k)
-``yelta``           346.2 x 342.4   118,518      5,703        closed-loop gain: 9.996, 10.004, 9.984 V/V
+``yelta``           345.1 x 281.2   97,035       6,490        closed-loop gain: 9.996, 10.004, 9.984 V/V
 ==================  ==============  ===========  ===========  =============================================
 
 .. image:: yelta_layout.png
@@ -605,7 +605,8 @@ key                    run                                                      
                        of commit 1b3134d gave the same figures
 [noise]                the noise row of ``bash .ci/run`` on a clean clone of commit 1b3134d        extracted
 [macro]                ``make layout lef && signoff run signoff/macro.toml -j 2`` on commit        extracted
-                       981de49: the macro's row, wiring and power grid (``pdn_unconnected`` 0)
+                       e93315d: the macro's size, area, row, wiring and power grid
+                       (``pdn_unconnected`` 0)
 [model]                ``make model JOBS=6`` on the tree of commit ee654b6 (``doc/model.rst``);    model
                        its channel figures are extracted
 [plots]                ``make plots JOBS=6`` on the tree of commit ee654b6                         extracted

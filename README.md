@@ -14,7 +14,7 @@ a unity follower and routes it to TEST, so a tester reads the input offset direc
 A static enable, EN, powers the amplifier down: the tails and sinks lose their bias and the PMOS
 gates are held at VDD, so the IP draws only leakage and OUT rests near REF through the divider.
 
-Yelta is delivered as one drawn hard macro, `yelta` (346.2 by 342.4 um, 0.1185 mm2), with its LEF
+Yelta is delivered as one drawn hard macro, `yelta` (345.1 by 281.2 um, 0.0970 mm2), with its LEF
 abstract. Each of its four leaves is drawn by its own script in `layout/` and signed off alone:
 the core (`yelta_core`: the DDA and stage 2), the bias with the EN decode, the gain divider and the
 test-mode block. `layout/yelta.py` places and wires them, and every bench of the channel simulates
@@ -115,7 +115,7 @@ draws 2.5 to 5.3 uA in power-down and fails `pd_current` at every corner.
 
 Five configurations of kind analog, each ending SIGNOFF PASS (`signoff run signoff/NAME.toml`;
 the leaves on commit 768b24b, the macro by `make layout lef && signoff run signoff/macro.toml -j 2`
-on commit 981de49): DRC clean on the kit's KLayout deck, LVS matched (Magic and netgen), the
+on commit e93315d): DRC clean on the kit's KLayout deck, LVS matched (Magic and netgen), the
 wiring's capacitance extracted, and one row on the block alone at tt, ss_cold and ff_hot.
 
 | configuration | cell | size (um) | area (um2) | wiring (fF) | its row | figures (tt, ss_cold, ff_hot) |
@@ -124,30 +124,32 @@ wiring's capacitance extracted, and one row on the block alone at tt, ss_cold an
 | `bias.toml` | `yelta_bias` | 65.8 x 53.4 | 3,518 | 157 | NB at 5 uA, 200 to 400 mV | 299.9, 350.7, 250.0 mV |
 | `divider.toml` | `yelta_divider` | 41.5 x 189.6 | 7,869 | 750 (with wire resistance) | R2/R1 within 0.1% of 9.03258 | 0.011, 0.011, 0.012% |
 | `testmode.toml` | `yelta_testmode` | 22.7 x 26.5 | 601 | 47 | TG_X on-resistance at 1 Gohm, at most 1 kohm | 234, 569, 167 ohm |
-| `macro.toml` | `yelta` | 346.2 x 342.4 | 118,518 | 5,703 | closed-loop gain, 9.9 to 10.1 V/V | 9.996, 10.004, 9.984 |
+| `macro.toml` | `yelta` | 345.1 x 281.2 | 97,035 | 6,490 | closed-loop gain, 9.9 to 10.1 V/V | 9.996, 10.004, 9.984 |
 
-`macro.toml` lists `yelta` alone, so its extraction holds the wiring between the leaves, and
-judges its LEF abstract (`build/lef/yelta.lef`, written from the GDS by Magic through
-`layout/lef.tcl`: the macro's size, its ten pins, everything else under obstructions) and the
-area goal of 0.12 mm2 (118,518 um2). The rings' Metal5 and TopMetal1 added about 150 fF to the
-wiring (5,551 fF on commit 768b24b); the gain figures did not move. The planted layout fault
+`macro.toml` lists `yelta` alone, so its extraction holds the wiring between the leaves, and judges
+its LEF abstract (`build/lef/yelta.lef`, written from the GDS by Magic through `layout/lef.tcl`: the
+macro's size, its ten pins, everything else under obstructions) and the area limit of 0.12 mm2
+(97,035 um2). The rings' Metal5 and TopMetal1 added about 150 fF to the wiring (5,551 fF on commit
+768b24b); the gain figures did not move. The shorter column of commit e93315d took 11 fF off the
+wiring (6,501 fF for the macro of commit 4c5ab0a, the same command on its layout, which failed DRC
+only: see `doc/failures.rst`) and moved the gain by less than 0.00001 V/V. The planted layout fault
 `quad_drains_swapped` (pair A's drain straps swapped) is caught by the core's LVS. The project's own
 measures of the kit's rules LU.b and the wide-line spacing (`layout/rules.py`, `make rules` on
-commit 981de49) find no violation on the whole macro.
+commit e93315d) find no violation on the whole macro.
 
 The abstract's pins, each with the DIRECTION and USE that `layout/lef.tcl` gives its port before
 Magic writes the LEF (shapes as in the LEF of the macro's run above):
 
 | pins | DIRECTION | USE | shapes |
 | --- | --- | --- | --- |
-| VDD | INOUT | POWER | two TopMetal1 straps, 2 by 330 um, at x 4.1 and 340.1 um (the inner ring's sides) |
-| VSS | INOUT | GROUND | two TopMetal1 straps, 2 by 338 um, at the macro's left and right edges (the outer ring's sides) |
+| VDD | INOUT | POWER | two TopMetal1 straps, 2 by 268.8 um, at x 4.1 and 339.0 um (the inner ring's sides) |
+| VSS | INOUT | GROUND | two TopMetal1 straps, 2 by 276.8 um, at the macro's left and right edges (the outer ring's sides) |
 | INP, INN, TM, EN | INPUT | SIGNAL | Metal3 trunks, 0.5 um wide, ending at the top edge |
 | REF, IBIAS | INPUT | ANALOG | as above; REF sets OUT's level and is the divider's foot, IBIAS takes a current into a diode |
 | OUT, TEST | OUTPUT | ANALOG | as above |
 
 Nothing of the macro is on TopMetal2 and its TopMetal1 obstruction covers the MIM capacitors' top
-plates only (x 20.5 to 337.1 um), so every horizontal TopMetal2 stripe of a chip's grid that
+plates only (x 20.5 to 299.9 um), so every horizontal TopMetal2 stripe of a chip's grid that
 crosses the macro lands on the four straps. The bench `pdn` of `macro.toml` (`flow/macro_pdn.py`
 running `flow/macro_pdn.tcl` in the kit's OpenROAD, `make pdn` alone) shows it: it places the
 abstract alone in a floorplan, draws the platform's core grid (TopMetal1 and TopMetal2 ring and
@@ -161,26 +163,30 @@ RM_IHPSG13_1P_64x64_c2_bm_bist (`--power 'VDD!' --ground 'VSS!'`) has every VDD 
 connected and counts 1, its VDDARRAY! pin, which the script ties to no net (both with the script of
 commit 981de49).
 
-The area is 118,518 um2 against the limit of 120,000 and the goal of 100,000. The column's width is
-the bias leaf's (65.8 um), and its empty space (24 um beside the divider, 43 um beside the test-mode
-block) is narrower than the bias, which keeps the tails' orientation and cannot turn; no leaf can
-move out of the column without a taller macro or room inside the core, so the area stays as it was.
-The 1,482 um2 left under the limit is about 4.3 um of the core's width or height: `layout/yelta.py`
-reads every leaf's size and pins from its GDS, so a larger core moves the column, the channel and
-the rings with it.
+The area is 97,035 um2 against the limit of 120,000 and the goal of 100,000 (the run above; 112,120
+um2, 345.1 by 324.9 um, on commit 4c5ab0a). The core, 245.1 by 256.8 um since its CT capacitors
+stand over the sink array (`make layout` on commit e93315d), now sets the height: the column beside
+it holds the divider against the channel with the test-mode block at its left, halfway up it, 1.6 um
+apart, and the bias above both, so the column is the bias leaf's width (65.8 um) and 248.1 um tall.
+The test-mode block's Metal4 wires to the trunks cross the divider, which draws no Metal4, between
+the divider's own at its top and bottom edges. The macro's height is the core's 256.8 um, the
+divider's pin stubs 2 um below it and NB's crossing 2 um above, the two rings with their gaps (8 um
+at each end) and the signal pins' 4 um at the top edge; its width is the column, the channel of 16
+trunks, the core with its spines, and the rings. `layout/yelta.py` reads every leaf's size and pins
+from its GDS, so a larger core moves the column, the channel and the rings with it.
 
 ![yelta macro layout](doc/yelta_layout.png)
 
-The leaves stand in a column left of the core: the divider (ten 2.4/180 um units and the trim in
-one row, R1 at the centre, a dummy at each end), the test-mode block (each transmission gate
-between the Metal3 spines of the two nets it joins) and the bias (the diode drawn as the tails'
-unit, the filter resistor folded in seven segments, the MIM filter cap, the EN decode and clamp).
-Between the column and the core, a Metal3 trunk a net carries each net between blocks; Metal4
-joins the leaves' pins and the core's spines to the trunks, and NB, whose core spine is on the
-right, crosses above the core. VDD and VSS run as two 2 um rings (Metal4 across, Metal3 up) under a
-Metal5 ring each, joined to it by Via4 arrays every 20 um along the bars; each ring's sides carry a
-TopMetal1 strap, its pins, joined to the Metal5 ring by two TopVia1 cuts at each end. The eight
-signal pins end on Metal3 at the top edge.
+The leaves stand in a column left of the core: the divider (ten 2.4/180 um units and the trim in one
+row, R1 at the centre, a dummy at each end) with the test-mode block beside it (each transmission
+gate between the Metal3 spines of the two nets it joins), and above them the bias (the diode drawn
+as the tails' unit, the filter resistor folded in seven segments, the MIM filter cap, the EN decode
+and clamp). Between the column and the core, a Metal3 trunk a net carries each net between blocks;
+Metal4 joins the leaves' pins and the core's spines to the trunks, and NB, whose core spine is on
+the right, crosses above the core. VDD and VSS run as two 2 um rings (Metal4 across, Metal3 up)
+under a Metal5 ring each, joined to it by Via4 arrays every 20 um along the bars; each ring's sides
+carry a TopMetal1 strap, its pins, joined to the Metal5 ring by two TopVia1 cuts at each end. The
+eight signal pins end on Metal3 at the top edge.
 
 ![yelta_core layout](doc/core_layout.png)
 
