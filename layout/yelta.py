@@ -1,10 +1,11 @@
 """yelta, the whole IP as a hard macro: the core and, in a column on its left, the divider with the
-test-mode leaf beside it and the bias above them, each read from its own GDS. Nets between blocks run on fixed tracks: a Metal3
-trunk a net in the channel between the column and the core, Metal4 from each leaf pin and to the
-core's left spines; NB, whose core spine is on the right only, crosses above the core. VDD and VSS
-run as two rings (Metal4 across, Metal3 up, a Metal5 ring over both) whose sides carry TopMetal1
-straps, the macro's power pins, for a chip's TopMetal2 grid to land on; the signal ports end on
-Metal3 at the macro's top edge. Every leaf's size and pins are read from its GDS."""
+test-mode leaf beside it and the bias above them, each read from its own GDS. Nets between blocks
+run on fixed tracks: a Metal3 trunk a net in the channel between the column and the core, Metal4
+from each leaf pin and to the core's left spines; NB, whose core spine is on the right only, crosses
+above the core. VDD and VSS run as two rings (Metal4 across, Metal3 up, a Metal5 ring over both)
+whose sides carry TopMetal1 straps, the macro's power pins, for a chip's TopMetal2 grid to land on;
+the signal ports end on Metal3 at the macro's top edge. Every leaf's size and pins are read from its
+GDS."""
 import os
 import sys
 
