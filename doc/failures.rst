@@ -229,3 +229,14 @@ and decode leakage: the weak pull-downs of EN and TM (four 0.3/10 um NMOS each, 
 their inverters, about 80 nA in each of the bias and test-mode blocks, and the DDA's switches,
 about 34 nA. The bench now prints the VDD and REF pin currents and their sum, REF counted where the
 chip's buffer sources it.
+
+Ring vias off the grid
+----------------------
+
+The macro of commit 4c5ab0a, 345.1 um wide once the core had shrunk, failed DRC with 12 V4.a errors
+at x 215.2 um: Via4 cuts of 0.185 or 0.195 um in the top ring bars (``signoff run
+signoff/macro.toml -j 2`` on that commit's layout; the same errors in the first build of the shorter
+macro). Cause: ``layout/yelta.py`` spreads each bar's Via4 arrays evenly over its length, and at the
+new width the spacing put their centres off the 5 nm grid, so each cut's edges snapped apart. Fix:
+each array's centre is snapped to the grid first; ``make layout lef && signoff run
+signoff/macro.toml -j 2`` on commit e93315d then passed DRC.
