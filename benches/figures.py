@@ -8,8 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 # "name = value" alone on a line; the spaces never reach across a line break
 FIGURE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
-# the line that marks Magic's extraction of the core in a run's cells.spice
-EXTRACTED_CORE = "* yelta_core, extracted by Magic"
+# the four leaves of the macro, with the words that the pages give them; a run's cells.spice
+# marks each leaf that it holds from Magic's extraction with "* LEAF, extracted by Magic"
+LEAVES = {"yelta_core": "core", "yelta_bias": "bias", "yelta_divider": "divider",
+          "yelta_testmode": "test mode"}
 
 
 class FigureError(Exception):
@@ -31,13 +33,36 @@ def read_figures(log):
     return figures
 
 
-def run_level(folder):
-    """'extracted' where the run's cells.spice holds Magic's extraction of the core, else
-    'schematic'."""
+def leaf_levels(folder):
+    """{leaf: 'extracted' or 'schematic'} for each of the four leaves in the run's cells.spice:
+    extracted where Magic's extraction line stands above the leaf's subcircuit, schematic where
+    the subcircuit stands alone. A leaf that is not there at all is an error."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise FigureError(f"{cells} is missing")
-    return "extracted" if EXTRACTED_CORE in cells.read_text(errors="replace") else "schematic"
+    text = cells.read_text(errors="replace")
+    levels = {}
+    for leaf in LEAVES:
+        if f"* {leaf}, extracted by Magic\n" in text:
+            levels[leaf] = "extracted"
+        elif re.search(rf"^\.subckt\s+{leaf}\s", text, re.M | re.I):
+            levels[leaf] = "schematic"
+        else:
+            raise FigureError(f"{cells} holds no {leaf}")
+    return levels
+
+
+def run_level(folder):
+    """'extracted' where the run's cells.spice holds Magic's extraction of all four leaves,
+    'schematic' where it holds none, and otherwise which leaves are which."""
+    levels = leaf_levels(folder)
+    if set(levels.values()) == {"extracted"}:
+        return "extracted"
+    if set(levels.values()) == {"schematic"}:
+        return "schematic"
+    def names(level):
+        return ", ".join(LEAVES[leaf] for leaf, found in levels.items() if found == level)
+    return f"extracted {names('extracted')}, schematic {names('schematic')}"
 
 
 def sample_figures(folder, condition, samples, names):

@@ -35,9 +35,10 @@ class PlotError(Exception):
 
 def level(folder):
     """The caption's words for the run's netlist level (figures.run_level)."""
-    if run_level(folder) == "extracted":
-        return "extracted core (Magic); bias, divider and test mode on their schematics"
-    return "schematic"
+    found = run_level(folder)
+    if found == "extracted":
+        return "core, bias, divider and test mode extracted (Magic)"
+    return found
 
 
 def one_level(folders):

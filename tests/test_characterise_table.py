@@ -4,10 +4,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import characterise_table  # noqa: E402
-
-EXTRACTED = "* The cells of bench x\n* yelta_core, extracted by Magic\n.subckt yelta_core VDD\n"
-SCHEMATIC = "* The cells of bench x\n* yelta_core\n.subckt yelta_core VDD\n"
+from cells import EXTRACTED, SCHEMATIC  # noqa: E402
 
 FIGURES = {
     "rejection": "cmrr_dc_db = 70.25\ncmrr_1k_db = 70.2\npsrr_dc_db = 80.8\npsrr_1k_db = 58.1",

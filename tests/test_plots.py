@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import plots  # noqa: E402
 import raw_files  # noqa: E402
+from cells import CORE_ONLY, EXTRACTED, SCHEMATIC  # noqa: E402
 
 
 def test_missing_runs_fail_with_the_file(tmp_path, capsys):
@@ -19,10 +20,12 @@ def test_missing_runs_fail_with_the_file(tmp_path, capsys):
 
 
 def test_a_run_without_the_extraction_reads_schematic(tmp_path):
-    (tmp_path / "cells.spice").write_text("* The cells of bench loop_gain\n.subckt yelta_core\n")
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
     assert plots.level(tmp_path) == "schematic"
-    (tmp_path / "cells.spice").write_text("* yelta_core, extracted by Magic\n")
-    assert plots.level(tmp_path).startswith("extracted core")
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    assert plots.level(tmp_path) == "core, bias, divider and test mode extracted (Magic)"
+    (tmp_path / "cells.spice").write_text(CORE_ONLY)
+    assert plots.level(tmp_path) == "extracted core, schematic bias, divider, test mode"
 
 
 def loop_run(tmp_path, ref_loops, drop=None):
@@ -32,7 +35,7 @@ def loop_run(tmp_path, ref_loops, drop=None):
     for corner, ref_loop in ref_loops.items():
         folder = tmp_path / "loop" / "spec" / "loop_gain" / corner
         folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text("* yelta_core, extracted by Magic\n")
+        (folder / "cells.spice").write_text(EXTRACTED)
         t0 = 360 / ((1 + 1j * f / first) * (1 + 1j * f / second))
         t = t0 / (1 + ref_loop / (1 + 1j * f / first))
         vectors = [("frequency", "frequency", f.astype(complex))]

@@ -1,7 +1,6 @@
 """Run folders in signoff's layout for benches/production_limits.py, with answers known by hand."""
 
-EXTRACTED = "* The cells of bench x\n* yelta_core, extracted by Magic\n.subckt yelta_core VDD\n"
-SCHEMATIC = "* The cells of bench x\n* yelta_core\n.subckt yelta_core VDD\n"
+from cells import CORE_ONLY, EXTRACTED, SCHEMATIC  # noqa: F401
 
 CORNERS = ["tt", "hot"]
 TEST = "temp_27.0_vdd_1.2"
