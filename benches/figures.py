@@ -12,6 +12,9 @@ FIGURE = re.compile(r"^(\w+)[ \t]*=[ \t]*(\S+)[ \t]*$", re.M)
 # marks each leaf that it holds from Magic's extraction with "* LEAF, extracted by Magic"
 LEAVES = {"yelta_core": "core", "yelta_bias": "bias", "yelta_divider": "divider",
           "yelta_testmode": "test mode"}
+# the folders whose uncommitted changes would make a generated page name a commit that did not
+# make it
+SOURCES = ("ip", "benches", "layout", "signoff")
 
 
 class FigureError(Exception):
@@ -90,14 +93,22 @@ def mean_sigma(values):
     return mean, math.sqrt(sum((x - mean) ** 2 for x in values) / (len(values) - 1))
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+def commit(root=ROOT):
+    """The short name of HEAD. A page names the commit that made it, so a tree whose sources
+    (SOURCES) differ from HEAD, staged, unstaged or untracked, is refused with its paths."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                           text=True)
     if head.returncode != 0:
         raise FigureError("git rev-parse failed: " + head.stderr.strip())
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all", "--", *SOURCES],
+                            cwd=root, capture_output=True, text=True)
+    if status.returncode != 0:
+        raise FigureError("git status failed: " + status.stderr.strip())
+    dirty = [line[3:] for line in status.stdout.splitlines() if line.strip()]
+    if dirty:
+        raise FigureError(f"uncommitted changes in {', '.join(SOURCES)}: {', '.join(dirty)}; "
+                          f"commit them first, so that the page names the commit that made it")
+    return head.stdout.strip()
 
 
 def grid(header, lines):
