@@ -17,13 +17,16 @@ CROSSING_BENCHES := offset,loop,transfer,testmode,supply
 CHARACTERISE_BENCHES := rejection common_mode swing settling test_load production
 MISMATCH_SAMPLES := 50
 PRODUCTION_SAMPLES := 100
+# the planted fault that the power-down screen must fail, built in a copy of the tree under build/
+PD_FAULT := o1_hold_missing
+PD_FAULT_TREE := build/faults/$(PD_FAULT)
 TEST_CONDITION := temp_27.0_vdd_1.2
 EXTREMES := temp_-40.0_vdd_1.08,temp_-40.0_vdd_1.32,temp_85.0_vdd_1.08,temp_85.0_vdd_1.32
 PROCESSES := ss_cold,fs_hot,ff_cold
 
 PLOT_RUNS := build/plots
 
-.PHONY: sim test unit tools layout lef plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout lef plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -144,13 +147,28 @@ characterise: tools layout
 	signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/characterise/mismatch
 	$(PYTHON) benches/characterise_table.py build/characterise build/characterise/mismatch --corners $(CORNERS) --samples $(MISMATCH_SAMPLES) --command "signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0" --mismatch-command "signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES)" --out doc/characterisation.rst
 
-# the production and power-up benches at every locked corner; offset, transfer and supply over mismatch at the test
-# condition and offset and transfer at the range's extremes with the same samples; the other
-# processes without mismatch. Writes doc/production_test.rst
-production-test: tools layout
+# the production, power-up and production power-down benches at every locked corner; offset,
+# transfer and supply over mismatch at the test condition and offset and transfer at the range's
+# extremes with the same samples; the other processes without mismatch; the planted fault's
+# power-down reads at the test condition. Writes doc/production_test.rst
+production-test: tools layout production-powerdown production-fault
 	signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0 -j 2 --out build/production
 	signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0 -j 2 --out build/powerup
 	signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
 	signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/extremes
 	signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0 -j 2 --out build/production_limits/process
-	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --out doc/production_test.rst
+	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup --powerdown build/production_powerdown --fault $(PD_FAULT)=$(PD_FAULT_TREE)/build/production_powerdown $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml production_powerdown --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --command "make production-fault: signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0, in a copy of the tree with tests/faults/$(PD_FAULT).patch applied" --out doc/production_test.rst
+
+# the power-down screen's bench: EN open, EN low and the wake, at every locked corner
+production-powerdown: tools layout
+	signoff sim benches/datasheet.toml production_powerdown --corner $(CORNERS) --samples 0 -j 2 --out build/production_powerdown
+
+# the planted fault in a copy of the tree (never in the tree itself): the patch, its layout, and
+# the power-down bench at the test condition (tt: 1.2 V, 27 C). The copy leaves out build/ and git
+production-fault: tools
+	rm -rf $(PD_FAULT_TREE)
+	mkdir -p $(PD_FAULT_TREE)
+	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(PD_FAULT_TREE)
+	cd $(PD_FAULT_TREE) && patch -p1 --no-backup-if-mismatch --batch < tests/faults/$(PD_FAULT).patch
+	$(MAKE) -C $(PD_FAULT_TREE) layout
+	cd $(PD_FAULT_TREE) && signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0 --out build/production_powerdown

@@ -33,6 +33,25 @@ GAIN_CM_SLOPE_PCT = 1.404
 # the lower supply-current limit screens an open bias or stage 2; it is no limit of the specification
 IDD_SCREEN = 0.9
 
+# power-down: the bound on the VDD + REF draw with EN low or open (the plan's 1 uA at every corner),
+# the tester's accuracy on it, and the factor over the largest reading of the corners that the
+# screen allows for mismatch, which no power-down run samples
+PD_MAX_NA = 1000.0
+PD_ACCURACY_NA = 10.0
+PD_GUARD = 2.0
+# the wake: the band of row wake_us about OUT's settled value, and OUT - REF at the bridge point
+WAKE_BAND_MV = 0.2
+WAKE_OUT_MV = 200.0
+# the power-down bench's figures, per corner
+POWERDOWN = [("pd_open_na", "EN open (nA)", ".1f"), ("pd_low_na", "EN low (nA)", ".1f"),
+             ("pd_low_vdd_na", "VDD, EN low (nA)", ".1f"), ("pd_low_ref_na", "REF, EN low (nA)", ".1f"),
+             ("pd_en_open_mv", "EN open (mV)", ".2f"), ("pd_out_ref_mv", "OUT - REF off (mV)", ".1f"),
+             ("pd_open_wait_us", "EN open wait (us)", ".2f"), ("pd_low_wait_us", "EN low wait (us)", ".2f"),
+             ("pd_wake_us", "wake (us)", ".2f")]
+# each power-down wait that the tester allots: the wake's is row wake_us's bound
+PD_ALLOTTED_US = {"pd_open_wait_us": 100.0, "pd_low_wait_us": 50.0, "pd_wake_us": 50.0}
+PD_READS = ("pd_open_na", "pd_low_na")
+
 # (figure, heading, format) of the production bench, per corner
 BENCH = [("power_wait_us", "power-up (us)", ".2f"), ("test_wait_us", "TM rise (us)", ".2f"),
          ("normal_wait_us", "TM fall (us)", ".2f"), ("point_high_wait_us", "+20 mV (us)", ".2f"),
@@ -148,6 +167,55 @@ def bench_runs(run, powerup, corners):
     return runs
 
 
+def powerdown_runs(run, corners, allotted=True):
+    """{corner: (figures, level)} of the power-down bench; every wait within its allotment, unless
+    allotted is False (a planted fault, whose waits the screen judges)."""
+    runs = {}
+    for corner in corners:
+        folder = run / "spec" / "production_powerdown" / corner
+        figures = read_figures(folder / "run.log")
+        missing = [name for name, _, _ in POWERDOWN if name not in figures]
+        if missing:
+            raise FigureError(f"{folder / 'run.log'}: {', '.join(missing)} not printed")
+        for name, wait in PD_ALLOTTED_US.items():
+            if allotted and figures[name] > wait:
+                raise FigureError(f"{corner}: {name} = {figures[name]} exceeds the {wait} us allotted")
+        runs[corner] = (figures, run_level(folder))
+    return runs
+
+
+def powerdown_limit(runs):
+    """The power-down screen's high limit: the lesser of the bound less the tester's accuracy and
+    PD_GUARD times the largest reading, EN open or low, over the corners; with that reading and its
+    corner."""
+    worst, where = max((runs[c][0][name], c) for c in runs for name in PD_READS)
+    return min(PD_MAX_NA - PD_ACCURACY_NA, PD_GUARD * worst), worst, where
+
+
+def wake_limit():
+    """OUT - REF after the wake's wait less the first point's reading: the wake row's band, and the
+    tester's accuracy on each of the two reads."""
+    return WAKE_BAND_MV + 2 * GAIN_ACCURACY_PCT / 100.0 * WAKE_OUT_MV
+
+
+def screen(figures, high):
+    """(read, reading, limit, passes) for each read of the power-down screen."""
+    rows = [(f"EN {name.split('_')[1]}, VDD + REF (nA)", figures[name], high, figures[name] <= high)
+            for name in PD_READS]
+    allotted = PD_ALLOTTED_US["pd_wake_us"]
+    rows.append(("wake, OUT within its band (us)", figures["pd_wake_us"], allotted,
+                 figures["pd_wake_us"] <= allotted))
+    return rows
+
+
+def fault_run(spec):
+    """The planted fault's name and its power-down run at the test condition, from NAME=RUN."""
+    name, sep, run = spec.partition("=")
+    if not sep or not name or not run:
+        raise FigureError(f"--fault {spec}: give NAME=RUN")
+    return name, Path(run)
+
+
 def limits(roots, args):
     extremes = args.extremes.split(",")
     processes = args.processes.split(",") if args.processes else []
@@ -161,7 +229,7 @@ def limits(roots, args):
     return result, idd
 
 
-def page(runs, result, idd, args, revision):
+def page(runs, result, idd, args, revision, pd_runs, fault):
     offset_test, offset_rows = result["offset"]
     gain_test, gain_rows = result["transfer"]
     window, read = offset_limit(offset_rows)
@@ -176,25 +244,65 @@ def page(runs, result, idd, args, revision):
     rejected = 1e-6 * outside_ppm(gain_mean, gain_sigma, gain_low, gain_high)
 
     worst = {name: max(runs[c][0][name] for c in runs) for name in ALLOTTED_US}
+    pd_high, pd_worst, pd_where = powerdown_limit(pd_runs)
+    pd_worst_wait = {name: max(pd_runs[c][0][name] for c in pd_runs) for name in PD_ALLOTTED_US}
+    wake_mv = wake_limit()
+    test_corner = args.sampled
+    if test_corner not in pd_runs:
+        raise FigureError(f"the power-down run holds no {test_corner}, the test condition's corner")
+    failed = [read for read, _, _, passes in screen(pd_runs[test_corner][0], pd_high) if not passes]
+    if failed:
+        raise FigureError(f"{test_corner}, the test condition, fails the power-down screen: {', '.join(failed)}")
+    fault_name, fault_figures, fault_level = fault
+    fault_rows = screen(fault_figures, pd_high)
+    if all(passes for _, _, _, passes in fault_rows):
+        raise FigureError(f"the planted fault {fault_name} passes the power-down screen")
+    fault_table = grid(["read", "reading", "limit", "verdict"],
+                       [[read, f"{value:.1f}", f"{limit:.1f}", "pass" if passes else "fail"]
+                        for read, value, limit, passes in fault_rows])
+    good = pd_runs[test_corner][0]
+    fault_text = (f"With EN low the fault's VDD pin draws {fault_figures['pd_low_vdd_na']:.1f} nA, its REF pin "
+                  f"draws {fault_figures['pd_low_ref_na']:.1f} nA and OUT - REF rests at "
+                  f"{fault_figures['pd_out_ref_mv']:.1f} mV; a good part at {test_corner} reads "
+                  f"{good['pd_low_vdd_na']:.1f} nA, {good['pd_low_ref_na']:.1f} nA and {good['pd_out_ref_mv']:.1f} mV.")
+    over = [c for c in pd_runs if max(pd_runs[c][0][name] for name in PD_READS) > PD_MAX_NA]
+    if over:
+        over_text = (f"At {', '.join(over)} the bench reads over the bound of {PD_MAX_NA:.0f} nA, so there the "
+                     f"bound, less the tester's {PD_ACCURACY_NA:g} nA, sets the limit.")
+    else:
+        over_text = f"Every corner reads within the bound of {PD_MAX_NA:.0f} nA."
+    governs = ("the bound less the tester's accuracy" if pd_high < PD_GUARD * pd_worst
+               else f"{PD_GUARD:g} times the largest reading")
+    pd_table = grid(["corner"] + [heading for _, heading, _ in POWERDOWN] + ["level"],
+                    [[c] + [format(figures[name], spec) for name, _, spec in POWERDOWN] + [level]
+                     for c, (figures, level) in pd_runs.items()])
     gaps = {c: abs(f["test_ref_uv"] - f["out_ref_normal_uv"] / f["gain_vv"]) for c, (f, _) in runs.items()}
     agreement, agreement_tt = max(gaps.values()), gaps.get(args.sampled, max(gaps.values()))
-    reads = 5
-    total_us = sum(ALLOTTED_US.values()) + reads * 1000 * READ_MS
-    sequence = grid(["step", "TM", "bridge", "read", "wait before the read (us)", "worst of the bench (us)"], [
-        ["1 power up", "0", "balanced", "IDD", f"{ALLOTTED_US['power_wait_us']:.0f}", f"{worst['power_wait_us']:.2f}"],
-        ["2 test mode", "VDD", "balanced", "TEST - REF, IDD", f"{ALLOTTED_US['test_wait_us']:.0f}",
-         f"{worst['test_wait_us']:.2f}"],
-        ["3 normal mode", "0", "balanced", "none", f"{ALLOTTED_US['normal_wait_us']:.0f}", f"{worst['normal_wait_us']:.2f}"],
-        ["4 first point", "0", "+20 mV", "OUT - REF", f"{ALLOTTED_US['point_high_wait_us']:.0f}",
-         f"{worst['point_high_wait_us']:.2f}"],
-        ["5 second point", "0", "-20 mV", "OUT - REF", f"{ALLOTTED_US['point_low_wait_us']:.0f}",
-         f"{worst['point_low_wait_us']:.2f}"]])
+    reads = 8
+    total_us = sum(ALLOTTED_US.values()) + sum(PD_ALLOTTED_US.values()) + reads * 1000 * READ_MS
+    def step(name, en, tm, bridge, read, wait):
+        allotted = ALLOTTED_US.get(wait, PD_ALLOTTED_US.get(wait))
+        bench_worst = worst[wait] if wait in worst else pd_worst_wait[wait]
+        return [name, en, tm, bridge, read, f"{allotted:.0f}", f"{bench_worst:.2f}"]
+    sequence = grid(["step", "EN", "TM", "bridge", "read", "wait before the read (us)", "worst of the bench (us)"], [
+        step("1 power up", "VDD", "0", "balanced", "IDD", "power_wait_us"),
+        step("2 test mode", "VDD", "VDD", "balanced", "TEST - REF, IDD", "test_wait_us"),
+        step("3 normal mode", "VDD", "0", "balanced", "none", "normal_wait_us"),
+        step("4 first point", "VDD", "0", "+20 mV", "OUT - REF", "point_high_wait_us"),
+        step("5 second point", "VDD", "0", "-20 mV", "OUT - REF", "point_low_wait_us"),
+        step("6 EN open", "open", "0", "+20 mV", "IDD + IREF", "pd_open_wait_us"),
+        step("7 EN low", "0", "0", "+20 mV", "IDD + IREF", "pd_low_wait_us"),
+        step("8 wake", "VDD", "0", "+20 mV", "OUT - REF", "pd_wake_us")])
     limit_table = grid(["test", "low", "high", "unit", "from"], [
         ["IDD, normal and test mode", f"{idd_low:.1f}", f"{idd_high:.1f}", "uA",
          "200 uA of the specification less the tester's 1 uA (high), a screen (low)"],
         ["TEST - REF", f"{-read:.0f}", f"{read:.0f}", "uV", "offset within 3 mV at every extreme"],
         ["gain, (OUT(+20) - OUT(-20)) / 40 mV", f"{gain_low:.4f}", f"{gain_high:.4f}", "V/V",
-         "gain within 9.9 to 10.1 V/V at every extreme"]])
+         "gain within 9.9 to 10.1 V/V at every extreme"],
+        ["IDD + IREF, EN open and EN low", "none", f"{pd_high:.0f}", "nA",
+         f"the lesser of {PD_MAX_NA:.0f} nA less the tester's {PD_ACCURACY_NA:g} nA and {PD_GUARD:g} times the corners' largest"],
+        ["OUT - REF after the wake, less step 4's", f"{-wake_mv:.1f}", f"{wake_mv:.1f}", "mV",
+         f"the wake row's {WAKE_BAND_MV:g} mV band and the tester's two reads"]])
     def rows_table(rows, unit, spec, centre, at):
         return grid(["extreme", f"move at {at} ({unit})", "k", f"residual ({unit})", f"process ({unit})"],
                     [[e, format(a + (k - 1) * centre, spec), f"{k:.4f}", format(bound, spec),
@@ -203,6 +311,7 @@ def page(runs, result, idd, args, revision):
                  [[c] + [format(figures[name], spec) for name, _, spec in BENCH] + [level]
                   for c, (figures, level) in runs.items()])
     levels = sorted({level for _, level in runs.values()})
+    pd_levels = sorted({level for _, level in pd_runs.values()})
     processes = ", ".join(args.processes.split(",")) if args.processes else "no other corner"
     commands = "\n".join(f"- ``{command}``" for command in args.command)
 
@@ -214,19 +323,22 @@ Production test
 
 Each part is tested once, at 1.2 V and 27 C, with the surroundings of the benches: the bridge
 driven through 2.5 kohm on each input at a common mode of VDD/2, REF at VDD/2 through 50 ohm, 5 uA
-into IBIAS, 2 pF on OUT, the tester's 1 Gohm and at most 10 pF on TEST, and TM driven through
-1 kohm with 10 ns edges. The limits below hold every part that passes within the specification's
-offset and gain over the whole range of supply (1.08 to 1.32 V) and temperature (-40 to 85 C).
+into IBIAS, 2 pF on OUT, the tester's 1 Gohm and at most 10 pF on TEST, and TM and EN driven
+through 1 kohm with 10 ns edges. The limits below hold every part that passes within the
+specification's offset and gain over the whole range of supply (1.08 to 1.32 V) and temperature
+(-40 to 85 C), and screen power-down and the wake from it.
 
 This page is generated by ``benches/production_limits.py`` on commit {revision} from the runs
 (all made by ``make production-test``):
 
 {commands}
 
-The production bench's figures are {" and ".join(levels)}: the core is Magic's extraction where the
-level says so, and the bias, the divider and the test-mode block are schematics. The mismatch runs
-({n} fixed-seed samples at each condition, a sample keeping its mismatch from one condition to the
-next) and the process runs (mismatch off) are {" and ".join(sorted(LEVELS))}.
+A run's level is read from its ``cells.spice``, leaf by leaf: extracted where it holds Magic's
+extraction of all four leaves (core, bias, divider and test mode), schematic where it holds none of
+them, and otherwise the leaves of each. The production and power-up benches' figures are
+{" and ".join(levels)}, the power-down bench's {" and ".join(pd_levels)}. The mismatch runs ({n}
+fixed-seed samples at each condition, a sample keeping its mismatch from one condition to the next)
+and the process runs (mismatch off) are {" and ".join(sorted(LEVELS))}.
 
 Sequence
 --------
@@ -243,12 +355,14 @@ differ from the normal-mode offset. After TM falls OUT - REF must come within 10
 bridge point within 20 uV, 0.01% of the 400 mV between the points. Every read is taken against the
 tester's REF source. Both benches check that each band still holds at the end of its step. The
 tester's allotment for step 2 is the limit of the project row ``production_settle`` (20 us), which
-``signoff run`` holds at every locked corner. The benches' figures per corner:
+``signoff run`` holds at every locked corner. Steps 6 to 8 come from
+``benches/production_powerdown.sp`` (section Power-down). The benches' figures per corner:
 
 {bench}
 
-With a {READ_MS:g} ms integration for each of the {reads} reads (IDD twice, TEST - REF, and OUT - REF
-at both points) the test takes {total_us / 1000:.2f} ms a part, almost all of it in the reads.
+With a {READ_MS:g} ms integration for each of the {reads} reads (IDD twice, TEST - REF, OUT - REF at
+both points and after the wake, and IDD + IREF twice) the test takes {total_us / 1000:.2f} ms a part,
+almost all of it in the reads.
 
 Limits
 ------
@@ -262,6 +376,16 @@ screens an open bias or stage 2; the specification sets none. Over the samples I
 {idd_mean:.2f} uA with a sigma of {idd_sigma:.3f} uA. The samples come from the supply bench, which
 reads 35 to 39 us after its 1 us ramp, before the bias filter has settled, so they lie a little above
 the settled current that the power-up bench reads.
+
+IDD + IREF, read with EN open and with EN low, is screened against one high limit, {pd_high:.0f} nA:
+{governs} sets it. The largest reading of the corners is {pd_worst:.1f} nA at {pd_where}; the tester
+reads at 1.2 V and 27 C, where a part of any process draws less than the fastest process at its
+highest temperature and supply, and the factor {PD_GUARD:g} leaves room for mismatch, which no
+power-down run samples. {over_text} The specification sets no lower limit: a part that draws less in
+power-down is no worse. After EN rises the tester waits the allotted {PD_ALLOTTED_US["pd_wake_us"]:.0f}
+us, the bound of the project row ``wake_us``, and reads OUT - REF against its reading of step 4 at
+the same bridge point: the limit, {wake_mv:.1f} mV either way, is the row's {WAKE_BAND_MV:g} mV band
+and {GAIN_ACCURACY_PCT:g}% of the {WAKE_OUT_MV:.0f} mV reading on each of the two reads.
 
 Offset
 ------
@@ -311,11 +435,38 @@ of that mean and sigma rejects {100 * rejected:.2f}% of the parts. The model's s
 at tt is 0.0168 V/V (``make model`` on commit b92c437), and ``doc/gain_spread.rst`` has 0.0176 V/V
 over 200 samples at tt (``make gain-spread`` on commit e661b09, schematic).
 
+Power-down
+----------
+
+``benches/production_powerdown.sp`` starts settled and enabled with the bridge at +20 mV, as at step
+4. The tester then leaves EN open, so that only the pin's weak pull-down can power the part down
+from VDD (a part without it stays on and draws its full IDD); 150 us later it drives EN to 0 through
+1 kohm, and 150 us after that to VDD. The read is the VDD pin's current plus what the part draws
+from the tester's REF source, the chip's REF buffer, which stays on for its other users. Current
+that the part pushes back into REF came from VDD and is counted there, so it takes nothing off the
+sum: OUT pulled up in power-down sends VDD's current through the divider into REF, and a plain sum
+of the two pins would cancel it. Each read's wait is the last time the reading leaves 1 nA (a tenth
+of the tester's {PD_ACCURACY_NA:g} nA) about its value over the last 10 us of its phase, and the wake
+is the last time OUT - REF leaves the wake row's {WAKE_BAND_MV:g} mV band about its reading before EN
+fell. The bench checks that each band still holds at the end of its phase. Its figures per corner
+(EN open (mV) is the pin's level while open, OUT - REF off is OUT's rest with EN low):
+
+{pd_table}
+
+The planted fault ``{fault_name}`` (``tests/faults/{fault_name}.patch``, applied by ``make
+production-fault`` to a copy of the tree, never to the product) is read by the same bench at the test
+condition (tt, 1.2 V, 27 C, {fault_level}). Against the limits above:
+
+{fault_table}
+
+{fault_text}
+
 The tester
 ----------
 
 The limits assume a tester that reads TEST - REF within {OFFSET_ACCURACY_UV:g} uV, IDD within
-{IDD_ACCURACY_UA:g} uA and the gain within {GAIN_ACCURACY_PCT:g}%, each with its own noise over a
+{IDD_ACCURACY_UA:g} uA, IDD + IREF in power-down within {PD_ACCURACY_NA:g} nA and the gain (and OUT -
+REF) within {GAIN_ACCURACY_PCT:g}%, each with its own noise over a
 {READ_MS:g} ms integration, and sets the bridge's common mode within {CM_ERROR_MV:g} mV of VDD/2.
 These figures are assumptions, not measurements; a tester that does worse narrows the limits by the
 difference.
@@ -336,6 +487,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("production_run", type=Path, help="the production bench at the corners")
     parser.add_argument("--powerup", type=Path, required=True, help="the power-up bench at the same corners")
+    parser.add_argument("--powerdown", type=Path, required=True,
+                        help="the production power-down bench at the same corners")
+    parser.add_argument("--fault", required=True,
+                        help="NAME=RUN: a planted fault's power-down run at the test condition's corner")
     parser.add_argument("runs", type=Path, nargs="+", help="the mismatch and process runs")
     parser.add_argument("--corners", required=True, help="the production bench's corners")
     parser.add_argument("--sampled", required=True, help="the corner of the mismatch samples")
@@ -351,9 +506,12 @@ def main(argv=None):
         if args.samples < 3:
             raise FigureError("a fit with a residual needs at least 3 samples")
         runs = bench_runs(args.production_run, args.powerup, args.corners.split(","))
+        pd_runs = powerdown_runs(args.powerdown, args.corners.split(","))
+        fault_name, fault_root = fault_run(args.fault)
+        fault = (fault_name, *powerdown_runs(fault_root, [args.sampled], allotted=False)[args.sampled])
         LEVELS.clear()
         result, idd = limits(args.runs, args)
-        text = page(runs, result, idd, args, commit())
+        text = page(runs, result, idd, args, commit(), pd_runs, fault)
     except (FigureError, ModelError, OSError) as error:
         print(f"production_limits: {error}", file=sys.stderr)
         return 1

@@ -85,6 +85,7 @@ def test_falling_extreme_fails():
 
 def test_no_spread_fails(tmp_path):
     cases.production(tmp_path / "production")
+    cases.fault(tmp_path / "fault")
     cases.mismatch(tmp_path / "test", tmp_path / "extremes", gains=[10.0] * 4)
     cases.systematic(tmp_path / "test", tmp_path / "extremes", tmp_path / "process")
     assert run(tmp_path)[0] == 1
@@ -168,3 +169,132 @@ def test_missing_power_up_run_fails(tmp_path):
     cases.known_case(tmp_path)
     (tmp_path / "production" / "spec" / "powerup" / "hot" / "run.log").unlink()
     assert run(tmp_path)[0] == 1
+
+
+def powerdown_limits(text):
+    pd = next(line for line in text.splitlines() if line.startswith("IDD + IREF, EN open"))
+    wake = next(line for line in text.splitlines() if line.startswith("OUT - REF after the wake"))
+    return re.split(r"\s{2,}", pd)[1:3], [float(field) for field in re.split(r"\s{2,}", wake)[1:3]]
+
+
+def powerdown_case(tmp_path, powerdown):
+    cases.known_case(tmp_path / "a")
+    cases.production(tmp_path / "b", powerdown=powerdown)
+    return [tmp_path / "b"] + [tmp_path / "a" / name for name in ("test", "extremes", "process")]
+
+
+def test_powerdown_known_limits(tmp_path):
+    cases.known_case(tmp_path)
+    code, out = run(tmp_path)
+    assert code == 0
+    text = out.read_text()
+    (low, high), wake = powerdown_limits(text)
+    assert low == "none" and float(high) == pytest.approx(cases.PD_HIGH_NA)
+    assert wake == pytest.approx([-cases.WAKE_LIMIT_MV, cases.WAKE_LIMIT_MV])
+    assert "The largest reading of the corners is 421.0 nA at hot" in " ".join(text.split())
+    # the fault reads over the limit with EN open and low, and wakes in time
+    verdicts = [line.split()[-1] for line in text.splitlines() if line.startswith(("EN open, VDD", "EN low, VDD", "wake, OUT"))]
+    assert verdicts == ["fail", "fail", "pass"]
+    assert "6 EN open" in text and "7 EN low" in text and "8 wake" in text
+
+
+@pytest.mark.parametrize("corners", [cases.CORNERS, cases.CORNERS[::-1]])
+@pytest.mark.parametrize("read", ["pd_open_na", "pd_low_na"])
+def test_powerdown_worst_in_either_order(tmp_path, corners, read):
+    # the largest reading, 450 nA, at hot with EN open or low, the corners in either order
+    powerdown = {c: dict(f) for c, f in cases.POWERDOWN.items()}
+    powerdown["hot"][read] = 450.0
+    roots = powerdown_case(tmp_path, powerdown)
+    out = tmp_path / "p.rst"
+    assert production_limits.main(cases.arguments(roots, out, corners=corners)) == 0
+    assert float(powerdown_limits(out.read_text())[0][1]) == pytest.approx(900.0)
+
+
+def test_powerdown_bound_governs_over_it(tmp_path):
+    # 1600 nA at hot: twice that is past the bound, so the limit is 1000 nA less the tester's 10 nA
+    powerdown = {c: dict(f) for c, f in cases.POWERDOWN.items()}
+    powerdown["hot"]["pd_low_na"] = 1600.0
+    roots = powerdown_case(tmp_path, powerdown)
+    out = tmp_path / "p.rst"
+    assert production_limits.main(cases.arguments(roots, out)) == 0
+    text = " ".join(out.read_text().split())
+    assert float(powerdown_limits(out.read_text())[0][1]) == pytest.approx(990.0)
+    assert "At hot the bench reads over the bound of 1000 nA" in text
+
+
+def test_fault_that_passes_fails(tmp_path, capsys):
+    cases.known_case(tmp_path)
+    cases.write(tmp_path / "fault2", "production_powerdown", "tt",
+                cases.lines(dict(cases.FAULT, pd_open_na=120.0, pd_low_na=120.0)))
+    roots = [tmp_path / name for name in ("production", "test", "extremes", "process")]
+    out = tmp_path / "p.rst"
+    assert production_limits.main(cases.arguments(roots, out, fault_root=tmp_path / "fault2")) == 1
+    assert "passes the power-down screen" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_fault_that_wakes_late_fails_the_screen(tmp_path):
+    cases.known_case(tmp_path)
+    cases.write(tmp_path / "fault2", "production_powerdown", "tt",
+                cases.lines(dict(cases.FAULT, pd_open_na=120.0, pd_low_na=120.0, pd_wake_us=80.0)))
+    roots = [tmp_path / name for name in ("production", "test", "extremes", "process")]
+    out = tmp_path / "p.rst"
+    assert production_limits.main(cases.arguments(roots, out, fault_root=tmp_path / "fault2")) == 0
+    verdicts = [line.split()[-1] for line in out.read_text().splitlines()
+                if line.startswith(("EN open, VDD", "EN low, VDD", "wake, OUT"))]
+    assert verdicts == ["pass", "pass", "fail"]
+
+
+def test_good_part_at_the_test_condition_failing_the_screen_fails(tmp_path):
+    powerdown = {c: dict(f) for c, f in cases.POWERDOWN.items()}
+    powerdown["tt"]["pd_open_na"] = 1200.0
+    roots = powerdown_case(tmp_path, powerdown)
+    assert production_limits.main(cases.arguments(roots, tmp_path / "p.rst")) == 1
+
+
+def test_powerdown_wait_beyond_its_allotment_fails(tmp_path):
+    powerdown = {c: dict(f) for c, f in cases.POWERDOWN.items()}
+    powerdown["hot"]["pd_wake_us"] = 50.5
+    roots = powerdown_case(tmp_path, powerdown)
+    assert production_limits.main(cases.arguments(roots, tmp_path / "p.rst")) == 1
+
+
+@pytest.mark.parametrize("where", ["production", "fault"])
+@pytest.mark.parametrize("change", ["missing", "truncated", "garbled", "no figure"])
+def test_broken_powerdown_log_fails(tmp_path, capsys, where, change):
+    cases.known_case(tmp_path)
+    corner = "hot" if where == "production" else "tt"
+    log = tmp_path / where / "spec" / "production_powerdown" / corner / "run.log"
+    if change == "missing":
+        log.unlink()
+    elif change == "truncated":
+        log.write_text(log.read_text()[:60])
+    elif change == "garbled":
+        log.write_text(log.read_text().replace("pd_low_na = ", "pd_low_na = 1.2.", 1))
+    else:
+        log.write_text(log.read_text().replace("pd_low_na", "pd_lo_na", 1))
+    code, out = run(tmp_path)
+    assert code == 1
+    assert "production_powerdown" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("spec", ["o1_hold_missing", "=build/x", "o1_hold_missing="])
+def test_fault_without_a_run_fails(tmp_path, spec):
+    cases.known_case(tmp_path)
+    args = cases.arguments([tmp_path / n for n in ("production", "test", "extremes", "process")], tmp_path / "p.rst")
+    args[args.index("--fault") + 1] = spec
+    assert production_limits.main(args) == 1
+
+
+def test_level_names_every_leaf(tmp_path):
+    cases.known_case(tmp_path)
+    code, out = run(tmp_path)
+    text = " ".join(out.read_text().split())
+    assert "The production and power-up benches' figures are extracted, the power-down bench's extracted" in text
+    assert "bias, the divider and the test-mode block are schematics" not in text
+    (tmp_path / "production" / "spec" / "production_powerdown" / "hot" / "cells.spice").write_text(cases.CORE_ONLY)
+    code, out = run(tmp_path)
+    text = " ".join(out.read_text().split())
+    assert code == 0
+    assert "the power-down bench's extracted and extracted core, schematic bias, divider, test mode" in text

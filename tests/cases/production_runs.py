@@ -12,6 +12,23 @@ BENCH = {"test_wait_us": 3.02, "normal_wait_us": 1.71, "point_high_wait_us": 12.
          "point_low_wait_us": 14.25, "test_ref_uv": -5.97, "out_ref_normal_uv": -72.3, "gain_vv": 9.9741,
          "idd_normal_ua": 105.14, "idd_test_ua": 105.13, "tail_drift_uv": 0.001, "tm_pin_ua": 0.82}
 
+# the power-down bench at each corner: the largest reading is hot's 421 nA with EN low, so the
+# screen's high limit is min(1000 - 10, 2 x 421) = 842 nA; the wake's limit is 0.2 mV + 2 x 0.05%
+# of 200 mV = 0.4 mV
+POWERDOWN = {
+    "tt": {"pd_open_na": 109.5, "pd_low_na": 109.6, "pd_low_vdd_na": 36.3, "pd_low_ref_na": 73.3,
+           "pd_en_open_mv": 1.48, "pd_out_ref_mv": -14.3, "pd_open_wait_us": 11.8, "pd_low_wait_us": 0.02,
+           "pd_wake_us": 32.9},
+    "hot": {"pd_open_na": 420.0, "pd_low_na": 421.0, "pd_low_vdd_na": 121.0, "pd_low_ref_na": 300.0,
+            "pd_en_open_mv": 14.8, "pd_out_ref_mv": -98.1, "pd_open_wait_us": 16.8, "pd_low_wait_us": 0.05,
+            "pd_wake_us": 37.7}}
+PD_HIGH_NA = 842.0
+WAKE_LIMIT_MV = 0.4
+# the planted fault at tt: OUT pulled up, VDD's current returned through REF; over the limit
+FAULT = {"pd_open_na": 3165.1, "pd_low_na": 3166.6, "pd_low_vdd_na": 3166.6, "pd_low_ref_na": -3057.2,
+         "pd_en_open_mv": 1.48, "pd_out_ref_mv": 596.3, "pd_open_wait_us": 59.2, "pd_low_wait_us": 37.7,
+         "pd_wake_us": 34.1}
+
 # four samples: at the cold extreme every offset is 1.1 Vos + 10 uV and every gain 0.01 V/V higher;
 # at the hot one 0.9 Vos - 20 uV and 0.02 V/V lower
 OFFSETS = [100.0, -200.0, 300.0, -400.0]
@@ -47,12 +64,20 @@ def write_samples(root, bench, folder, name, values):
         write(root, bench, f"{folder}_sample_{number}", f"{name} = {value}")
 
 
-def production(root, figures=None, powerup=None):
+def lines(figures):
+    return "\n".join(f"{name} = {value}" for name, value in figures.items())
+
+
+def production(root, figures=None, powerup=None, powerdown=None):
     for corner in CORNERS:
-        text = "\n".join(f"{name} = {value}" for name, value in (figures or BENCH).items())
-        write(root, "production", corner, text)
-        text = "\n".join(f"{name} = {value}" for name, value in (powerup or POWERUP).items())
-        write(root, "powerup", corner, text)
+        write(root, "production", corner, lines(figures or BENCH))
+        write(root, "powerup", corner, lines(powerup or POWERUP))
+        write(root, "production_powerdown", corner, lines((powerdown or POWERDOWN)[corner]))
+
+
+def fault(root, figures=None):
+    """The planted fault's power-down run at tt."""
+    write(root, "production_powerdown", "tt", lines(figures or FAULT))
 
 
 def mismatch(test_root, extremes_root, offsets=OFFSETS, gains=GAINS):
@@ -75,13 +100,16 @@ def known_case(root):
     """The whole set of runs; returns the roots in the order the script takes them."""
     roots = [root / name for name in ("production", "test", "extremes", "process")]
     production(roots[0])
+    fault(root / "fault")
     mismatch(roots[1], roots[2])
     systematic(roots[1], roots[2], roots[3])
     return roots
 
 
-def arguments(roots, out, samples=4, extremes=EXTREMES):
-    return [str(roots[0]), "--powerup", str(roots[0])] + [str(r) for r in roots[1:]] + [
-        "--corners", ",".join(CORNERS), "--sampled", "tt", "--test", TEST, "--extremes", ",".join(extremes),
+def arguments(roots, out, samples=4, extremes=EXTREMES, corners=CORNERS, fault_root=None):
+    fault_root = fault_root or roots[1].parent / "fault"
+    return [str(roots[0]), "--powerup", str(roots[0]), "--powerdown", str(roots[0]),
+            "--fault", f"o1_hold_missing={fault_root}"] + [str(r) for r in roots[1:]] + [
+        "--corners", ",".join(corners), "--sampled", "tt", "--test", TEST, "--extremes", ",".join(extremes),
         "--processes", "slow", "--samples", str(samples), "--command", "make production-test A",
         "--command", "make production-test B", "--out", str(out)]
