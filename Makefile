@@ -1,5 +1,5 @@
 CONFIG := signoff/yelta.toml
-BENCHES := offset transfer loop testmode noise supply channel powerdown wake
+BENCHES := offset offset_sweep transfer transfer_ends loop testmode testmode_sweep noise supply channel powerdown wake
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -60,7 +60,8 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # the datasheet's plots in doc/: the decks of benches/plots.toml write raw files, and 200 mismatch
-# samples of the offset and transfer benches at tt give the histograms; plot-NAME draws one alone
+# samples of the full offset sweep (at the offset rows' conditions) and of the transfer bench at tt
+# give the histograms; plot-NAME draws one alone
 plots: plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms
 
 plot-transfer-error: tools layout
@@ -76,7 +77,8 @@ plot-noise-density: tools layout
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only noise_density --command "make $@"
 
 plot-mismatch-histograms: tools layout
-	signoff sim $(CONFIG) offset transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples
+	signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples/offset
+	signoff sim $(CONFIG) transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples/transfer
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only mismatch_histograms --samples 200 --command "make $@"
 
 # LU.b and the wide-line spacing, measured by the project's own script on the whole macro
@@ -122,11 +124,11 @@ noise-devices: tools
 model: tools layout
 	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model
 	signoff sim $(CONFIG) model --corner tt --at vdd=1.08 --at temp=-40,85 --samples 0 -j $(JOBS) --out build/model_yield
-	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/model_offset
+	signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200 -j $(JOBS) --out build/model_offset
 	$(PYTHON) model/table.py build/model --corners $(CORNERS) --yield-run build/model_yield \
 	  --yield-conditions tt_temp_-40.0_vdd_1.08,tt_temp_85.0_vdd_1.08 --offset-run build/model_offset \
-	  --sample-conditions tt_temp_-40_vdd_1.08,tt_temp_85_vdd_1.08 --samples 200 --command "make model" \
-	  --offset-command "signoff sim $(CONFIG) offset --corner tt --samples 200" --out doc/model.rst
+	  --sample-conditions tt_temp_-40.0_vdd_1.08,tt_temp_85.0_vdd_1.08 --samples 200 --command "make model" \
+	  --offset-command "signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200" --out doc/model.rst
 
 # the minor loop through REF's source resistance and the divider, with FB held, on the schematic
 ref-loop: tools
@@ -150,7 +152,7 @@ characterise: tools layout
 production-test: tools layout
 	signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0 -j 2 --out build/production
 	signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0 -j 2 --out build/powerup
-	signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
-	signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/extremes
-	signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0 -j 2 --out build/production_limits/process
-	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --out doc/production_test.rst
+	signoff sim $(CONFIG) offset_sweep transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
+	signoff sim $(CONFIG) offset_sweep transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/extremes
+	signoff sim $(CONFIG) offset_sweep transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0 -j 2 --out build/production_limits/process
+	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset_sweep transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset_sweep transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset_sweep transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --out doc/production_test.rst

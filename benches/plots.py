@@ -21,7 +21,9 @@ SCRIPT = "benches/plots.py"
 CORNERS = ["tt", "ss_cold", "fs_hot", "ff_cold", "ff_hot"]
 LOOP_CORNERS = ["tt", "ff_cold"]
 GAIN = 10.0
-OFFSET_CONDITION = "tt_temp_{temp}_vdd_1.08"
+# the full offset sweep at the offset yield rows' conditions, set by --at
+OFFSET_BENCH = "offset_sweep"
+OFFSET_CONDITION = "tt_temp_{temp:.1f}_vdd_1.08"
 OFFSET_TEMPS = (-40, 85)
 # the two bands of the datasheet's noise figures, Hz
 BANDS = {"low": (0.1, 10.0), "wide": (0.1, 1e6)}
@@ -212,11 +214,12 @@ def spread(name, values):
 
 def histograms(run, command, out, samples):
     # the offset yield rows' conditions: tt at 1.08 V, -40 and 85 C; the gain at tt itself
-    offsets = {temp: sample_values(run, "offset", "vos_uv", OFFSET_CONDITION.format(temp=temp),
-                                   samples) for temp in OFFSET_TEMPS}
-    gain = sample_values(run, "transfer", "gain_vv", "tt", samples)
-    folders = [run / "spec" / "offset" / (OFFSET_CONDITION.format(temp=temp) + "_sample_1")
-               for temp in OFFSET_TEMPS] + [run / "spec" / "transfer" / "tt_sample_1"]
+    offsets = {temp: sample_values(run / "offset", OFFSET_BENCH, "vos_uv",
+                                   OFFSET_CONDITION.format(temp=temp), samples)
+               for temp in OFFSET_TEMPS}
+    gain = sample_values(run / "transfer", "transfer", "gain_vv", "tt", samples)
+    folders = [run / "offset" / "spec" / OFFSET_BENCH / (OFFSET_CONDITION.format(temp=temp) + "_sample_1")
+               for temp in OFFSET_TEMPS] + [run / "transfer" / "spec" / "transfer" / "tt_sample_1"]
     fig, (left, right) = plt.subplots(1, 2, figsize=(8, 5))
     low = min(values.min() for values in offsets.values())
     high = max(values.max() for values in offsets.values())

@@ -152,7 +152,7 @@ def limits(roots, args):
     extremes = args.extremes.split(",")
     processes = args.processes.split(",") if args.processes else []
     result = {}
-    for bench, name in (("offset", "vos_uv"), ("transfer", "gain_vv")):
+    for bench, name in (("offset_sweep", "vos_uv"), ("transfer", "gain_vv")):
         test = samples(roots, bench, f"{args.sampled}_{args.test}", args.samples, name)
         at_extremes = {e: samples(roots, bench, f"{args.sampled}_{e}", args.samples, name) for e in extremes}
         moves = process_moves(roots, bench, name, args.sampled, processes, args.test, extremes)
@@ -162,7 +162,7 @@ def limits(roots, args):
 
 
 def page(runs, result, idd, args, revision):
-    offset_test, offset_rows = result["offset"]
+    offset_test, offset_rows = result["offset_sweep"]
     gain_test, gain_rows = result["transfer"]
     window, read = offset_limit(offset_rows)
     low, high, tester = gain_limits(gain_rows)

@@ -240,8 +240,8 @@ def main(argv=None):
             raise FigureError("--yield-conditions and --sample-conditions differ in length")
         models = {c: model_figures(args.run, c) for c in corners}
         yields = {c: model_figures(args.yield_run, c) for c in conditions}
-        # vos_uv and the two counts of every sample at each condition of the offset bench
-        samples = {c: sample_figures(args.offset_run / "spec" / "offset", c, args.samples,
+        # vos_uv and the two counts of every sample at each condition of the full offset sweep
+        samples = {c: sample_figures(args.offset_run / "spec" / "offset_sweep", c, args.samples,
                                      ["vos_uv", "within_3mv", "within_2mv"])
                    for c in sample_conditions}
         parts = tables(corners, models, yields, samples, gain_spread())

@@ -275,7 +275,7 @@ def test_sizes_from_the_schematics():
 def test_table_fails_on_a_missing_run(tmp_path, capsys):
     code = table.main([str(tmp_path), "--corners", "tt", "--yield-run", str(tmp_path),
                        "--offset-run", str(tmp_path), "--yield-conditions", "tt_temp_85.0_vdd_1.08",
-                       "--sample-conditions", "tt_temp_85_vdd_1.08", "--samples", "2",
+                       "--sample-conditions", "tt_temp_85.0_vdd_1.08", "--samples", "2",
                        "--command", "make model", "--offset-command", "signoff sim"])
     assert code == 1
     assert "missing" in capsys.readouterr().err

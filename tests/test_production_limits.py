@@ -102,14 +102,14 @@ def test_extra_sample_fails(tmp_path):
 
 def test_missing_process_run_fails(tmp_path):
     cases.known_case(tmp_path)
-    log = tmp_path / "process" / "spec" / "offset" / f"slow_{cases.EXTREMES[1]}" / "run.log"
+    log = tmp_path / "process" / "spec" / "offset_sweep" / f"slow_{cases.EXTREMES[1]}" / "run.log"
     log.unlink()
     assert run(tmp_path)[0] == 1
 
 
 def test_run_in_two_roots_fails(tmp_path):
     cases.known_case(tmp_path)
-    cases.write(tmp_path / "process", "offset", f"tt_{cases.TEST}_sample_1", "vos_uv = 100.0")
+    cases.write(tmp_path / "process", "offset_sweep", f"tt_{cases.TEST}_sample_1", "vos_uv = 100.0")
     assert run(tmp_path)[0] == 1
 
 
@@ -124,7 +124,7 @@ def test_wait_beyond_its_allotment_fails(tmp_path):
 @pytest.mark.parametrize("text", ["vos_uv = nan", "vos_uv = 1.2.3", "vos_abs_uv = 3", ""])
 def test_garbled_or_absent_figure_fails(tmp_path, text):
     cases.known_case(tmp_path)
-    log = tmp_path / "extremes" / "spec" / "offset" / f"tt_{cases.EXTREMES[1]}_sample_2" / "run.log"
+    log = tmp_path / "extremes" / "spec" / "offset_sweep" / f"tt_{cases.EXTREMES[1]}_sample_2" / "run.log"
     log.write_text(text)
     assert run(tmp_path)[0] == 1
 

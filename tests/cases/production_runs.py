@@ -57,18 +57,18 @@ def production(root, figures=None, powerup=None):
 
 
 def mismatch(test_root, extremes_root, offsets=OFFSETS, gains=GAINS):
-    write_samples(test_root, "offset", f"tt_{TEST}", "vos_uv", offsets)
+    write_samples(test_root, "offset_sweep", f"tt_{TEST}", "vos_uv", offsets)
     write_samples(test_root, "transfer", f"tt_{TEST}", "gain_vv", gains)
     write_samples(test_root, "supply", f"tt_{TEST}", "idd_ua", IDD)
     for extreme in EXTREMES:
-        write_samples(extremes_root, "offset", f"tt_{extreme}", "vos_uv", EXTREME_OFFSETS[extreme])
+        write_samples(extremes_root, "offset_sweep", f"tt_{extreme}", "vos_uv", EXTREME_OFFSETS[extreme])
         write_samples(extremes_root, "transfer", f"tt_{extreme}", "gain_vv", EXTREME_GAINS[extreme])
 
 
 def systematic(test_root, extremes_root, process_root):
     for (corner, condition), (offset, gain) in SYSTEMATIC.items():
         root = process_root if corner != "tt" else test_root if condition == TEST else extremes_root
-        write(root, "offset", f"{corner}_{condition}", f"vos_uv = {offset}")
+        write(root, "offset_sweep", f"{corner}_{condition}", f"vos_uv = {offset}")
         write(root, "transfer", f"{corner}_{condition}", f"gain_vv = {gain}")
 
 
