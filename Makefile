@@ -22,8 +22,10 @@ EXTREMES := temp_-40.0_vdd_1.08,temp_-40.0_vdd_1.32,temp_85.0_vdd_1.08,temp_85.0
 PROCESSES := ss_cold,fs_hot,ff_cold
 
 PLOT_RUNS := build/plots
+LIGHT_RUNS := build/light_decks
+LIGHT_SAMPLES := 20
 
-.PHONY: sim test unit tools layout lef plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout lef plot plots rules light-decks gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -87,6 +89,15 @@ rules: layout
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# each sampled row's light deck beside its full bench on the same fixed-seed samples at one of the
+# row's conditions, and the offset decks at every locked corner; writes doc/light_decks.rst
+light-decks: tools layout
+	signoff sim $(CONFIG) offset offset_sweep --corner tt --at vdd=1.08 --at temp=85 --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/offset
+	signoff sim $(CONFIG) testmode testmode_sweep --corner tt --at vdd=1.32 --at temp=85 --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/testmode
+	signoff sim $(CONFIG) transfer_ends transfer --corner tt --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/gain
+	signoff sim $(CONFIG) offset offset_sweep --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(LIGHT_RUNS)/corners
+	$(PYTHON) benches/light_decks.py $(LIGHT_RUNS) --samples $(LIGHT_SAMPLES) --command "make light-decks" --out doc/light_decks.rst
 
 # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
 gain-spread: tools layout

@@ -286,6 +286,7 @@ make layout            # build/gds/: each leaf from layout/core.py, bias.py, div
 make lef               # build/lef/yelta.lef, the macro's abstract, by Magic from its GDS (layout/lef.tcl)
 make plot              # doc/core_layout.png and doc/yelta_layout.png from the layouts
 make rules             # LU.b and the wide-line spacing measured on the macro
+make light-decks       # each sampled row's light deck beside its full bench on 20 samples; writes doc/light_decks.rst
 make gain-spread       # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
 make gain-sensitivity  # the gain's sensitivity to each device times the kit's sigma for its area
 make gain-groups       # 100 samples with one group of devices mismatched at a time
@@ -323,8 +324,8 @@ minutes on 8 cores and 85.5 CPU minutes for the run above, so a 2-core machine n
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
 | `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake; of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets |
+| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` |
 | `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script and the production limits, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
-| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst` and `technique.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
+| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst` and `light_decks.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
