@@ -157,6 +157,11 @@ shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failu
 - Gain spread: `doc/gain_spread.rst` (sensitivity of the gain to each device, and 200 samples at
   each corner, from runs before this step). `make gain-spread` on the tree of commit ee654b6, every
   leaf extracted: worst |mean - 10| + 3 sigma 0.076 V/V at ff_cold, every sample within 1%.
+- Light decks of the sampled rows: `doc/light_decks.rst` (`make light-decks JOBS=2` on commit
+  aa4961c, every leaf extracted). On the same 20 fixed-seed samples the light decks read the
+  offset within 0.008 uV, the test-mode agreement ratio within 0.0011 and the gain within 4e-6 V/V
+  of the full benches, and every 0/1 count alike; on the five corners without mismatch the
+  offset within 0.007 uV.
 - Crossings of the ranges that no locked corner names: `doc/crossings.rst` (`make crossings` on the
   tree of commit ee654b6, every leaf extracted): 81 judgements, one missed. The open-loop gain at
   the bridge's -20 mV end reads 58.98 dB at ff_hot_low (ff, 1.08 V, 85 C), where MN8 has 24 mV of
