@@ -158,10 +158,15 @@ shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failu
   each corner, from runs before this step). `make gain-spread` on the tree of commit ee654b6, every
   leaf extracted: worst |mean - 10| + 3 sigma 0.076 V/V at ff_cold, every sample within 1%.
 - Light decks of the sampled rows: `doc/light_decks.rst` (`make light-decks JOBS=2` on commit
-  aa4961c, every leaf extracted). On the same 20 fixed-seed samples the light decks read the
-  offset within 0.008 uV, the test-mode agreement ratio within 0.0011 and the gain within 4e-6 V/V
-  of the full benches, and every 0/1 count alike; on the five corners without mismatch the
-  offset within 0.007 uV.
+  aa4961c, every leaf extracted). On the same 20 fixed-seed samples the light decks read the offset
+  within 0.008 uV, the test-mode agreement ratio within 0.0011 and the gain within 4e-6 V/V of the
+  full benches, and every 0/1 count alike; on the five corners without mismatch the offset within
+  0.007 uV. `signoff run signoff/yelta.toml` on clean clones of d5af568 (full decks) and ef0a548
+  (light decks), both SIGNOFF PASS with every fault caught: over all their samples the offset moved
+  by at most 0.014 uV (400; 0.007 uV at the corners of sys_offset), the agreement ratio by 0.0031
+  (800; worst 0.2216 and 0.2247) and the gain by 1e-5 V/V (1000); every other row read the same
+  figure. The two runs took 118.5 and 86.2 CPU minutes, but the first shared the machine with about
+  twice the load of the second, so most of that drop is the machine's.
 - Crossings of the ranges that no locked corner names: `doc/crossings.rst` (`make crossings` on the
   tree of commit ee654b6, every leaf extracted): 81 judgements, one missed. The open-loop gain at
   the bridge's -20 mV end reads 58.98 dB at ff_hot_low (ff, 1.08 V, 85 C), where MN8 has 24 mV of
