@@ -1,5 +1,5 @@
 CONFIG := signoff/yelta.toml
-BENCHES := offset transfer loop testmode noise supply channel powerdown wake
+BENCHES := offset offset_sweep transfer transfer_ends loop testmode testmode_sweep noise supply channel powerdown wake
 CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -25,8 +25,10 @@ EXTREMES := temp_-40.0_vdd_1.08,temp_-40.0_vdd_1.32,temp_85.0_vdd_1.08,temp_85.0
 PROCESSES := ss_cold,fs_hot,ff_cold
 
 PLOT_RUNS := build/plots
+LIGHT_RUNS := build/light_decks
+LIGHT_SAMPLES := 20
 
-.PHONY: sim test unit tools layout lef pdn plot plots rules gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout lef pdn plot plots rules light-decks gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -68,7 +70,8 @@ plot: layout
 	$(PYTHON_EXE) layout/plot.py
 
 # the datasheet's plots in doc/: the decks of benches/plots.toml write raw files, and 200 mismatch
-# samples of the offset and transfer benches at tt give the histograms; plot-NAME draws one alone
+# samples of the full offset sweep (at the offset rows' conditions) and of the transfer bench at tt
+# give the histograms; plot-NAME draws one alone
 plots: plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms
 
 plot-transfer-error: tools layout
@@ -84,7 +87,8 @@ plot-noise-density: tools layout
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only noise_density --command "make $@"
 
 plot-mismatch-histograms: tools layout
-	signoff sim $(CONFIG) offset transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples
+	signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples/offset
+	signoff sim $(CONFIG) transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples/transfer
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only mismatch_histograms --samples 200 --command "make $@"
 
 # LU.b and the wide-line spacing, measured by the project's own script on the whole macro
@@ -93,6 +97,15 @@ rules: layout
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# each sampled row's light deck beside its full bench on the same fixed-seed samples at one of the
+# row's conditions, and the offset decks at every locked corner; writes doc/light_decks.rst
+light-decks: tools layout
+	signoff sim $(CONFIG) offset offset_sweep --corner tt --at vdd=1.08 --at temp=85 --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/offset
+	signoff sim $(CONFIG) testmode testmode_sweep --corner tt --at vdd=1.32 --at temp=85 --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/testmode
+	signoff sim $(CONFIG) transfer_ends transfer --corner tt --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/gain
+	signoff sim $(CONFIG) offset offset_sweep --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(LIGHT_RUNS)/corners
+	$(PYTHON) benches/light_decks.py $(LIGHT_RUNS) --samples $(LIGHT_SAMPLES) --command "make light-decks" --out doc/light_decks.rst
 
 # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
 gain-spread: tools layout
@@ -130,11 +143,11 @@ noise-devices: tools
 model: tools layout
 	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model
 	signoff sim $(CONFIG) model --corner tt --at vdd=1.08 --at temp=-40,85 --samples 0 -j $(JOBS) --out build/model_yield
-	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/model_offset
+	signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200 -j $(JOBS) --out build/model_offset
 	$(PYTHON) model/table.py build/model --corners $(CORNERS) --yield-run build/model_yield \
 	  --yield-conditions tt_temp_-40.0_vdd_1.08,tt_temp_85.0_vdd_1.08 --offset-run build/model_offset \
-	  --sample-conditions tt_temp_-40_vdd_1.08,tt_temp_85_vdd_1.08 --samples 200 --command "make model" \
-	  --offset-command "signoff sim $(CONFIG) offset --corner tt --samples 200" --out doc/model.rst
+	  --sample-conditions tt_temp_-40.0_vdd_1.08,tt_temp_85.0_vdd_1.08 --samples 200 --command "make model" \
+	  --offset-command "signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200" --out doc/model.rst
 
 # the minor loop through REF's source resistance and the divider, with FB held, on the schematic
 ref-loop: tools
@@ -159,10 +172,10 @@ characterise: tools layout
 production-test: tools layout production-powerdown production-fault
 	signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0 -j 2 --out build/production
 	signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0 -j 2 --out build/powerup
-	signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
-	signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/extremes
-	signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0 -j 2 --out build/production_limits/process
-	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup --powerdown build/production_powerdown --fault $(PD_FAULT)=$(PD_FAULT_TREE)/build/production_powerdown $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml production_powerdown --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --command "make production-fault: signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0, in a copy of the tree with tests/faults/$(PD_FAULT).patch applied" --out doc/production_test.rst
+	signoff sim $(CONFIG) offset_sweep transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
+	signoff sim $(CONFIG) offset_sweep transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/extremes
+	signoff sim $(CONFIG) offset_sweep transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0 -j 2 --out build/production_limits/process
+	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup --powerdown build/production_powerdown --fault $(PD_FAULT)=$(PD_FAULT_TREE)/build/production_powerdown $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml production_powerdown --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset_sweep transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset_sweep transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset_sweep transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --command "make production-fault: signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0, in a copy of the tree with tests/faults/$(PD_FAULT).patch applied" --out doc/production_test.rst
 
 # the power-down screen's bench: EN open, EN low and the wake, at every locked corner
 production-powerdown: tools layout
