@@ -27,17 +27,18 @@ PROCESSES := ss_cold,fs_hot,ff_cold
 PLOT_RUNS := build/plots
 LIGHT_RUNS := build/light_decks
 LIGHT_SAMPLES := 20
+NETLIST_BENCHES := offset transfer loop noise supply channel powerdown wake production testmode model
 
-.PHONY: sim test unit tools layout lef pdn plot plots rules light-decks gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sim test unit tools layout merged lef pdn plot plots rules light-decks netlist-check gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
-$(addprefix sim-,$(BENCHES)): sim-%: tools layout
+$(addprefix sim-,$(BENCHES)): sim-%: tools merged
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # the CI check: the layouts and the macro's LEF from their scripts, the pytest cases, the own rule
 # scripts on the macro, then every configuration in signoff/: the drawn blocks, the macro, the channel
-test: layout lef unit rules
+test: layout lef merged unit rules
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@test -s signoff/pending || echo "  none"
@@ -54,6 +55,15 @@ tools:
 # its own EXTBlock)
 layout: tools
 	for block in $(LEAVES) yelta; do KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$$block.py || exit 1; done
+
+# the netlists that signoff/yelta.toml simulates: each leaf's extraction by Magic (signoff extract
+# on the leaf's own configuration) with the parallel fingers of every device merged into one
+merged: layout
+	for leaf in $(LEAVES); do \
+	  cell=yelta_$$leaf; [ $$leaf = core ] && cell=yelta_core; \
+	  signoff extract signoff/$$leaf.toml $$cell > build/extract_$$leaf.log 2>&1 || { cat build/extract_$$leaf.log; exit 1; }; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 # the macro's LEF abstract, written by Magic from its GDS
 lef: layout
@@ -74,19 +84,19 @@ plot: layout
 # give the histograms; plot-NAME draws one alone
 plots: plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms
 
-plot-transfer-error: tools layout
+plot-transfer-error: tools merged
 	signoff sim benches/plots.toml transfer_error --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transfer
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only transfer_error --command "make $@"
 
-plot-loop-gain: tools layout
+plot-loop-gain: tools merged
 	signoff sim benches/plots.toml loop_gain --corner tt,ff_cold --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/loop
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only loop_gain --command "make $@"
 
-plot-noise-density: tools layout
+plot-noise-density: tools merged
 	signoff sim benches/plots.toml noise_density --corner tt --samples 0 --out $(PLOT_RUNS)/noise
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only noise_density --command "make $@"
 
-plot-mismatch-histograms: tools layout
+plot-mismatch-histograms: tools merged
 	signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples/offset
 	signoff sim $(CONFIG) transfer --corner tt --samples 200 -j $(JOBS) --out $(PLOT_RUNS)/samples/transfer
 	$(PYTHON) benches/plots.py $(PLOT_RUNS) --only mismatch_histograms --samples 200 --command "make $@"
@@ -100,15 +110,22 @@ unit:
 
 # each sampled row's light deck beside its full bench on the same fixed-seed samples at one of the
 # row's conditions, and the offset decks at every locked corner; writes doc/light_decks.rst
-light-decks: tools layout
+light-decks: tools merged
 	signoff sim $(CONFIG) offset offset_sweep --corner tt --at vdd=1.08 --at temp=85 --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/offset
 	signoff sim $(CONFIG) testmode testmode_sweep --corner tt --at vdd=1.32 --at temp=85 --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/testmode
 	signoff sim $(CONFIG) transfer_ends transfer --corner tt --samples $(LIGHT_SAMPLES) -j $(JOBS) --out $(LIGHT_RUNS)/gain
 	signoff sim $(CONFIG) offset offset_sweep --corner $(CORNERS) --samples 0 -j $(JOBS) --out $(LIGHT_RUNS)/corners
 	$(PYTHON) benches/light_decks.py $(LIGHT_RUNS) --samples $(LIGHT_SAMPLES) --command "make light-decks" --out doc/light_decks.rst
 
+# the channel's corner benches on the merged netlists and on Magic's own, a device a finger, at
+# every locked corner without mismatch; writes doc/netlist.rst
+netlist-check: tools merged
+	signoff sim $(CONFIG) $(NETLIST_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/netlist/merged
+	signoff sim $(CONFIG) $(NETLIST_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) -D netlists=build/extracted --out build/netlist/fingers
+	$(PYTHON) benches/netlist_table.py build/netlist/merged build/netlist/fingers --command "make netlist-check" --out doc/netlist.rst
+
 # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
-gain-spread: tools layout
+gain-spread: tools merged
 	signoff sim $(CONFIG) transfer --corner $(CORNERS) --samples 200 -j $(JOBS) --out build/gain_spread
 	$(PYTHON) benches/gain_spread.py build/gain_spread --corners $(CORNERS) --samples 200
 
@@ -125,7 +142,7 @@ gain-groups: tools
 # each block's shortest bench once at the crossings that no locked corner names; writes doc/crossings.rst
 # signoff sim exits 1 when a row is missed; the table is written all the same, refuses a missing
 # figure, and exits 2 on a miss
-crossings: tools layout
+crossings: tools merged
 	signoff sim benches/crossings.toml $(subst $(comma), ,$(CROSSING_BENCHES)) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings || true
 	$(PYTHON) benches/crossings_table.py build/crossings --config benches/crossings.toml --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) --command "make crossings" --out doc/crossings.rst
 
@@ -140,7 +157,7 @@ noise-devices: tools
 
 # the model at every locked corner and at the offset-yield row's conditions, beside 200 offset
 # samples there and the gain spread; writes doc/model.rst
-model: tools layout
+model: tools merged
 	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model
 	signoff sim $(CONFIG) model --corner tt --at vdd=1.08 --at temp=-40,85 --samples 0 -j $(JOBS) --out build/model_yield
 	signoff sim $(CONFIG) offset_sweep --corner tt --at vdd=1.08 --at temp=-40,85 --samples 200 -j $(JOBS) --out build/model_offset
@@ -155,12 +172,12 @@ ref-loop: tools
 
 # start-up from supply ramps and from the rails, and recovery from overloads, in both modes on the
 # extracted core at the corners of the widest swing in speed: ff_cold, ss_cold and ff_hot
-recovery: tools layout
+recovery: tools merged
 	signoff sim benches/recovery.toml startup rails overload --corner ff_cold,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/recovery
 
 # the datasheet's benches at every locked corner, and the rejection over mismatch at tt; writes
 # doc/characterisation.rst
-characterise: tools layout
+characterise: tools merged
 	signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0 -j 2 --out build/characterise
 	signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out build/characterise/mismatch
 	$(PYTHON) benches/characterise_table.py build/characterise build/characterise/mismatch --corners $(CORNERS) --samples $(MISMATCH_SAMPLES) --command "signoff sim benches/datasheet.toml $(CHARACTERISE_BENCHES) --corner $(CORNERS) --samples 0" --mismatch-command "signoff sim benches/datasheet.toml rejection --corner tt --samples $(MISMATCH_SAMPLES)" --out doc/characterisation.rst
@@ -169,7 +186,7 @@ characterise: tools layout
 # transfer and supply over mismatch at the test condition and offset and transfer at the range's
 # extremes with the same samples; the other processes without mismatch; the planted fault's
 # power-down reads at the test condition. Writes doc/production_test.rst
-production-test: tools layout production-powerdown production-fault
+production-test: tools merged production-powerdown production-fault
 	signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0 -j 2 --out build/production
 	signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0 -j 2 --out build/powerup
 	signoff sim $(CONFIG) offset_sweep transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES) -j 2 --out build/production_limits/test
@@ -178,7 +195,7 @@ production-test: tools layout production-powerdown production-fault
 	$(PYTHON) benches/production_limits.py build/production --powerup build/powerup --powerdown build/production_powerdown --fault $(PD_FAULT)=$(PD_FAULT_TREE)/build/production_powerdown $(addprefix build/production_limits/,test extremes process) --corners $(CORNERS) --sampled tt --test $(TEST_CONDITION) --extremes $(EXTREMES) --processes $(PROCESSES) --samples $(PRODUCTION_SAMPLES) --command "signoff sim $(CONFIG) production --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml powerup --corner $(CORNERS) --samples 0" --command "signoff sim benches/datasheet.toml production_powerdown --corner $(CORNERS) --samples 0" --command "signoff sim $(CONFIG) offset_sweep transfer supply --corner tt --at vdd=1.2 --at temp=27 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset_sweep transfer --corner tt --at vdd=1.08,1.32 --at temp=-40,85 --samples $(PRODUCTION_SAMPLES)" --command "signoff sim $(CONFIG) offset_sweep transfer --corner $(PROCESSES) --at vdd=1.08,1.2,1.32 --at temp=-40,27,85 --samples 0" --command "make production-fault: signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0, in a copy of the tree with tests/faults/$(PD_FAULT).patch applied" --out doc/production_test.rst
 
 # the power-down screen's bench: EN open, EN low and the wake, at every locked corner
-production-powerdown: tools layout
+production-powerdown: tools merged
 	signoff sim benches/datasheet.toml production_powerdown --corner $(CORNERS) --samples 0 -j 2 --out build/production_powerdown
 
 # the planted fault in a copy of the tree (never in the tree itself): the patch, its layout, and
@@ -188,5 +205,5 @@ production-fault: tools
 	mkdir -p $(PD_FAULT_TREE)
 	tar -c --exclude=./build --exclude=./.git . | tar -x -C $(PD_FAULT_TREE)
 	cd $(PD_FAULT_TREE) && patch -p1 --no-backup-if-mismatch --batch < tests/faults/$(PD_FAULT).patch
-	$(MAKE) -C $(PD_FAULT_TREE) layout
+	$(MAKE) -C $(PD_FAULT_TREE) merged
 	cd $(PD_FAULT_TREE) && signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0 --out build/production_powerdown

@@ -38,15 +38,16 @@ def read_figures(log):
 
 def leaf_levels(folder):
     """{leaf: 'extracted' or 'schematic'} for each of the four leaves in the run's cells.spice:
-    extracted where Magic's extraction line stands above the leaf's subcircuit, schematic where
-    the subcircuit stands alone. A leaf that is not there at all is an error."""
+    extracted where the extraction line stands above the leaf's subcircuit (Magic's own, or the
+    project's, which is Magic's with parallel fingers merged), schematic where the subcircuit
+    stands alone. A leaf that is not there at all is an error."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise FigureError(f"{cells} is missing")
     text = cells.read_text(errors="replace")
     levels = {}
     for leaf in LEAVES:
-        if f"* {leaf}, extracted by Magic\n" in text:
+        if f"* {leaf}, extracted by Magic\n" in text or f"* {leaf}, extracted by the project\n" in text:
             levels[leaf] = "extracted"
         elif re.search(rf"^\.subckt\s+{leaf}\s", text, re.M | re.I):
             levels[leaf] = "schematic"

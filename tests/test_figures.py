@@ -7,11 +7,11 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import figures  # noqa: E402
-from cells import CORE_ONLY, EXTRACTED, SCHEMATIC, cells  # noqa: E402
+from cells import CORE_ONLY, EXTRACTED, MERGED, SCHEMATIC, cells  # noqa: E402
 
 
 @pytest.mark.parametrize("text, level", [
-    (EXTRACTED, "extracted"), (SCHEMATIC, "schematic"),
+    (EXTRACTED, "extracted"), (MERGED, "extracted"), (SCHEMATIC, "schematic"),
     (CORE_ONLY, "extracted core, schematic bias, divider, test mode"),
     (cells(["yelta_core", "yelta_bias", "yelta_divider"]), "extracted core, bias, divider, schematic test mode")])
 def test_run_level_reads_every_leaf(tmp_path, text, level):
