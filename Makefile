@@ -28,6 +28,8 @@ PLOT_RUNS := build/plots
 LIGHT_RUNS := build/light_decks
 LIGHT_SAMPLES := 20
 NETLIST_BENCHES := offset transfer loop noise supply channel powerdown wake production testmode model
+NETLIST_ROWS := sys_offset gain pm_follower pm_gain10 noise supply_current open_loop_gain function_tt function model_gain production_settle pd_current wake_us
+space := $(subst ,, )
 
 .PHONY: sim test unit tools layout merged lef pdn plot plots rules light-decks netlist-check gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
@@ -119,10 +121,12 @@ light-decks: tools merged
 
 # the channel's corner benches on the merged netlists and on Magic's own, a device a finger, at
 # every locked corner without mismatch; writes doc/netlist.rst
+# (signoff sim exits 1 where a row held at fewer corners misses at the others; the table refuses
+# a run that lacks a row or a corner)
 netlist-check: tools merged
-	signoff sim $(CONFIG) $(NETLIST_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/netlist/merged
-	signoff sim $(CONFIG) $(NETLIST_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) -D netlists=build/extracted --out build/netlist/fingers
-	$(PYTHON) benches/netlist_table.py build/netlist/merged build/netlist/fingers --command "make netlist-check" --out doc/netlist.rst
+	signoff sim $(CONFIG) $(NETLIST_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/netlist/merged || true
+	signoff sim $(CONFIG) $(NETLIST_BENCHES) --corner $(CORNERS) --samples 0 -j $(JOBS) -D netlists=build/extracted --out build/netlist/fingers || true
+	$(PYTHON) benches/netlist_table.py build/netlist/merged build/netlist/fingers --corners $(CORNERS) --rows $(subst $(space),$(comma),$(NETLIST_ROWS)) --command "make netlist-check" --out doc/netlist.rst
 
 # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
 gain-spread: tools merged

@@ -40,12 +40,17 @@ def values(run):
     return found
 
 
-def compare(merged, fingers):
+def compare(merged, fingers, rows=None, corners=None):
     """For each row, the condition with the largest difference between the two runs:
-    (row, unit, where, merged value, Magic's value, difference)."""
+    (row, unit, where, merged value, Magic's value, difference). Every row of rows must stand at
+    every one of corners in both runs."""
     if set(merged) != set(fingers):
         only = sorted(set(merged) ^ set(fingers))
         raise FigureError(f"the runs differ in their rows and conditions: {only[:3]}")
+    for row in rows or []:
+        for corner in corners or []:
+            if (row, corner) not in merged:
+                raise FigureError(f"the runs hold no {row} at {corner}")
     worst = {}
     for (row, where), (value, unit) in merged.items():
         other, other_unit = fingers[(row, where)]
@@ -82,11 +87,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("merged")
     parser.add_argument("fingers")
+    parser.add_argument("--rows", required=True, help="the rows that must stand, commas between")
+    parser.add_argument("--corners", required=True, help="the corners that each must stand at")
     parser.add_argument("--command", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        lines = compare(values(args.merged), values(args.fingers))
+        lines = compare(values(args.merged), values(args.fingers), args.rows.split(","),
+                        args.corners.split(","))
         text = page(lines, commit(), args.command)
     except FigureError as error:
         sys.exit(f"netlist_table: {error}")

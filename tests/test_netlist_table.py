@@ -53,3 +53,10 @@ def test_runs_of_other_rows_fail(tmp_path):
     fingers = run(tmp_path, "fingers", HEADER + "gain,ff_hot,10.0,V/V,x\n")
     with pytest.raises(FigureError, match="differ in their rows"):
         netlist_table.compare(netlist_table.values(merged), netlist_table.values(fingers))
+
+
+def test_a_row_missing_from_both_runs_fails(tmp_path):
+    merged = run(tmp_path, "merged", HEADER + "gain,tt,10.0,V/V,x\n")
+    fingers = run(tmp_path, "fingers", HEADER + "gain,tt,10.0,V/V,x\n")
+    with pytest.raises(FigureError, match="no gain at ff_hot"):
+        netlist_table.compare(netlist_table.values(merged), netlist_table.values(fingers), ["gain"], ["tt", "ff_hot"])
