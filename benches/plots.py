@@ -39,7 +39,7 @@ def level(folder):
     """The caption's words for the run's netlist level (figures.run_level)."""
     found = run_level(folder)
     if found == "extracted":
-        return "core, bias, divider and test mode extracted (Magic)"
+        return "core, bias, divider and test mode extracted (Magic, fingers merged)"
     return found
 
 

@@ -122,7 +122,8 @@ The model in ``model/yelta_model.py`` predicts the channel's closed-loop gain, b
 noise at each corner from figures that ``model/blocks.py`` measures on the blocks at that corner
 (the ``model`` bench of ``signoff/yelta.toml``). It then projects the bridge sweep's linearity, the
 offset yield and the gain yield beyond what the transistor runs sample. Every figure of the channel
-here is extracted: the core is Magic's extraction, the other blocks are schematics.
+here is extracted: each of the four leaves is Magic's extraction with the parallel fingers of every
+device merged (``make merged``).
 
 Equations
 ---------

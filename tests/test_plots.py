@@ -23,7 +23,7 @@ def test_a_run_without_the_extraction_reads_schematic(tmp_path):
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
     assert plots.level(tmp_path) == "schematic"
     (tmp_path / "cells.spice").write_text(EXTRACTED)
-    assert plots.level(tmp_path) == "core, bias, divider and test mode extracted (Magic)"
+    assert plots.level(tmp_path) == "core, bias, divider and test mode extracted (Magic, fingers merged)"
     (tmp_path / "cells.spice").write_text(CORE_ONLY)
     assert plots.level(tmp_path) == "extracted core, schematic bias, divider, test mode"
 
