@@ -21,18 +21,23 @@ class FigureError(Exception):
     pass
 
 
+def finite(text, where):
+    """The number that text holds; where (a file, and a line or a name) leads the error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise FigureError(f"{where} {text} is no number") from None
+    if not math.isfinite(value):
+        raise FigureError(f"{where} {text} is not finite")
+    return value
+
+
 def read_figures(log):
     if not log.is_file():
         raise FigureError(f"{log} is missing")
     figures = {}
     for name, text in FIGURE.findall(log.read_text(errors="replace")):
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{log}: {name} = {text} is no number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{log}: {name} = {text} is not finite")
-        figures[name] = value
+        figures[name] = finite(text, f"{log}: {name} =")
     return figures
 
 

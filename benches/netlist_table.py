@@ -3,11 +3,10 @@ signoff sim (make netlist-check); writes doc/netlist.rst."""
 
 import argparse
 import csv
-import math
 import sys
 from pathlib import Path
 
-from figures import FigureError, commit, grid
+from figures import FigureError, commit, finite, grid
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
@@ -26,12 +25,7 @@ def values(run):
         if len(line) != len(COLUMNS):
             raise FigureError(f"{path}:{number}: {len(line)} fields, not {len(COLUMNS)}")
         row, where, text, unit, _ = line
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{path}:{number}: {text} is no number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{path}:{number}: {text} is not finite")
+        value = finite(text, f"{path}:{number}:")
         if (row, where) in found:
             raise FigureError(f"{path}:{number}: {row} at {where} twice")
         found[(row, where)] = (value, unit)
