@@ -152,6 +152,64 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        ``make crossings`` on the tree of commit ee654b6 reads 58.98 dB of open-loop gain at
        ff_hot_low, its one miss of 81; the specification states that row at ss_cold only
        (67.9 dB), and the transfer error there is 0.90 mV
+   * - R17
+     - in power-down the REF pin carries more than the whole 1 uA, and ``pd_current`` read the VDD
+       pin alone
+     - EN low, bridge at +20 mV, 5 uA into IBIAS, every leaf extracted, mean of 150 to 200 us: VDD
+       478 nA and REF 1117 nA at ff_hot (1595 in all), 241 + 802 nA at fs_hot, 36 + 73 nA at tt
+       (``signoff sim signoff/yelta.toml powerdown`` with REF's current printed, on the tree of
+       commit d5af568). With NB clamped to 12 mV every unit of the NB mirror family still carries a
+       few percent of its bias at ff, 85 C: MN7 leaks about 1.1 uA out of OUT through MN8, the
+       divider feeds it from REF, and OUT sits 198 mV under REF; the tails leak about 0.3 uA from
+       VDD through the PMOS holds
+     - high
+     - every tail unit and each of MN7's 16 units carries two minimum-length 10 um switches in
+       series on its drain side, gated by ENI, drawn as two fingers beside the unit. On, the pair
+       drops 1.4 to 2.0 mV at 5 uA (schematic, tt to fs_hot), which the long unit barely sees at
+       its drain, so the diode needs no copy and IBIAS keeps its path at power-up (a switch at the diode's foot cut it, and the
+       supply had not settled 40 us after the ramp: ``doc/failures.rst``). The bench prints the
+       VDD and REF pin currents and their sum as ``pd_current_na``, REF counted where the chip's
+       buffer sources it; current that the IP pushes into REF came from VDD and counts there
+     - ``signoff run signoff/yelta.toml`` in ``bash .ci/run`` on a clean clone of commit d042287:
+       ``pd_current`` 19.6, 1.7, 86.4, 58.1 and 291.3 nA at tt, ss_cold, fs_hot, ff_cold and ff_hot
+       (VDD 18.2, 1.7, 43.9, 58.1, 208.8 nA; REF 1.4, 0.04, 42.5, -0.2, 82.4 nA), the goal of
+       100 nA at tt met, OUT - REF -0.3 to -14.8 mV; planted ``o1_hold_missing`` reads 2.5 to
+       4.0 uA and fails the row at every corner. The normal-mode rows before and after, d5af568
+       against d042287: systematic offset 9.50, 8.73, 5.25, 7.02, 7.32 against 9.51, 8.68, 5.25,
+       7.09, 7.07 uV; gain-10 margin at least 65.4 against 65.0 deg, follower 82.1 against 82.5
+       deg; open-loop gain at ss_cold 67.9 dB both; noise at tt 38.4 nV/rtHz both; supply 105.2
+       uA both. ``make technique`` on commit 086dd4e (schematic): the half-circuit removes 92.8
+       to 96.4% of the conventional stage's offset (92.8 to 96.4% before). ``make gain-spread``
+       (abs(mean - 10) + 3 sigma): 0.057 to 0.074 V/V on Magic's netlists on commit 9b03b7a,
+       0.065 to 0.080 V/V on the merged netlists on commit 6894246 (0.076 before)
+   * - R18
+     - the production test never screened power-down, so a part with an open NB clamp or a
+       missing hold passed
+     - ``doc/production_test.rst`` read IDD in normal and test mode only; the planted
+       ``o1_hold_missing`` draws 2.5 to 5.3 uA in power-down and passed its sequence
+     - medium
+     - three steps after the bridge points: VDD + REF current with EN left open, then with EN
+       driven low, then the wake with OUT against its reading before power-down
+       (``benches/production_powerdown.sp``); limits from the corner runs with a guard band
+     - ``make production-test`` (runs on commit 55ac70e, ``doc/production_test.rst`` written on
+       d75c5bb): VDD + REF limit 583 nA with EN open and with EN low, twice the corners' largest
+       (291.4 nA at ff_hot), no corner near it (19.7 nA at tt); the wake read after 50 us within
+       0.4 mV; ``o1_hold_missing`` on a copy of the tree reads 3,070 and 3,069 nA and fails both
+       reads
+   * - R19
+     - the macro's abstract gave a chip flow little to connect to
+     - ``build/lef/yelta.lef`` of commit d5af568: VDD and VSS as two short Metal4 bars in the lower
+       left corner, the rings under obstructions, Metal5 and TopMetal1 obstructed over nearly the
+       whole macro, no DIRECTION or USE on any pin; the kit's OpenROAD with a core and a macro grid
+       stops with PDN-0232 and PDN-0233
+     - medium
+     - each ring carries a Metal5 ring and a TopMetal1 strap on each side, which are the VDD and
+       VSS pins, with nothing above them; ``layout/lef.tcl`` gives every port its class and use
+       (REF, IBIAS, OUT and TEST analog); the left column holds the test-mode block beside the
+       divider and the core stands CT over its sink array, so the macro is 345.1 by 281.2 um
+     - bench ``pdn`` of ``signoff/macro.toml`` (``flow/macro_pdn.py``, the kit's OpenROAD with
+       ``pdngen`` and ``check_power_grid``): row ``pdn_unconnected`` 0 in the same CI run; area
+       97,035 um2 against the limit of 120,000 and the goal of 100,000
 
 Smaller points
 --------------

@@ -216,19 +216,22 @@ five corners):
   and sinks draw 1.35 mA, and the supply current had not settled 40 us after the ramp (113.7 against
   102.0 uA at ss_cold).
 - One such switch on the drain side of every unit, where the diode needs no copy because the long
-  unit does not see a drop of under a mV at its drain: 506 nA at ff_hot (256 VDD, 250 REF). Off, the
+  unit barely sees a drop of a few mV at its drain: 506 nA at ff_hot (256 VDD, 250 REF). Off, the
   switch holds its unit's drain near VSS but leaks at the full drain voltage of S8 or SA.
 - Two such switches in series on the drain side: 291 nA at ff_hot (209 VDD, 82 REF), 20 nA at tt.
 
 Fix: the third. Every tail unit and each of MN7's 16 units carries a pair of 10/0.13 um switches in
 series between its drain and its leg, gated by ENI, drawn as two fingers in one diffusion beside
-the unit. The normal-mode figures did not move: systematic offset, open-loop gain, phase margin,
-supply current and noise agree with the design before the cut to within 0.4 deg, 0.2 uV and
-0.1 dB (the extracted run of the datasheet). What remains in power-down at ff_hot is gate current
-and decode leakage: the weak pull-downs of EN and TM (four 0.3/10 um NMOS each, gates at VDD) and
-their inverters, about 80 nA in each of the bias and test-mode blocks, and the DDA's switches,
-about 34 nA. The bench now prints the VDD and REF pin currents and their sum, REF counted where the
-chip's buffer sources it.
+the unit. The normal-mode figures hardly moved: against the design before the cut, the systematic
+offset is within 0.25 uV at every corner, the phase margins within 0.5 deg, the open-loop gain at
+ss_cold within 0.01 dB, the noise within 0.01 nV/rtHz and the supply current within 0.03 uA
+(``signoff run signoff/yelta.toml`` in ``bash .ci/run`` on clean clones of commits d5af568 and
+d042287; the second also simulates the merged netlists, ``doc/netlist.rst``). What remains in
+power-down at ff_hot is gate current and decode leakage: the weak pull-downs of EN and TM (four
+0.3/10 um NMOS each, gates at VDD) and their inverters, about 80 nA in each of the bias and
+test-mode blocks, and the DDA's switches, about 34 nA (schematic, the blocks' supplies split in a
+copy of the power-down deck). The bench now prints the VDD and REF pin currents and their sum, REF
+counted where the chip's buffer sources it.
 
 Ring vias off the grid
 ----------------------

@@ -25,9 +25,10 @@ xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 
 * power-down cuts, on at ENI = VDD: NB's clamp leaves each unit a few percent of its bias at ff,
 * 85 C, so every tail unit gets two minimum-length 10 um switches in series on its drain side,
-* the length that leaks least in this kit, and off they hold the unit's drain near VSS. On, they
-* drop under a mV at 5 uA, which the unit's long channel does not see, so the diode needs no copy.
-* The sinks under MN8 carry the same pair at the same current per unit
+* the length that leaks least in this kit, and off they hold the unit's drain near VSS. On, the
+* pair drops a few mV at 5 uA from the tail's headroom, which the unit's long channel barely sees
+* at its drain, so the diode needs no copy. The sinks under MN8 carry the same pair at the same
+* current per unit, so MN7's VDS stays the tails'
 xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=10u l=0.13u
 xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=10u l=0.13u
 xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=10u l=0.13u
