@@ -11,14 +11,16 @@ Using Half-Circuit of Input Stage in the Two-Stage CMOS Operational Amplifiers a
 (IEICE Trans. Fundamentals, 2024, Sections 3.1 and 3.2). A static pin, TM, turns the amplifier into
 a unity follower and routes it to TEST, so a tester reads the input offset directly.
 
-A static enable, EN, powers the amplifier down: the tails and sinks lose their bias and the PMOS
-gates are held at VDD, so the IP draws only leakage and OUT rests near REF through the divider.
+A static enable, EN, powers the amplifier down: NB is clamped to VSS, the PMOS gates are held at
+VDD, and a pair of minimum-length switches opens the drain of every tail and sink unit, so the IP
+draws only leakage and gate current from VDD and REF, and OUT rests near REF through the divider.
 
 Yelta is delivered as one drawn hard macro, `yelta` (345.1 by 281.2 um, 0.0970 mm2), with its LEF
 abstract. Each of its four leaves is drawn by its own script in `layout/` and signed off alone:
 the core (`yelta_core`: the DDA and stage 2), the bias with the EN decode, the gain divider and the
 test-mode block. `layout/yelta.py` places and wires them, and every bench of the channel simulates
-the four leaves from Magic's extraction.
+the four leaves from Magic's extraction, with the parallel fingers of each device merged into one
+multi-finger device (`make merged`, `layout/merge_fingers.py`).
 
 The datasheet is `doc/datasheet.rst`, with every figure marked model, schematic or extracted and
 the run that made it; the tester's sequence and limits are in `doc/production_test.rst`.
@@ -31,6 +33,7 @@ the run that made it; the tester's sequence and limits are in `doc/production_te
  REF ──────────┤ pair B ──┤ D1 (diode), O1 ─> 8 x (MP5, MN8, MN7)  │        ├─ R2 = 9.033 Ru ─┐ TAP
         FB ────┘          │ tails MTA, MTB   RZ + CC, CT by TM     │        │                 └─ R1 = Ru ─ REF
                           │ holds on D1, O1 to VDD while ENI = 0   │        └─ TG_X ─ TEST
+                          │ switch pairs on each tail, sink unit   │
                           └───────────────────────────────────────┘
  yelta_bias: IBIAS ─> NB (tails and sinks); EN ─> ENI, and NB clamped to VSS while EN = 0
  yelta_testmode: FB = TAP at TM = 0 (TG_N), FB = OUT at TM = 1 (TG_T); TEST = OUT at TM = 1 (TG_X)
@@ -53,7 +56,7 @@ the run that made it; the tester's sequence and limits are in `doc/production_te
 |---|---|---|---|
 | normal | VDD | 0 | gain 10 from the bridge to OUT about REF |
 | test | VDD | VDD | unity follower, OUT on TEST: TEST - REF is the input offset |
-| power-down | 0 or open | either | NB clamped to VSS, D1 and O1 held at VDD: every branch cut. OUT rests at REF through the divider, pulled below it by the sinks' leakage (14 mV at tt, 198 mV at ff_hot); IBIAS's 5 uA may keep flowing into its diode |
+| power-down | 0 or open | either | NB clamped to VSS, D1 and O1 held at VDD, every tail and sink unit cut by its switch pair; what remains is leakage and gate current. OUT rests at REF through the divider, 0.3 mV below it at tt and 14.8 mV at ff_hot; IBIAS's 5 uA may keep flowing into its diode |
 
 EN's pull-down (four 0.3/10 um NMOS in series) draws 1.2 uA from the EN driver while EN is high
 and nothing while it is low.
@@ -63,68 +66,83 @@ bridge balanced, TEST - REF = Vos.
 
 ## Results
 
-From `bash .ci/run` on a clean clone of commit 1b3134d (2026-12-25, empty HOME, 12.3 minutes on 8
-cores, 85.5 CPU minutes of user and system time): `signoff run` on `signoff/yelta.toml` and on the
-five drawn configurations, all ending SIGNOFF PASS, with `signoff/pending` empty. Its
-`spec/values.csv` holds the same figures, to the last digit, as `signoff run signoff/yelta.toml` on
-commit 768b24b, the design commit that the rows' run column names; the later commits changed
-documents, the noise bench's split and the fault patches' context. Every bench simulates all four
-leaves (core, bias, divider, test mode) from Magic's extraction, so the level is extracted. The
-schematic column is `signoff sim signoff/yelta.toml offset transfer loop --corner
-tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on commit fbfcd0a. Worst is the worst value over the
-five locked corners (tt; ss_cold, fs_hot at 1.08 V; ff_cold, ff_hot at 1.32 V), over the loop
-bench's three points (the bridge at -20 mV, balanced and +20 mV) and, where a row asks, over 200
-fixed-seed mismatch samples.
+From `bash .ci/run` on a clean clone of commit d042287 (2026-12-26, an empty HOME, 4.6 minutes on 8
+cores, 22.6 CPU minutes of user and system time): `signoff run` on `signoff/yelta.toml` and on the
+five drawn configurations, all ending SIGNOFF PASS, with `signoff/pending` empty. The commits after
+d042287 changed documents, device comments, the pages' generators and make targets only; the
+circuit, the layouts and `signoff/` are as in that run. Every bench of `signoff/yelta.toml` simulates all four leaves (core, bias, divider,
+test mode) from Magic's extraction with the parallel fingers of each device merged (`make merged`):
+signoff takes it as the project's own extraction, checks that it matches the schematic and that it
+holds Magic's wiring capacitance, and the corner rows agree with Magic's own netlist (a device a
+finger) as `doc/netlist.rst` shows. The schematic column is `signoff sim signoff/yelta.toml offset
+transfer loop --corner tt,ss_cold,fs_hot,ff_cold,ff_hot --schematic` on commit d042287. Worst is the
+worst value over the five locked corners (tt; ss_cold, fs_hot at 1.08 V; ff_cold, ff_hot at
+1.32 V), over the loop bench's three points (the bridge at -20 mV, balanced and +20 mV) and, where
+a row asks, over 200 fixed-seed mismatch samples.
 
-| row | limit | worst | unit | where | level | run | schematic | status |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| systematic input offset | at most 50 | 9.5 | uV | tt | extracted | 768b24b | 9.3 | met |
-| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | 768b24b |  | met |
-| closed-loop gain | 9.9 to 10.1 | 9.976 | V/V | fs_hot | extracted | 768b24b | 9.976 | met |
-| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 9.930 to 10.076 | V/V | ff_cold | extracted | 768b24b |  | met |
-| phase margin, follower, TEST loaded, over the input range | at least 50 | 82.1 | deg | ff_hot | extracted | 768b24b | 83.2 | met |
-| phase margin, gain 10, over the input range | at least 55 | 65.4 | deg | ff_hot, -20 mV | extracted | 768b24b | 65.8 | met |
-| test-mode agreement ratio | at most 1 | 0.22 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted | 768b24b |  | met |
-| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted | CI on 1b3134d |  | met |
-| supply current | at most 200 | 105.2 | uA | tt | extracted | 768b24b |  | met |
-| open-loop gain, over the input range | at least 60 | 67.9 | dB | ss_cold | extracted | 768b24b | 68.0 | met |
-| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.31 | mV | tt | extracted | 768b24b | 0.32 | met |
-| settled error after power-up and steps (function) | at most 2 | 0.59 | mV | fs_hot | extracted | 768b24b |  | met |
-| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0022 | % | ff_hot | model, extracted | 768b24b |  | met |
-| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 2.91 | us | fs_hot | extracted | 768b24b |  | met |
-| VDD current in power-down (project row pd_current) | at most 1000 | 478 | nA | ff_hot | extracted | 768b24b |  | met |
-| wake from EN rising to OUT within 0.2 mV (project row wake_us) | at most 50 | 37.8 | us | fs_hot | extracted | 768b24b |  | met |
-| bandwidth at ss, 85 C (stretch) | at least 300 | 378 | kHz | ss_cold at 85 C | extracted | 768b24b | 373 | met |
-| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted | 768b24b |  | met |
+| row | limit | worst | unit | where | level | schematic | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| systematic input offset | at most 50 | 9.5 | uV | tt | extracted | 9.3 | met |
+| offset yield, +-3 mV, 1.08 V | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted |  | met |
+| closed-loop gain | 9.9 to 10.1 | 9.975 | V/V | fs_hot | extracted | 9.976 | met |
+| closed-loop gain, mean +- 3 sigma of 200 samples (project row gain_spread) | 9.9 to 10.1 | 9.923 to 10.080 | V/V | ff_cold | extracted |  | met |
+| phase margin, follower, TEST loaded, over the input range | at least 50 | 82.5 | deg | ff_hot | extracted | 83.2 | met |
+| phase margin, gain 10, over the input range | at least 55 | 65.0 | deg | ff_hot, -20 mV | extracted | 65.5 | met |
+| test-mode agreement ratio | at most 1 | 0.22 | ratio | 800 samples, tt, 85 C, 1.32 V worst | extracted |  | met |
+| input noise at 10 kHz | at most 50 | 38.4 | nV/rtHz | tt | extracted |  | met |
+| supply current | at most 200 | 105.2 | uA | tt | extracted |  | met |
+| open-loop gain, over the input range | at least 60 | 67.9 | dB | ss_cold | extracted | 67.9 | met |
+| transfer error, -20 to +20 mV (function_tt) | at most 2 | 0.33 | mV | tt | extracted | 0.32 | met |
+| settled error after power-up and steps (function) | at most 2 | 0.60 | mV | fs_hot | extracted |  | met |
+| model against transistors, closed-loop gain (model_gain) | at most 0.2 | 0.0022 | % | ff_hot | model, extracted |  | met |
+| wait for the offset read at TEST after TM rises (project row production_settle) | at most 20 | 2.92 | us | fs_hot | extracted |  | met |
+| VDD and REF current in power-down (project row pd_current) | at most 1000 | 291 | nA | ff_hot | extracted |  | met |
+| the same at tt (goal, printed only) | at most 100 | 19.6 | nA | tt | extracted |  | met |
+| wake from EN rising to OUT within 0.2 mV (project row wake_us) | at most 50 | 37.8 | us | fs_hot | extracted |  | met |
+| bandwidth at ss, 85 C (stretch) | at least 300 | 379 | kHz | ss_cold at 85 C | extracted | 373 | met |
+| offset yield, +-2 mV (stretch) | at least 0.95 | 1 | share | 200 samples at -40 and 85 C | extracted |  | met |
 
-The offset at each corner is 9.5, 8.7, 5.2, 7.0 and 7.3 uV extracted. The gain-10 phase margin
-was taken at balance only before this step, and the low end of the range read 39.4 deg at ff_hot:
-the repair (design review R12, `doc/failures.rst`) shortened MN8 to 600/3 um. MN8 still runs in
-triode at OUT = REF - 200 mV when hot (27 mV of VDS at ff_hot, `vds_mn8_low_mv`), where stage 2
-loses gain: the open-loop gain there is 59.5 dB at fs_hot and 61.1 dB at ff_hot (65.8 and 66.6 dB
-at balance), under the plan's target of 66 dB at every corner; the locked row holds it at ss_cold
-only (67.9 dB), and the function rows hold the transfer at every corner.
+The offset at each corner is 9.5, 8.7, 5.3, 7.1 and 7.1 uV extracted (9.5, 8.7, 5.2, 7.0 and 7.3 uV
+before the power-down cuts, the same command on commit d5af568 with Magic's own netlists). MN8 still
+runs in triode at OUT = REF - 200 mV when hot (`vds_mn8_low_mv`), where stage 2 loses gain: the
+open-loop gain there is 59.5 dB at fs_hot and 61.1 dB at ff_hot, under the plan's target of 66 dB
+at every corner; the locked row holds it at ss_cold only (67.9 dB), and the function rows hold the
+transfer at every corner (design review R12).
 
-Power-down, from the same run: the VDD pin draws 36 nA at tt, 1.8 at ss_cold, 241 at fs_hot, 60
-at ff_cold and 478 nA at ff_hot with EN low and the bridge and IBIAS on; after EN rises, OUT is
-within 0.2 mV of its final value in 28.6 to 37.8 us, most of it the bias filter's time constant on
-NB. The planted fault `o1_hold_missing` (the PMOS that holds O1 left out, schematic and layout)
-draws 2.5 to 5.3 uA in power-down and fails `pd_current` at every corner.
+Power-down, from the same run, with EN low, the bridge at +20 mV and 5 uA into IBIAS:
+
+| corner | VDD (nA) | REF (nA) | pd_current (nA) | OUT - REF (mV) | wake (us) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 18.2 | 1.4 | 19.6 | -0.3 | 32.8 |
+| ss_cold | 1.7 | 0.04 | 1.7 | 0.0 | 31.9 |
+| fs_hot | 43.9 | 42.5 | 86.4 | -9.3 | 37.8 |
+| ff_cold | 58.1 | -0.2 | 58.1 | 0.0 | 28.4 |
+| ff_hot | 208.8 | 82.4 | 291.3 | -14.8 | 33.4 |
+
+`pd_current` is the VDD pin's current plus what the REF pin draws from the chip's reference buffer;
+current that the IP pushes into REF (ff_cold's -0.2 nA) came from VDD and counts there already.
+Before the cuts the same bench read 478 + 1117 nA at ff_hot and 36 + 73 nA at tt, and OUT sat
+198 mV under REF at ff_hot (design review R17). What remains at ff_hot is gate current and the
+decode's leakage: the weak pull-downs of EN and TM (four 0.3/10 um NMOS each with their gates at
+VDD) and their inverters, about 80 nA in each of the bias and test-mode blocks, and the DDA's
+switches (schematic, by block, `doc/failures.rst`). The wake is mostly NB rising from its clamp
+through the bias filter. The planted fault `o1_hold_missing` (the PMOS that holds O1 left out,
+schematic and layout) reads 2.5 to 4.0 uA and fails `pd_current` at every corner.
 
 ### The drawn macro
 
-Five configurations of kind analog, each ending SIGNOFF PASS (`signoff run signoff/NAME.toml`;
-the leaves on commit 768b24b, the macro by `make layout lef && signoff run signoff/macro.toml -j 2`
-on commit e93315d): DRC clean on the kit's KLayout deck, LVS matched (Magic and netgen), the
-wiring's capacitance extracted, and one row on the block alone at tt, ss_cold and ff_hot.
+Five configurations of kind analog, each ending SIGNOFF PASS (`signoff run signoff/NAME.toml` in
+the CI run above, on commit d042287): DRC clean on the kit's KLayout deck, LVS matched (Magic and
+netgen), the wiring's capacitance extracted, and one row on the block alone at tt, ss_cold and
+ff_hot. These configurations simulate Magic's own extraction, a device a finger.
 
 | configuration | cell | size (um) | area (um2) | wiring (fF) | its row | figures (tt, ss_cold, ff_hot) |
 | --- | --- | --- | --- | --- | --- | --- |
-| `core.toml` | `yelta_core` | 246.2 x 318.0 | 78,276 | 4,264 | systematic offset as a unity follower, at most 50 uV | 9.2, 8.6, 3.7 uV |
+| `core.toml` | `yelta_core` | 245.1 x 256.8 | 62,939 | 5,055 | systematic offset as a unity follower, at most 50 uV | 9.2, 8.5, 3.6 uV |
 | `bias.toml` | `yelta_bias` | 65.8 x 53.4 | 3,518 | 157 | NB at 5 uA, 200 to 400 mV | 299.9, 350.7, 250.0 mV |
 | `divider.toml` | `yelta_divider` | 41.5 x 189.6 | 7,869 | 750 (with wire resistance) | R2/R1 within 0.1% of 9.03258 | 0.011, 0.011, 0.012% |
 | `testmode.toml` | `yelta_testmode` | 22.7 x 26.5 | 601 | 47 | TG_X on-resistance at 1 Gohm, at most 1 kohm | 234, 569, 167 ohm |
-| `macro.toml` | `yelta` | 345.1 x 281.2 | 97,035 | 6,490 | closed-loop gain, 9.9 to 10.1 V/V | 9.996, 10.004, 9.984 |
+| `macro.toml` | `yelta` | 345.1 x 281.2 | 97,035 | 6,490 | closed-loop gain, 9.9 to 10.1 V/V; power grid nets left unconnected, at most 0 | 9.996, 10.004, 9.984; 0 |
 
 `macro.toml` lists `yelta` alone, so its extraction holds the wiring between the leaves, and judges
 its LEF abstract (`build/lef/yelta.lef`, written from the GDS by Magic through `layout/lef.tcl`: the
@@ -134,8 +152,9 @@ macro's size, its ten pins, everything else under obstructions) and the area lim
 wiring (6,501 fF for the macro of commit 4c5ab0a, the same command on its layout, which failed DRC
 only: see `doc/failures.rst`) and moved the gain by less than 0.00001 V/V. The planted layout fault
 `quad_drains_swapped` (pair A's drain straps swapped) is caught by the core's LVS. The project's own
-measures of the kit's rules LU.b and the wide-line spacing (`layout/rules.py`, `make rules` on
-commit e93315d) find no violation on the whole macro.
+measures of the kit's rules LU.b and the wide-line spacing (`layout/rules.py`, `make rules` in the
+CI run above) find no violation on the whole macro. The core's wiring grew from 4,264 to 5,055 fF,
+from CT standing over the sink array and from the switch pairs' tracks.
 
 The abstract's pins, each with the DIRECTION and USE that `layout/lef.tcl` gives its port before
 Magic writes the LEF (shapes as in the LEF of the macro's run above):
@@ -191,74 +210,87 @@ eight signal pins end on Metal3 at the top edge.
 ![yelta_core layout](doc/core_layout.png)
 
 In the core, the input quad sits in two common-centroid rows with end dummies and a p-tap ring; the
-tails and MN7 are rows of series-stacked units (A1 B1 over B2 A2 for the tails); MP3 and MP4 sit
+tails and MN7 are rows of series-stacked units (A1 B1 over B2 A2 for the tails), each unit with its
+power-down switch pair (two 10/0.13 um fingers in one diffusion) on its outer side; MP3 and MP4 sit
 cross-coupled in the middle of one n-well, MP5's units on both sides, with the two power-down holds
-in a row above them; MN8 is two rows of 600/3 um; CC, RZ and the CT switches are beside the arrays
-and CT is a row of four MIM units below them. The core was 245.2 by 390.5 um before MN8 was
-shortened; the plan's 250 by 250 um was not met, and the reason is in `doc/failures.rst`.
+in a row above them; MN8 is two rows of 600/3 um; CC, RZ and the CT switches are beside the arrays,
+and CT's four MIM units stand two by two over the sink array, which uses no metal above Metal3. The
+core is 245.1 by 256.8 um (62,939 um2), within the plan's 250 by 250 um in width only; it was
+245.2 by 390.5 um before MN8 was shortened and 246.2 by 318.0 um with CT in a row below the arrays
+(`doc/failures.rst`).
 
 ### Beyond the locked rows
 
+- The merged netlists against Magic's own: `doc/netlist.rst` (`make netlist-check` on commit
+  55ac70e), the channel's corner benches on both at the five locked corners, mismatch off.
+  The largest differences are 0.19 uV of systematic offset (ff_hot), 7e-6 V/V of gain, 0.43 deg of
+  phase margin (follower, ff_cold), 0.0004 dB of open-loop gain, 0.05 nA in power-down, 0.15 us of
+  wake and 0.18 us of the production settle (tt).
 - Gain spread: `doc/gain_spread.rst` (sensitivity of the gain to each device, and 200 samples at
-  each corner, from runs before this step). `make gain-spread` on the tree of commit ee654b6, every
-  leaf extracted: worst |mean - 10| + 3 sigma 0.076 V/V at ff_cold, every sample within 1%.
+  each corner, from runs before this step). `make gain-spread` on commit 6894246, every leaf
+  extracted and merged: abs(mean - 10) + 3 sigma 0.065, 0.074, 0.077, 0.080 and 0.069 V/V at tt,
+  ss_cold, fs_hot, ff_cold and ff_hot, every sample within 1%. On Magic's own netlists (commit
+  9b03b7a, the same design) it read 0.057 to 0.074 V/V, and before the power-down cuts 0.076 V/V
+  at most. The sigma reads about 11% higher on the merged netlists at every corner (0.0197 against
+  0.0176 V/V at tt): the kit draws its width and length mismatch once per device instance, in
+  absolute terms, so a merged device of N fingers carries one length draw where Magic's netlist
+  carries N, while its threshold and mobility mismatch scale with the whole area as before.
 - Light decks of the sampled rows: `doc/light_decks.rst` (`make light-decks JOBS=2` on commit
-  aa4961c, every leaf extracted). On the same 20 fixed-seed samples the light decks read the offset
-  within 0.008 uV, the test-mode agreement ratio within 0.0011 and the gain within 4e-6 V/V of the
-  full benches, and every 0/1 count alike; on the five corners without mismatch the offset within
-  0.007 uV. `signoff run signoff/yelta.toml` on clean clones of d5af568 (full decks) and ef0a548
-  (light decks), both SIGNOFF PASS with every fault caught: over all their samples the offset moved
-  by at most 0.014 uV (400; 0.007 uV at the corners of sys_offset), the agreement ratio by 0.0031
-  (800; worst 0.2216 and 0.2247) and the gain by 1e-5 V/V (1000); every other row read the same
-  figure. The two runs took 118.5 and 86.2 CPU minutes, but the first shared the machine with about
-  twice the load of the second, so most of that drop is the machine's.
-- Crossings of the ranges that no locked corner names: `doc/crossings.rst` (`make crossings` on the
-  tree of commit ee654b6, every leaf extracted): 81 judgements, one missed. The open-loop gain at
-  the bridge's -20 mV end reads 58.98 dB at ff_hot_low (ff, 1.08 V, 85 C), where MN8 has 24 mV of
-  VDS; the page holds every row at every crossing, while the specification states the open-loop
-  gain at slow and cold only (67.9 dB there). The transfer error at that crossing is 0.90 mV
-  (limit 2 mV). It stays a listed miss of the page; design review R12 records it.
+  6894246). On the same 20 fixed-seed samples the light decks read the offset within 0.003 uV, the
+  test-mode agreement ratio within 0.0006 and the gain within 2e-6 V/V of the full benches, and
+  every 0/1 count alike; on the five corners without mismatch the offset within 0.005 uV.
+- Crossings of the ranges that no locked corner names: `doc/crossings.rst` (`make crossings` on
+  commit 6894246): 81 judgements, one missed. The open-loop gain at the bridge's -20 mV end reads
+  58.98 dB at ff_hot_low (ff, 1.08 V, 85 C), where MN8 runs in triode; the page holds every row at
+  every crossing, while the specification states the open-loop gain at slow and cold only (67.9 dB
+  there). The transfer error at that crossing is 0.92 mV (limit 2 mV). It stays a listed miss of
+  the page; design review R12 records it.
 - The half-circuit stage 2 against a conventional one on the same bench: `doc/technique.rst`, a
   reduction of the systematic offset of 92.8% (ff_cold) to 96.4%, on the schematic (`make
-  technique` on commit 768b24b; 86.4 to 98.7% before MN8 was shortened).
+  technique` on commit 086dd4e, both stages with the power-down cut; 92.8 to 96.4% before it).
 - The REF loop alone, with FB held by 1 GH and 1 F, on the schematic (`make ref-loop JOBS=2` on
   commit 0882a6b): 0.45 at fs_hot, 0.61 at ff_hot, 0.66 at tt, 0.74 at ss_cold and 1.04 at ff_cold
   in gain 10, the follower within 0.002 of it. All of it passes MB2. Stage 2's REF gates (MN8 and
   the CT switches) alone make a loop of 0.014 at ff_cold and under 0.002 elsewhere. The loop reaches
   1 at a REF source resistance of 48 ohm at ff_cold and 110 ohm at fs_hot. It acts only while FB is
-  held.
+  held. Not rerun since; the power-down cuts add no REF gate.
 - Start-up and recovery in both modes, every leaf extracted, at ff_cold, ss_cold and ff_hot (`make
-  recovery JOBS=3` on commit fbfcd0a), with 10 mV at the bridge. After supply ramps of 1 us and
-  100 us the error against the mode's gain is 0.27 mV at most 50 us after the ramp (ff_hot, gain
-  10), and OUT and O1 released from every pair of rails return within 1.2 mV in 20 us and 0.26 mV
-  in 50 us. After the bridge is driven to +-100 mV for 30 us, OUT returns within 2 mV in 4.6 us from
-  VDD and 17.5 us from VSS in gain 10 (ff_hot; 22 us before MN8 was shortened), and within 1 us in
-  the follower. No run ends at a rail or away from the mode's gain. The slow cases are those that
-  start with OUT at VSS.
+  recovery JOBS=3` on commit fbfcd0a, before the power-down cuts; not rerun), with 10 mV at the
+  bridge. After supply ramps of 1 us and 100 us the error against the mode's gain is 0.27 mV at
+  most 50 us after the ramp (ff_hot, gain 10), and OUT and O1 released from every pair of rails
+  return within 1.2 mV in 20 us and 0.26 mV in 50 us. After the bridge is driven to +-100 mV for
+  30 us, OUT returns within 2 mV in 4.6 us from VDD and 17.5 us from VSS in gain 10 (ff_hot), and
+  within 1 us in the follower. No run ends at a rail or away from the mode's gain.
 - The datasheet's benches outside CI (rejection, common-mode range, swing, settling with two steps
   that end at -200 mV, the follower against the capacitance on TEST, supply current in each mode):
-  `doc/characterisation.rst`, from `make characterise` on the tree of commit ee654b6, every leaf
-  extracted. The slowest step is the 100 mV step that ends at -200 mV: 5.6 us at fs_hot to 0.1%.
+  `doc/characterisation.rst`, from `make characterise` on commit cd2824e. The slowest step is the
+  100 mV step that ends at -200 mV: 5.2 us at fs_hot to 0.1%.
 - The production test: `doc/production_test.rst`, the tester's sequence from power-up (supply
-  current, the offset read at TEST in test mode, the gain at two bridge points in normal mode), its
-  waits from `benches/production.sp` at every corner, and limits guard-banded from 100 fixed-seed
-  mismatch samples at the test condition and at the range's extremes, from `make production-test`.
-  CI holds the wait before the offset read to the project row `production_settle`.
+  current, the offset read at TEST in test mode, the gain at two bridge points in normal mode, then
+  the power-down screen: VDD and REF current with EN open and with EN low, and the wake), its
+  waits from `benches/production.sp` and `benches/production_powerdown.sp` at every corner, and
+  limits guard-banded from 100 fixed-seed mismatch samples at the test condition and at the range's
+  extremes, from `make production-test` (runs on commit 55ac70e, the page written on d75c5bb). The
+  power-down screen's limit is 583 nA for VDD + REF with EN open and with EN low, twice the largest
+  corner (291.4 nA at ff_hot); a part at tt reads 19.7 nA, and the planted fault `o1_hold_missing`,
+  run by the same bench on a copy of the tree, reads 3,070 nA and fails both reads. After the wake
+  the tester allots 50 us and reads OUT - REF within 0.4 mV of its reading before power-down. CI
+  holds the wait before the offset read to the project row `production_settle`.
 - Design review and what closes each finding: `doc/design_review.rst`; design failures:
   `doc/failures.rst`.
 
 ### Plots
 
-From `make plots JOBS=6` on the tree of commit ee654b6 (every leaf extracted). Each plot's caption
-names its run and level, and `benches/plots.py` prints the figures below.
+From `make plots JOBS=2` on commit cd2824e (every leaf extracted, fingers merged). Each plot's
+caption names its run and level, and `benches/plots.py` prints the figures below.
 
 - `doc/transfer_error.png`: OUT - REF - 10 Vin over -20 to +20 mV in 0.5 mV steps at the five
-  corners; worst 0.31 mV at tt, 0.63 mV at fs_hot.
-- `doc/loop_gain.png`: T in gain 10 and follower with the bridge balanced, at tt (71.8 and 89.6 deg
-  of phase margin at 349 and 932 kHz) and ff_cold (67.2 and 82.3 deg at 495 and 1,412 kHz), as the
+  corners; 0.33 mV at tt, 0.65 mV at fs_hot, the worst.
+- `doc/loop_gain.png`: T in gain 10 and follower with the bridge balanced, at tt (72.0 and 90.2 deg
+  of phase margin at 352 and 937 kHz) and ff_cold (67.5 and 82.8 deg at 500 and 1,426 kHz), as the
   loop bench reads them with REF through the bench's 50 ohm (solid), and again with REF at its
   source (dotted). The least margins over the input range are at its -20 mV end (the loop bench,
-  table above). At ff_cold the solid curves are negative at DC in both modes (-11,382 in gain 10),
+  table above). At ff_cold the solid curves are negative at DC in both modes (-11,428 in gain 10),
   and their phase rises from -180 to -90 deg by 1 kHz. The loop broken at FB has a pole in the right
   half plane there, and the cause is a second path from OUT that the break leaves closed. The
   divider's current flows into REF and moves it through the 50 ohm, and pair B's reference gate
@@ -277,8 +309,8 @@ names its run and level, and `benches/plots.py` prints the figures below.
   0.004%. With the bridge's four 5 kohm arms noisy the two bands read 4.49 and 35.7 uV rms; the
   bridge adds 9.1 nV/rtHz at 10 kHz, the thermal noise of 2.5 kohm at each input.
 - `doc/mismatch_histograms.png`: 200 fixed-seed mismatch samples. Input offset at tt, 1.08 V (the
-  offset yield rows' conditions): sigma 312 uV at -40 C and 323 uV at 85 C, extremes -1,380 and
-  +780 uV. Closed-loop gain at tt: mean 9.9954, sigma 0.0180 V/V, 9.937 to 10.033.
+  offset yield rows' conditions): sigma 323 uV at -40 C and 338 uV at 85 C, extremes -832 and
+  +1,101 uV. Closed-loop gain at tt: mean 9.9944, sigma 0.0197 V/V, 9.930 to 10.047.
 
 ## Measurement code
 
@@ -333,15 +365,19 @@ conditions beside 200 mismatch samples and writes `doc/model.rst` through `model
 
 ```
 make sim               # every bench of the channel at tt, each printing its figures
-make test              # the CI check: the layouts and the LEF, the pytest cases, the rule scripts on the
-                       # macro, the pending list, then signoff run on signoff/core.toml, bias.toml,
+make test              # the CI check: the layouts, the merged netlists and the LEF, the pytest cases, the rule
+                       # scripts on the macro, the pending list, then signoff run on signoff/core.toml, bias.toml,
                        # divider.toml, testmode.toml, macro.toml and yelta.toml
 make layout            # build/gds/: each leaf from layout/core.py, bias.py, divider.py and testmode.py,
                        # then the macro from layout/yelta.py
+make merged            # build/merged/: each leaf's extraction by Magic with every device's parallel fingers
+                       # merged (layout/merge_fingers.py), the netlists that signoff/yelta.toml simulates
 make lef               # build/lef/yelta.lef, the macro's abstract, by Magic from its GDS (layout/lef.tcl)
+make pdn               # the abstract placed alone under the kit's OpenROAD power grid (flow/macro_pdn.py)
 make plot              # doc/core_layout.png and doc/yelta_layout.png from the layouts
 make rules             # LU.b and the wide-line spacing measured on the macro
 make light-decks       # each sampled row's light deck beside its full bench on 20 samples; writes doc/light_decks.rst
+make netlist-check     # the corner benches on the merged netlists and on Magic's own; writes doc/netlist.rst
 make gain-spread       # 200 mismatch samples of the transfer bench at every locked corner: mean, sigma, share within 1%
 make gain-sensitivity  # the gain's sensitivity to each device times the kit's sigma for its area
 make gain-groups       # 100 samples with one group of devices mismatched at a time
@@ -355,19 +391,25 @@ make ref-loop          # the minor loop through REF's source and the divider, FB
 make recovery          # start-up from supply ramps and from the rails, overload recovery, extracted
 make characterise      # the datasheet's benches at every locked corner; writes doc/characterisation.rst
 make production-test   # the production bench and the limits' mismatch runs; writes doc/production_test.rst
+make production-powerdown  # the power-down screen's bench at every locked corner (part of production-test)
+make production-fault  # the same bench on a copy of the tree with o1_hold_missing applied (part of production-test)
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
 the longer targets (default 4). `.ci/run` installs make and git where they are missing and the
-Python packages of `tests/requirements.txt`, then calls `make test`. The whole of it took 12.3
-minutes on 8 cores and 85.5 CPU minutes for the run above, so a 2-core machine needs about 45.
+Python packages of `tests/requirements.txt`, then calls `make test`. For the run above the whole of
+it took 4.6 minutes on 8 cores and 22.6 CPU minutes (user and system, `time bash .ci/run`); on the
+same machine the same check on a clean clone of commit d5af568, before the merged netlists and the
+light decks, took 17.4 minutes and 123.0 CPU minutes. A 2-core machine needs about 12 minutes.
+Most of the saving is the merged netlists: ngspice spends most of a short DC run setting up the
+devices, and the merged core has 38 MOS devices where Magic's has 362.
 
 ## Tools
 
 - `signoff`, the project's sign-off command (`signoff help`). Only a last line of SIGNOFF PASS is
   signed off; SIGNOFF OPEN means every miss is on the pending list.
-- ngspice 45, Magic (also for the LEF), netgen and KLayout, and the IHP SG13G2 kit under
-  `$PDK_ROOT` (default `/opt/pdk`).
+- ngspice 45, Magic (also for the LEF), netgen, KLayout and the kit's OpenROAD (the macro's power
+  grid bench), and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
 - Python 3 with the packages in `tests/requirements.txt` (klayout, pytest, spicelib, numpy, scipy,
   matplotlib) for the layout scripts, the table scripts and the tests; `make layout` runs the layout
   scripts under `$PYTHON_EXE` where it is set.
@@ -378,9 +420,10 @@ minutes on 8 cores and 85.5 CPU minutes for the run above, so a 2-core machine n
 | folder | contents |
 |---|---|
 | `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
-| `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` |
+| `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `merge_fingers.py`, which merges the parallel fingers of Magic's extraction; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
+| `flow/` | `macro_pdn.tcl`, the OpenROAD script that places the abstract alone under a core and a macro power grid, and `macro_pdn.py`, which runs it and counts what is left unconnected (the bench `pdn` of `signoff/macro.toml`) |
+| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake, production_powerdown; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` and `netlist_table.py` |
 | `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script and the production limits, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
-| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst` and `light_decks.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
+| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst`, `light_decks.rst` and `netlist.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
