@@ -1,4 +1,4 @@
-yelta supply: VDD and IBIAS current in normal mode, bridge balanced, after the supply settles
+yelta supply: VDD, IBIAS and REF currents in normal mode, bridge balanced, after the supply settles
 .include ip/core.spice
 .include ip/yelta.spice
 
@@ -33,13 +33,18 @@ xdut vdd 0 inp inn ref ibias tm en out test yelta
 
 .option method=gear reltol=1e-4
 .control
-save i(vdd) i(vpin)
+save i(vdd) i(vpin) i(vref)
 tran 10n 40u
 meas tran ivdd avg i(vdd) from=36u to=40u
 meas tran ipin avg i(vpin) from=36u to=40u
+meas tran iref avg i(vref) from=36u to=40u
 let idd_ua = 1e6*(ipin - ivdd)
 let ivdd_ua = -1e6*ivdd
 let ibias_ua = 1e6*ipin
-print idd_ua ivdd_ua ibias_ua
+
+* REF's current beside the row's: what the IP draws from the chip's reference buffer, negative where
+* the divider pushes current into REF (that current came from VDD and is counted there)
+let iref_ua = -1e6*iref
+print idd_ua ivdd_ua ibias_ua iref_ua
 .endc
 .end
