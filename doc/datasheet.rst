@@ -602,7 +602,10 @@ ff_hot   106.70       106.65     1.30               extracted  [characterise]
 =======  ===========  =========  =================  =========  ==============
 
 The supply row reads 105.2 uA at tt (extracted, run [signoff]), 35 to 39 us after a 1 us supply
-ramp, before the bias filter has settled. After power-up the supply current and OUT settle in 35.4
+ramp, before the bias filter has settled. REF draws nothing from the chip's reference buffer in
+normal mode: the divider pushes 0.3 to 1.6 nA into it at the five corners (``iref_ua`` of the
+supply bench, extracted, ``bash .ci/run`` on a clean clone of commit 624cd29, whose rows read as in
+[signoff]), and that current came from VDD. After power-up the supply current and OUT settle in 35.4
 to 48.5 us (extracted, run [production]).
 
 Power-down and wake

@@ -69,8 +69,9 @@ bridge balanced, TEST - REF = Vos.
 From `bash .ci/run` on a clean clone of commit d042287 (2026-12-26, an empty HOME, 4.6 minutes on 8
 cores, 22.6 CPU minutes of user and system time): `signoff run` on `signoff/yelta.toml` and on the
 five drawn configurations, all ending SIGNOFF PASS, with `signoff/pending` empty. The commits after
-d042287 changed documents, device comments, the pages' generators and make targets only; the
-circuit, the layouts and `signoff/` are as in that run. Every bench of `signoff/yelta.toml` simulates all four leaves (core, bias, divider,
+d042287 changed documents, device comments, the pages' generators, make targets and the supply
+bench's print of REF's current only; the same check on a clean clone of commit 624cd29 (5.1 minutes,
+27.5 CPU minutes) wrote the same `spec/values.csv` for every configuration. Every bench of `signoff/yelta.toml` simulates all four leaves (core, bias, divider,
 test mode) from Magic's extraction with the parallel fingers of each device merged (`make merged`):
 signoff takes it as the project's own extraction, checks that it matches the schematic and that it
 holds Magic's wiring capacitance, and the corner rows agree with Magic's own netlist (a device a
@@ -119,7 +120,10 @@ Power-down, from the same run, with EN low, the bridge at +20 mV and 5 uA into I
 | ff_cold | 58.1 | -0.2 | 58.1 | 0.0 | 28.4 |
 | ff_hot | 208.8 | 82.4 | 291.3 | -14.8 | 33.4 |
 
-`pd_current` is the VDD pin's current plus what the REF pin draws from the chip's reference buffer;
+In normal mode REF draws nothing from the chip's reference buffer: the divider pushes 0.3 to 1.6 nA
+into it at the five corners (`iref_ua` of the supply bench, the run on 624cd29), so the supply row's
+VDD and IBIAS are all that the IP draws. `pd_current` is the VDD pin's current plus what the REF pin
+draws from the chip's reference buffer;
 current that the IP pushes into REF (ff_cold's -0.2 nA) came from VDD and counts there already.
 Before the cuts the same bench read 478 + 1117 nA at ff_hot and 36 + 73 nA at tt, and OUT sat
 198 mV under REF at ff_hot (design review R17). What remains at ff_hot is gate current and the
