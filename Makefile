@@ -212,3 +212,17 @@ production-fault: tools
 	cd $(PD_FAULT_TREE) && patch -p1 --no-backup-if-mismatch --batch < tests/faults/$(PD_FAULT).patch
 	$(MAKE) -C $(PD_FAULT_TREE) merged
 	cd $(PD_FAULT_TREE) && signoff sim benches/datasheet.toml production_powerdown --corner tt --samples 0 --out build/production_powerdown
+
+# the chopped variant yelta_chop: every row of signoff/chop.toml (the sequencer's logic compiled
+# for d_cosim first), and each of its benches alone at CORNER (default tt) with sim-chop-NAME, for
+# bench chop_NAME (the residual's samples with CHOP_SAMPLES=N, none by default)
+CHOP_CONFIG := signoff/chop.toml
+CHOP_BENCHES := channel residual dc_check noise gain loop powerdown crosscheck
+CHOP_SAMPLES ?= 0
+.PHONY: chop $(addprefix sim-chop-,$(CHOP_BENCHES))
+
+chop: tools sequencer
+	signoff run $(CHOP_CONFIG)
+
+$(addprefix sim-chop-,$(CHOP_BENCHES)): sim-chop-%: tools sequencer
+	signoff sim $(CHOP_CONFIG) chop_$* --corner $(CORNER) --samples $(CHOP_SAMPLES)

@@ -1,0 +1,108 @@
+yelta_chop cross-check: the sequencer through d_cosim against the same gate netlist as the kit's cells in SPICE
+* Every transient bench of the chopped channel runs the sequencer's gate netlist in Icarus through
+* d_cosim (design review R16); this one transient at tt checks that against the same netlist as
+* the kit's standard cells in ngspice (yelta_sequencer_cells, written from it), with no mismatch.
+* Two copies of the channel in one netlist, each with its own supply, bridge and reference, on
+* one clock: xdut is yelta_chop, xc the same blocks wired as ip/yelta_chop.spice wires them with
+* yelta_sequencer_cells in place of yelta_sequencer. Each copy's OUT - REF is averaged over one
+* whole chop period between two rising edges of its own PHASE, and the edges of PH are compared.
+* The kit's cells need trap integration with these options to run at all (toolnotes: the default
+* and gear stopped with 'timestep too small' at a flop's inner node); they cost seconds a CLK
+* cycle, so the run holds two rising edges of PHASE and no more.
+
+* the sequencer's gate netlist, compiled by make sequencer
+.model yelta_sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/yelta_sequencer.vvp"]
+
+* CLK 1 MHz as in the channel bench, from 11 us, once the supplies have settled: while VDD ramps
+* the bridges read CLK and EN against half the final VDD and the cells against half the ramping
+* one, so with the clock running from 0 the cells' copy began counting two cycles before the other
+* (on the stand-in sequencer of this bench's first run), which would hide the edges' own timing.
+* The bridge at +20 mV from the start
+.param tclk=1u
+.param tstart=11u
+.csparam vhalf={vdd/2}
+
+* the cells' copy of yelta_chop
+.subckt chop_cells VDD VSS INP INN REF IBIAS TM EN CLK OUT TEST PHASE
+xbias VDD VSS IBIAS EN NB ENI yelta_bias
+xcore VDD VSS NB INP INN FB REF OUT TON TONB ENI PH yelta_core_chop
+xdivider OUT TAP REF VSS yelta_divider
+xtestmode VDD VSS TM TAP OUT FB TEST TON TONB yelta_testmode
+xseq VDD VSS CLK ENI PH PHASE yelta_sequencer_cells
+.ends chop_cells
+
+* the channel's surroundings as in benches/chop_channel.sp, once for each copy: supplies ramp
+* from 0 in 10 us, bridge at +20 mV, bias, normal mode, enabled through 1 kohm
+.subckt surroundings vdd inp inn ref ibias tm en out test phase
+vbr vbr 0 pwl(0 0 10u {vdd})
+vref refs 0 pwl(0 0 10u {vdd/2})
+rref refs ref 50
+rb1 vbr bp 5k
+rb2 bp 0 5k
+rb3 vbr bn 5k
+rb4 bn 0 5k
+vin inp bp dc 10m
+ein inn bn inp bp -1
+ibias 0 ibias 5u
+rbias ibias 0 10meg
+vtm tms 0 0
+rtm tms tm 1k
+een ens 0 vdd 0 1
+ren ens en 1k
+xcl out 0 cap_cmim w=36.5u l=36.5u
+rtest test 0 1g
+ctest test 0 10p
+cphase phase 0 10f
+.ends surroundings
+
+* one clock for both: 0/VDD, 1 ns edges
+vclk clk 0 pulse(0 {vdd} {tstart} 1n 1n {tclk/2 - 1n} {tclk})
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+xs vdd inp inn ref ibias tm en out test phase surroundings
+xdut vdd 0 inp inn ref ibias tm en clk out test phase yelta_chop
+
+vddc vddc 0 pwl(0 0 10u {vdd})
+xsc vddc inpc innc refc ibiasc tmc enc outc testc phasec surroundings
+xc vddc 0 inpc innc refc ibiasc tmc enc clk outc testc phasec chop_cells
+
+.option method=trap trtol=1 chgtol=1e-16 abstol=1e-10 vntol=1e-5
+.control
+save v(out) v(ref) v(phase) v(xdut.ph) i(vdd) v(outc) v(refc) v(phasec) v(xc.ph) i(vddc)
+tran 20n 112u
+
+* PH's edges, the first two rising and the first falling, of each copy against the other's
+let ph_d = v(xdut.ph) - vhalf
+let ph_c = v(xc.ph) - vhalf
+meas tran rd1 when ph_d=0 rise=1
+meas tran rc1 when ph_c=0 rise=1
+meas tran fd1 when ph_d=0 fall=1
+meas tran fc1 when ph_c=0 fall=1
+meas tran rd2 when ph_d=0 rise=2
+meas tran rc2 when ph_c=0 rise=2
+let edge_ns = max(abs(rc1 - rd1), max(abs(fc1 - fd1), abs(rc2 - rd2)))*1e9
+
+* OUT - REF over one whole chop period of each copy's own PHASE, between its first two rising edges
+* (the first comes about 35 CLK cycles after the supplies settle, the loop long settled)
+let phd = v(phase) - vhalf
+let phc = v(phasec) - vhalf
+meas tran d1 when phd=0 rise=1
+meas tran d2 when phd=0 rise=2
+meas tran c1 when phc=0 rise=1
+meas tran c2 when phc=0 rise=2
+let vo_d = v(out) - v(ref)
+let vo_c = v(outc) - v(refc)
+meas tran out_d avg vo_d from=$&d1 to=$&d2
+meas tran out_c avg vo_c from=$&c1 to=$&c2
+meas tran idd_d avg i(vdd) from=$&d1 to=$&d2
+meas tran idd_c avg i(vddc) from=$&c1 to=$&c2
+let out_cosim_mv = 1000*out_d
+let out_cells_mv = 1000*out_c
+let out_diff_uv = 1e6*(out_c - out_d)
+let out_diff_abs_uv = abs(out_diff_uv)
+let ph_edge_ns = edge_ns
+* the sequencer's own supply current, which d_cosim does not draw: the cells' copy less the other
+let iseq_ua = 1e6*(idd_d - idd_c)
+print out_cosim_mv out_cells_mv out_diff_uv out_diff_abs_uv ph_edge_ns iseq_ua
+.endc
+.end
