@@ -1,0 +1,124 @@
+* yelta_dda_chop: yelta_dda chopped at its gates and drains, PH = 0 phase 1, PH = VDD phase 2
+.subckt yelta_dda_chop VDD VSS NB INP INN FB REF O1 ENI PH
+
+* yelta_dda's devices and sizes. In phase 1 every chopper is straight and this is yelta_dda: MA1
+* on INN and MB1 on FB drain into D1 through line L1, MA2 on INP and MB2 on REF into O1 through
+* L2, MP3 (P3) is the diode on D1 and MP4 (P4) drives O1. In phase 2 all four are swapped: MA1 on
+* INP and MB1 on REF drain into O1, MA2 on INN and MB2 on FB into D1, MP4 is the diode, MP3
+* drives O1, so INP and REF still pull O1 and stage 2 sees the same sign, while the quad's and
+* the mirror's mismatch turn sign with the phase. The mirror's gates stay on D1 in both phases
+
+* pair A, Uin = 100/8 um at 5 uA: L = 8 um for gm/gds near 44 (A1 above 20),
+* W/L = 12.5 keeps the drains above SA by 0.2 V at fs_hot, 800 um2 for flicker and A_VT
+xma1 L1 GA1 SA VSS sg13_lv_nmos w=100u l=8u ng=10
+xma2 L2 GA2 SA VSS sg13_lv_nmos w=100u l=8u ng=10
+
+* pair B, the same unit, so gmB = gmA and the gain is set by the divider
+xmb1 L1 GB1 SB VSS sg13_lv_nmos w=100u l=8u ng=10
+xmb2 L2 GB2 SB VSS sg13_lv_nmos w=100u l=8u ng=10
+
+* tails, 2 Un each: separate units so that each draws its own mismatch. The ratio of the two
+* tails sets the gain (each pair's gm follows its tail), and a unit's current error is gm/Id times
+* its threshold error, so Un is two 30/10 um devices in series: the 20 um stack doubles the area
+* and lowers gm/Id, and its Vdsat still fits the 0.25 V the tails have at ss_cold
+xmta1_upper DTA1 NB TA1 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta1_lower TA1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta2_upper DTA2 NB TA2 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmta2_lower TA2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb1_upper DTB1 NB TB1 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb1_lower TB1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb2_upper DTB2 NB TB2 VSS sg13_lv_nmos w=30u l=10u ng=3
+xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
+
+* power-down cuts, on at ENI = VDD, as in yelta_dda: two minimum-length 10 um switches in series
+* on the drain side of every tail unit, which hold the unit's drain near VSS while ENI = 0
+xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa2_lower KTA2 ENI DTA2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb1_upper SB ENI KTB1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb1_lower KTB1 ENI DTB1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb2_upper SB ENI KTB2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb2_lower KTB2 ENI DTB2 VSS sg13_lv_nmos w=10u l=0.13u
+
+* load, Up = 60/6 um at 10 uA: VSG near 0.49 V leaves the inputs 0.33 V of VDS.
+* Up is kept small because the gate tunnelling current of MP5 (N Up on O1) offsets the input.
+* At L = 6 um the channel-length residue, of the opposite sign, largely cancels it
+xmp3 P3 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
+xmp4 P4 D1 VDD VDD sg13_lv_pmos w=60u l=6u ng=6
+
+* power-down holds, on at ENI = 0: D1 and O1 at VDD cut MP3 and MP4 (gates on D1) and MP5 (gate
+* on O1). PH is held at 0 in power-down, so CH_P's phase-1 set ties P3 to D1 and P4 to O1 and
+* both drains sit at VDD with their gates. 3/3 um, one on each node, so that their off leakage
+* into D1 and O1 is the same on both and cancels through the mirror
+xmh1 D1 ENI VDD VDD sg13_lv_pmos w=3u l=3u
+xmh2 O1 ENI VDD VDD sg13_lv_pmos w=3u l=3u
+
+* CH_A: INP and INN to pair A's gates, CMOS gates at mid rail. It carries no DC; its resistance is
+* in series with the bridge's 2.5 kohm, so it adds thermal noise: 4/0.3 um a device, about 1 kohm
+* at tt, 4 nV/rtHz an input against the bridge's 6.4. L = 0.3 um, not 0.13: the minimum length's
+* higher threshold leaves a gate at mid rail 2.7 times the resistance at ss_cold (1.08 V, -40 C),
+* and 0.3 um is also the least resistance at tt and fs_hot. Equal NMOS and PMOS, whose channel
+* charges are of opposite sign and near in size at mid rail. Break before make
+* (yelta_chop_driver), so INP never meets INN
+xca1n INN A1 GA1 VSS sg13_lv_nmos w=4u l=0.3u
+xca1p INN A1B GA1 VDD sg13_lv_pmos w=4u l=0.3u
+xca2n INP A1 GA2 VSS sg13_lv_nmos w=4u l=0.3u
+xca2p INP A1B GA2 VDD sg13_lv_pmos w=4u l=0.3u
+xca3n INP A2 GA1 VSS sg13_lv_nmos w=4u l=0.3u
+xca3p INP A2B GA1 VDD sg13_lv_pmos w=4u l=0.3u
+xca4n INN A2 GA2 VSS sg13_lv_nmos w=4u l=0.3u
+xca4p INN A2B GA2 VDD sg13_lv_pmos w=4u l=0.3u
+xdrva VDD VSS PH A1 A1B A2 A2B yelta_chop_driver
+
+* CH_B: FB and REF to pair B's gates, break before make, so FB never meets REF. Each edge moves
+* charge from FB to REF through the gates' capacitance, as what the opening switches leave on GB1
+* and GB2 differs between FB's side (the divider's 17.5 kohm tap) and REF's (a low-impedance
+* source); it flows through the tap and reads as input offset, 2 f_chop dq R (5.5 uV for 5 fC at
+* CLK 2 MHz). It grows about as the square of the width, so the switches are small: 1.5/0.3 um,
+* about a fifth of a fC an edge, with about 2.6 kohm in series with each gate at tt and 6.8 kohm
+* at ss_cold. That resistance and the pair's gate put a pole in the loop: at ss_cold the
+* follower's phase margin falls by 12 deg with 1.5 um, 9 deg with 2 um and 17 deg with 1 um,
+* whose charge is 40% less. Equal NMOS and PMOS, as CH_A. No dummies: half-width dummies in
+* antiphase on the FB and REF side raised the charge by half, and on the gate side left it as it
+* was (doc/failures.rst)
+xcb1n FB B1 GB1 VSS sg13_lv_nmos w=1.5u l=0.3u
+xcb1p FB B1B GB1 VDD sg13_lv_pmos w=1.5u l=0.3u
+xcb2n REF B1 GB2 VSS sg13_lv_nmos w=1.5u l=0.3u
+xcb2p REF B1B GB2 VDD sg13_lv_pmos w=1.5u l=0.3u
+xcb3n REF B2 GB1 VSS sg13_lv_nmos w=1.5u l=0.3u
+xcb3p REF B2B GB1 VDD sg13_lv_pmos w=1.5u l=0.3u
+xcb4n FB B2 GB2 VSS sg13_lv_nmos w=1.5u l=0.3u
+xcb4p FB B2B GB2 VDD sg13_lv_pmos w=1.5u l=0.3u
+xdrvb VDD VSS PH B1 B1B B2 B2B yelta_chop_driver
+
+* CH_N: the pairs' drain lines L1 and L2 to D1 and O1. Each carries 10 uA in the input stack,
+* which has about 0.22 V of VDS at fs_hot, at the node's level of about VDD - 0.5 V: 24/0.3 um a
+* device (four 6 um fingers), about 250 ohm or 2.5 mV at fs_hot, under the 5 mV that the stack
+* can give, and 650 ohm at ss_cold, where the stack has 50 mV more. L = 0.3 um for the reason of
+* CH_A. Make before break, so the tails always have a path: set 1 (phase 1) is on while S2 of its
+* driver is low, set 2 while S1 is low. Both sets on tie D1 to O1, so the overlap is held to gate
+* delays, a few ns an edge
+xcn1n L1 N1 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcn1p L1 N1B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xcn2n L2 N1 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcn2p L2 N1B O1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xcn3n L1 N2 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcn3p L1 N2B O1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xcn4n L2 N2 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcn4p L2 N2B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xdrvn VDD VSS PH N2B N2 N1B N1 yelta_chop_driver
+
+* CH_P: MP3's and MP4's drains P3 and P4 to D1 and O1, the mirror's gates staying on D1, so the
+* load's mismatch is chopped too. The same 10 uA at the same level as CH_N, so CH_N's size, and
+* make before break for the same reason
+xcp1n P3 P1 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcp1p P3 P1B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xcp2n P4 P1 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcp2p P4 P1B O1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xcp3n P3 P2 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcp3p P3 P2B O1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xcp4n P4 P2 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
+xcp4p P4 P2B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
+xdrvp VDD VSS PH P2B P2 P1B P1 yelta_chop_driver
+.ends yelta_dda_chop
