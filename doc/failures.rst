@@ -243,3 +243,38 @@ macro). Cause: ``layout/yelta.py`` spreads each bar's Via4 arrays evenly over it
 new width the spacing put their centres off the 5 nm grid, so each cut's edges snapped apart. Fix:
 each array's centre is snapped to the grid first; ``make layout lef && signoff run
 signoff/macro.toml -j 2`` on commit e93315d then passed DRC.
+
+Dummy switches on CH_B
+----------------------
+
+The first cut of the chopped DDA (``yelta_dda_chop``) gave CH_B 2/0.3 um switches with a
+half-width dummy in antiphase on the FB and REF side of each, drain and source on the node, to
+take up the channel charge of the opening switch. The driver bench (``benches/chop_drivers.sp``,
+``signoff sim`` at tt on the schematic, trial netlists not kept) read 0.33 fC an edge into FB,
+0.22 fC without the dummies, 0.44 fC with full-width ones, and 0.23 fC with the dummies moved to
+the gate side. Cause: the edge moves charge from FB to REF through the switches and the pair's
+gates that they swap (the bench reads nearly equal and opposite charges into FB and REF), as what
+an opening switch leaves on its gate differs between FB's side, the divider's 17.5 kohm tap, and
+REF's low-impedance source; a dummy on FB's side adds its own charge to that node's swing. The
+charge grew about as the square of the width (0.12, 0.33 and 1.21 fC at 1, 2 and 4 um, with the
+dummies). Fix: no dummies and 1.5/0.3 um switches, 0.12 to 0.27 fC an edge over the five corners
+(``signoff sim`` of ``chop_drivers`` on commit e29352a), 0.3 uV of input offset at CLK 2 MHz. The
+switches' resistance sets a pole with the pair's gate in the loop: at ss_cold the follower's phase
+margin reads 82.6 deg against yelta's 94.7 (``benches/loop.sp`` on ``yelta_core_chop`` and on
+``yelta_core``, schematic), where 1 um read 77.7 deg.
+
+Unconverged operating points of the chopped channel
+---------------------------------------------------
+
+The phase bench (``benches/chop_phases.sp``) solved the nominal channel in both phases, but of its
+first three mismatch samples at tt (``signoff sim ... chop_phases --samples 3``) one stopped with
+gmin and source stepping failed and the transient operating point failed, and another read
+84.4 uV in phase 1 where the converged point reads 168.8 uV. The driver bench's transient started
+at ss_cold from an operating point that gmin and source stepping had not found (``abstol=1e-14``):
+O1 and OUT drifted by millivolts over the run, and the charge read -5.0 fC into FB and -33 fC into
+REF. Cause: the solver's start. Setting the drivers' gates to their levels in the phase held
+(``.nodeset``) alone cured the phase bench. The driver bench got the same nodesets, gmin stepping
+first (``noopiter``) and the default abstol together, so which of them it needed was not
+isolated; a finer abstol than the default is known here to leave the channel's operating point
+unconverged (the offset bench). Every run since has converged: the five corners of
+both benches and 20 samples of the phase bench at tt, on commit e29352a.

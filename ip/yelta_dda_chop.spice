@@ -71,15 +71,17 @@ xca4n INN A2 GA2 VSS sg13_lv_nmos w=4u l=0.3u
 xca4p INN A2B GA2 VDD sg13_lv_pmos w=4u l=0.3u
 xdrva VDD VSS PH A1 A1B A2 A2B yelta_chop_driver
 
-* CH_B: FB and REF to pair B's gates, break before make, so FB never meets REF. Each edge moves
-* charge from FB to REF through the gates' capacitance, as what the opening switches leave on GB1
-* and GB2 differs between FB's side (the divider's 17.5 kohm tap) and REF's (a low-impedance
-* source); it flows through the tap and reads as input offset, 2 f_chop dq R (5.5 uV for 5 fC at
+* CH_B: FB and REF to pair B's gates, break before make, so FB never meets REF. Each edge moves a
+* little charge from FB to REF through the switches and the gates they swap (the driver bench
+* reads nearly equal and opposite charges into the two), as what an opening switch leaves on its
+* gate differs between FB's side (the divider's 17.5 kohm tap) and REF's (a low-impedance
+* source). It flows through the tap and reads as input offset, 2 f_chop dq R (5.5 uV for 5 fC at
 * CLK 2 MHz). It grows about as the square of the width, so the switches are small: 1.5/0.3 um,
-* about a fifth of a fC an edge, with about 2.6 kohm in series with each gate at tt and 6.8 kohm
-* at ss_cold. That resistance and the pair's gate put a pole in the loop: at ss_cold the
+* 0.12 to 0.27 fC an edge into FB over the five corners (chb_dq_fc of benches/chop_drivers.sp,
+* commit e29352a), 0.3 uV at CLK 2 MHz, with about 2.6 kohm in series with each gate at tt and
+* 6.8 kohm at ss_cold. That resistance and the pair's gate put a pole in the loop: at ss_cold the
 * follower's phase margin falls by 12 deg with 1.5 um, 9 deg with 2 um and 17 deg with 1 um,
-* whose charge is 40% less. Equal NMOS and PMOS, as CH_A. No dummies: half-width dummies in
+* whose charge is 40% less (benches/loop.sp on yelta_core_chop, schematic). Equal NMOS and PMOS, as CH_A. No dummies: half-width dummies in
 * antiphase on the FB and REF side raised the charge by half, and on the gate side left it as it
 * was (doc/failures.rst)
 xcb1n FB B1 GB1 VSS sg13_lv_nmos w=1.5u l=0.3u
@@ -94,8 +96,9 @@ xdrvb VDD VSS PH B1 B1B B2 B2B yelta_chop_driver
 
 * CH_N: the pairs' drain lines L1 and L2 to D1 and O1. Each carries 10 uA in the input stack,
 * which has about 0.22 V of VDS at fs_hot, at the node's level of about VDD - 0.5 V: 24/0.3 um a
-* device (four 6 um fingers), about 250 ohm or 2.5 mV at fs_hot, under the 5 mV that the stack
-* can give, and 650 ohm at ss_cold, where the stack has 50 mV more. L = 0.3 um for the reason of
+* device (four 6 um fingers), about 250 ohm, under the 5 mV that the stack can give at fs_hot:
+* 2.5 mV there, 3.6 mV at ss_cold, where the stack has 50 mV more, and 1.9 to 2.6 mV at the other
+* corners (drop_chn_mv of benches/chop_phases.sp, commit e29352a). L = 0.3 um for the reason of
 * CH_A. Make before break, so the tails always have a path: set 1 (phase 1) is on while S2 of its
 * driver is low, set 2 while S1 is low. Both sets on tie D1 to O1, so the overlap is held to gate
 * delays, a few ns an edge
@@ -110,8 +113,9 @@ xcn4p L2 N2B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
 xdrvn VDD VSS PH N2B N2 N1B N1 yelta_chop_driver
 
 * CH_P: MP3's and MP4's drains P3 and P4 to D1 and O1, the mirror's gates staying on D1, so the
-* load's mismatch is chopped too. The same 10 uA at the same level as CH_N, so CH_N's size, and
-* make before break for the same reason
+* load's mismatch is chopped too. The same 10 uA at the same level as CH_N, so CH_N's size
+* (drop_chp_mv 2.5 mV at fs_hot, 3.7 mV at ss_cold), and make before break for the same reason.
+* In power-down (PH = 0) set 1 ties P3 to D1 and P4 to O1, which the holds pull to VDD
 xcp1n P3 P1 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcp1p P3 P1B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
 xcp2n P4 P1 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
