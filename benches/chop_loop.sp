@@ -5,9 +5,9 @@ yelta_chop loop: loop gain broken at FB with the chopper held in each phase, gai
 * points is each row's figure. The break is at xcore's FB pin, ahead of CH_B, so T holds the
 * chopper's on-resistance in series with pair B's gates
 
-* injections: tv series volts, ti shunt amps, tm the mode; vin half the bridge's imbalance; ph the
-* chopper's phase held, 0 phase 1 (straight), 1 phase 2 (swapped)
-.param tv=1 ti=0 tm=0 vin_mv=0 ph=0
+* injections: tv series volts, ti shunt amps, tm the mode; vin half the bridge's imbalance; phase2
+* the chopper's phase held, 0 phase 1 (straight), 1 phase 2 (swapped)
+.param tv=1 ti=0 tm=0 vin_mv=0 phase2=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -38,7 +38,7 @@ rtest test 0 1g
 ctest test 0 10p
 
 * the phase as the sequencer's level at PH, from a source of its own
-vph ph 0 dc {ph*vdd}
+vph ph 0 dc {phase2*vdd}
 
 * the top cell as ip/yelta_chop.spice wires it, the sequencer left out and FB cut: fbr the return
 * from the test-mode switches, fbg the core's FB pin
@@ -56,6 +56,17 @@ iinj 0 fbr dc 0 ac {ti}
 * near VSS converges (a few samples in 800 at -40 and 85 C). NB starts at a diode's VGS, and
 * gmin stepping comes first
 .nodeset v(nb)=0.35
+* the drivers' gates at their levels in the phase held, so the solve starts with the right
+* switches on (benches/chop_phases.sp, doc/failures.rst); PH sets every gate, no latch of theirs
+* has a second state at DC
+.nodeset v(xcore.xdda.a1)={vdd*(1-phase2)} v(xcore.xdda.a1b)={vdd*phase2}
++ v(xcore.xdda.a2)={vdd*phase2} v(xcore.xdda.a2b)={vdd*(1-phase2)}
++ v(xcore.xdda.b1)={vdd*(1-phase2)} v(xcore.xdda.b1b)={vdd*phase2}
++ v(xcore.xdda.b2)={vdd*phase2} v(xcore.xdda.b2b)={vdd*(1-phase2)}
++ v(xcore.xdda.n1)={vdd*(1-phase2)} v(xcore.xdda.n1b)={vdd*phase2}
++ v(xcore.xdda.n2)={vdd*phase2} v(xcore.xdda.n2b)={vdd*(1-phase2)}
++ v(xcore.xdda.p1)={vdd*(1-phase2)} v(xcore.xdda.p1b)={vdd*phase2}
++ v(xcore.xdda.p2)={vdd*phase2} v(xcore.xdda.p2b)={vdd*(1-phase2)}
 .option reltol=1e-6 vntol=1e-10 noopiter
 
 * the loop at rest: without it the first operating point can land at OUT near VSS (ff_cold)
@@ -72,7 +83,7 @@ set pm_n_min = 1000
 set pm_f_min = 1000
 set aol_min = 1000
 foreach phase 0 1
-alterparam ph=$phase
+alterparam phase2=$phase
 foreach half_mv -10 0 10
   alterparam vin_mv=$half_mv
   set point = bal_ph{$phase}

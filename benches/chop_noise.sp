@@ -6,7 +6,8 @@ yelta_chop noise: the 0.1 to 10 Hz noise with the chopper running, estimated fro
 * 10 Hz). benches/chop_noise.py does the sums from the raw file written here, and prints the
 * terms. Both phases are run; the estimate takes each device's mean density over the two.
 
-.csparam vdd_v={vdd}
+* phase2: the phase held, 0 phase 1 (straight), 1 phase 2 (swapped)
+.param phase2=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -36,9 +37,8 @@ rtm tms tm 1k
 een ens 0 vdd 0 1
 ren ens en 1k
 
-* the phase as the sequencer's level at PH, from a source of its own: 0 phase 1 (straight), VDD
-* phase 2 (swapped), altered between the two runs
-vph ph 0 dc 0
+* the phase as the sequencer's level at PH, from a source of its own
+vph ph 0 dc {phase2*vdd}
 
 * loads: the ADC's 2 pF, the tester on TEST
 xcl out 0 cap_cmim w=36.5u l=36.5u
@@ -53,6 +53,17 @@ xtestmode vdd 0 tm tap out fb test ton tonb yelta_testmode
 
 * solver start as in benches/noise.sp
 .nodeset v(nb)=0.35
+* the drivers' gates at their levels in the phase held, so the solve starts with the right
+* switches on (benches/chop_phases.sp, doc/failures.rst); PH sets every gate, no latch of theirs
+* has a second state at DC
+.nodeset v(xcore.xdda.a1)={vdd*(1-phase2)} v(xcore.xdda.a1b)={vdd*phase2}
++ v(xcore.xdda.a2)={vdd*phase2} v(xcore.xdda.a2b)={vdd*(1-phase2)}
++ v(xcore.xdda.b1)={vdd*(1-phase2)} v(xcore.xdda.b1b)={vdd*phase2}
++ v(xcore.xdda.b2)={vdd*phase2} v(xcore.xdda.b2b)={vdd*(1-phase2)}
++ v(xcore.xdda.n1)={vdd*(1-phase2)} v(xcore.xdda.n1b)={vdd*phase2}
++ v(xcore.xdda.n2)={vdd*phase2} v(xcore.xdda.n2b)={vdd*(1-phase2)}
++ v(xcore.xdda.p1)={vdd*(1-phase2)} v(xcore.xdda.p1b)={vdd*phase2}
++ v(xcore.xdda.p2)={vdd*phase2} v(xcore.xdda.p2b)={vdd*(1-phase2)}
 .option noopiter
 
 .control
@@ -63,8 +74,11 @@ xtestmode vdd 0 tm tap out fb test ton tonb yelta_testmode
 * so that it needs no list of the DDA's devices
 set filetype=ascii
 foreach phase 0 1
-  let phv = $phase*vdd_v
-  alter vph dc = $&phv
+  * the deck is loaded in phase 1; phase 2 takes its level and nodesets by a reload
+  if $phase = 1
+    alterparam phase2=1
+    reset
+  end
   noise v(out,ref) vdm dec 20 0.1 1meg 1
   setplot noise1
 

@@ -1,11 +1,13 @@
 yelta_chop residual offset: the input offset with the chopper held in each phase, and their mean
 * The method of design review R16: no logic acts in a DC run, so the phase is a set level. One
-* run solves both phases, altering the source that holds PH between them, so both see the same
-* mismatch sample; what chopping leaves is the mean of the two phases' input offsets, as averaging
-* whole chop periods takes it, and their half-difference is the first stage's offset, which
-* chopping removes. CH_B's charge injection, which no DC run holds, is the drivers bench's.
+* run solves both phases, the phase's level altered between them (alterparam and reset keep the
+* run's mismatch sample), so both see the same sample; what chopping leaves is the mean of the two
+* phases' input offsets, as averaging whole chop periods takes it, and their half-difference is
+* the first stage's offset, which chopping removes. CH_B's charge injection, which no DC run
+* holds, is the drivers bench's (chop_drivers).
 
-.csparam vdd_v={vdd}
+* phase2: the phase held, 0 phase 1 (straight), 1 phase 2 (swapped)
+.param phase2=0
 
 * supply
 vdd vdd 0 {vdd}
@@ -30,9 +32,8 @@ rtm tms tm 1k
 een ens 0 vdd 0 1
 ren ens en 1k
 
-* the phase as the sequencer's level at PH, from a source of its own: 0 phase 1 (straight), VDD
-* phase 2 (swapped)
-vph ph 0 dc 0
+* the phase as the sequencer's level at PH, from a source of its own
+vph ph 0 dc {phase2*vdd}
 
 * FB held at REF in the AC run that reads A1: 1 F is a short at 1 Hz against the tap's 17.5 kohm,
 * and open in every DC solution
@@ -52,6 +53,17 @@ xtestmode vdd 0 tm tap out fb test ton tonb yelta_testmode
 * solver start as in benches/offset.sp: NB at a diode's VGS, gmin stepping first, so that a cold
 * start cannot reach the false point with NB run away (doc/failures.rst)
 .nodeset v(nb)=0.35
+* the drivers' gates at their levels in the phase held, so the solve starts with the right
+* switches on (benches/chop_phases.sp, doc/failures.rst); PH sets every gate, no latch of theirs
+* has a second state at DC
+.nodeset v(xcore.xdda.a1)={vdd*(1-phase2)} v(xcore.xdda.a1b)={vdd*phase2}
++ v(xcore.xdda.a2)={vdd*phase2} v(xcore.xdda.a2b)={vdd*(1-phase2)}
++ v(xcore.xdda.b1)={vdd*(1-phase2)} v(xcore.xdda.b1b)={vdd*phase2}
++ v(xcore.xdda.b2)={vdd*phase2} v(xcore.xdda.b2b)={vdd*(1-phase2)}
++ v(xcore.xdda.n1)={vdd*(1-phase2)} v(xcore.xdda.n1b)={vdd*phase2}
++ v(xcore.xdda.n2)={vdd*phase2} v(xcore.xdda.n2b)={vdd*(1-phase2)}
++ v(xcore.xdda.p1)={vdd*(1-phase2)} v(xcore.xdda.p1b)={vdd*phase2}
++ v(xcore.xdda.p2)={vdd*phase2} v(xcore.xdda.p2b)={vdd*(1-phase2)}
 .option reltol=1e-6 vntol=1e-10 noopiter
 
 .control
@@ -60,11 +72,14 @@ save v(out) v(ref) v(inp) v(inn) v(fb) v(xcore.o1) v(xcore.xdda.d1)
 * each phase: OUT - REF = G (vdiff + vos) fitted by least squares over vdiff of -1, 0 and +1 mV
 * (the transfer's curvature over +-1 mV is far under 0.1 uV at the input), and the first stage's
 * gain A1 from INP - INN to O1 - D1 with FB held at REF (cfb), in an AC run at 1 Hz about the
-* balanced point: exact to the solver, where the DC steps of O1 - D1 are a few uV, and pair A
-* alone is driven, differentially, so no common mode enters
+* balanced point, on its own operating point: exact to the solver, where the DC steps of O1 - D1
+* are a few uV, and pair A alone is driven, differentially, so no common mode enters
 foreach phase 0 1
-  let phv = $phase*vdd_v
-  alter vph dc = $&phv
+  * the deck is loaded in phase 1; phase 2 takes its level and nodesets by a reload
+  if $phase = 1
+    alterparam phase2=1
+    reset
+  end
   dc vin -0.5m 0.5m 0.5m
   let x = v(inp) - v(inn)
   let y = v(out) - v(ref)
@@ -85,7 +100,6 @@ foreach phase 0 1
   echo o1_d1_ph{$phase}_uv = $&o1_d1_uv
   set vos_{$phase} = $&vos
   set q_{$phase} = $&qnull
-  op
   ac lin 1 1 1
   let a1_vv = real((v(xcore.o1) - v(xcore.xdda.d1))/(v(inp) - v(inn)))
   echo a1_ph{$phase}_vv = $&a1_vv
