@@ -31,7 +31,7 @@ NETLIST_BENCHES := offset transfer loop noise supply channel powerdown wake prod
 NETLIST_ROWS := sys_offset gain pm_follower pm_gain10 noise supply_current open_loop_gain function_tt function model_gain production_settle pd_current wake_us
 space := $(subst ,, )
 
-.PHONY: sim test unit tools layout merged lef pdn plot plots rules light-decks netlist-check gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
+.PHONY: sequencer sequencer-test sequencer-flow sim test unit tools layout merged lef pdn plot plots rules light-decks netlist-check gain-spread gain-sensitivity gain-groups crossings technique noise-devices model ref-loop recovery characterise production-test production-powerdown production-fault plot-transfer-error plot-loop-gain plot-noise-density plot-mismatch-histograms $(addprefix sim-,$(BENCHES))
 
 sim: $(addprefix sim-,$(BENCHES))
 
@@ -109,6 +109,29 @@ rules: layout
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the sequencer of yelta_chop. sequencer: its committed gate netlist (ip/yelta_sequencer.v) over
+# a run-time copy of the kit's cell Verilog without its ifnone lines, which Icarus cannot take,
+# compiled for ngspice's d_cosim (the decks' model yelta_sequencer_logic loads it)
+SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SEQ_VVP := build/sequencer/yelta_sequencer.vvp
+
+sequencer:
+	@command -v iverilog >/dev/null || { echo "iverilog is not installed"; exit 1; }
+	@test -f $(SEQ_CELLS)/sg13g2_stdcell.v || { echo "$(SEQ_CELLS) holds no sg13g2_stdcell.v"; exit 1; }
+	mkdir -p build/sequencer
+	grep -v ifnone $(SEQ_CELLS)/sg13g2_stdcell.v > build/sequencer/sg13g2_stdcell.v
+	iverilog -s yelta_sequencer -o $(SEQ_VVP) ip/yelta_sequencer.v build/sequencer/sg13g2_stdcell.v $(SEQ_CELLS)/sg13g2_udp.v
+
+# the RTL and the gate netlist against the bench's reference model, and the reset test
+sequencer-test:
+	$(PYTHON) benches/sequencer.py
+
+# the kit's stock OpenROAD flow from the RTL to the routed block, its slack, violations and cells,
+# and the committed netlist and cell SPICE against what it makes now
+# (python3 flow/sequencer_flow.py --update rewrites them)
+sequencer-flow:
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} $(PYTHON) flow/sequencer_flow.py
 
 # each sampled row's light deck beside its full bench on the same fixed-seed samples at one of the
 # row's conditions, and the offset decks at every locked corner; writes doc/light_decks.rst
