@@ -243,3 +243,39 @@ macro). Cause: ``layout/yelta.py`` spreads each bar's Via4 arrays evenly over it
 new width the spacing put their centres off the 5 nm grid, so each cut's edges snapped apart. Fix:
 each array's centre is snapped to the grid first; ``make layout lef && signoff run
 signoff/macro.toml -j 2`` on commit e93315d then passed DRC.
+
+The sequencer's power grid in the stock flow
+--------------------------------------------
+
+The first run of the kit's stock flow on ``yelta_sequencer`` (``make`` in ORFS with
+``flow/config.mk`` at 20% utilisation, before ``flow/pdn.tcl`` existed) stopped at the power grid
+with PDN-0185 ("Insufficient width (50.88 um) to add straps on layer TopMetal1 ... total strap width
+40.0 um and offset 13.6 um"): the platform's grid is a chip's, TopMetal1 and TopMetal2 rings and 2.2
+um stripes every 75.6 um, and the core of a block of 532 um2 of cells has no room for it. Fix: the
+block carries a grid of its own (``flow/pdn.tcl``): a Metal4/Metal5 ring, 1.5 um wide, with its pins
+on both layers, for the chopped macro's rings to feed, and the cells' Metal1 rails. At 40%
+utilisation ``python3 flow/sequencer_flow.py`` then routes it on a die of 48.5 by 48.5 um (commit
+42f9500).
+
+Hold buffers from the clock's jitter
+------------------------------------
+
+With 0.25 ns of clock uncertainty for setup and hold alike, the flow's hold repair at the fast
+corner inserted ten delay cells (sg13g2_dlygate4sd3_1) into the sequencer's flop-to-flop paths, and
+the block's cell area grew from 532 um2 after synthesis to 737 um2: with the uncertainty, the
+synchroniser's second flop read -0.120 ns of hold slack before repair (``make route`` in ORFS with
+that SDC). The two edges a hold check compares are the same CLK edge through a tree of three
+buffers, so jitter does not enter it; ``flow/yelta_sequencer.sdc`` keeps 0.25 ns against setup and
+0.05 ns against hold, on top of the 5% derate. The flow now adds no hold buffer and ends with 0.076
+ns of hold slack at the fast corner (``python3 flow/sequencer_flow.py`` on commit 42f9500).
+
+The RTL's reset at power-up
+---------------------------
+
+The first run of ``benches/sequencer_tb.sv`` on the RTL read x on PH and PHASE for every cycle
+before EN first rose, while the gate netlist read 0 there (``python3 benches/sequencer.py``). Cause:
+the bench declared EN with the value 0, so EN never fell, and the RTL's flops, written as flops with
+an asynchronous reset (``always_ff @(posedge gclk or negedge EN)``), act on EN's falling edge; the
+kit's cell models act on the reset's level and so held 0. A part powers up with EN undecided and
+then low, so the benches now hold EN unknown for the first 1 ns and then drive it low; both routes
+read 0 from then on, and the reset test fails on any x or z from 1 ns on.

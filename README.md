@@ -365,6 +365,55 @@ model_gain holds to 0.2% at every corner. Each block bench runs inside the chann
 on the extracted core where signoff gives it. `make model` adds the offset yield at the row's
 conditions beside 200 mismatch samples and writes `doc/model.rst` through `model/table.py`.
 
+## The chopped variant's sequencer
+
+`yelta_chop` chops its DDA at CLK/64; `rtl/yelta_sequencer.sv` makes the phase. CLK passes a plain
+AND with EN, so a running clock reaches no flop in power-down; EN low resets every flop at once, and
+its release reaches the six-bit counter through two synchroniser flops, so the counter leaves reset
+on a whole clock edge. PH, the counter's top bit, toggles every 32 CLK edges and is 0 (phase 1) in
+reset; PHASE carries it to the pin. PH first rises on the 34th rising CLK edge after EN rises (the
+33rd where EN rises while CLK is high and the synchroniser takes the gated edge). The RTL's comments
+give the reasons for the gate and the reset.
+
+The kit's stock OpenROAD flow (`flow/config.mk`, `flow/yelta_sequencer.sdc`, the block's own
+Metal4/Metal5 ring in `flow/pdn.tcl`) takes it from the RTL to a routed block of 26 cells, 573 um2 of
+cells on a die of 48.5 by 48.5 um: eight sg13g2_dfrbpq_1, ten gates of the counter, the clock
+gate, a tie cell for the synchroniser's input, a clock tree of three buffers, an input buffer on EN
+and an output buffer on each of PH and PHASE.
+`flow/sequencer_flow.py` runs it out of tree under `build/sequencer/flow` up to the routed result
+and times that at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time,
+with the wiring extracted and a 5% derate, at CLK 2 MHz. From `make sequencer-flow` on commit
+42f9500: worst setup slack 448.45 ns (slow) and 449.18 ns (fast), worst hold slack 0.249 ns (slow)
+and 0.076 ns (fast), no routing, antenna, slew, capacitance or fanout violation, no warning of
+OpenSTA's check_setup.
+
+Its routed netlist is the gate netlist that every transient run of `yelta_chop` simulates, committed
+as `ip/yelta_sequencer.v` so that no run needs the flow: `make sequencer` compiles it over the kit's
+cell Verilog for ngspice's d_cosim (`build/sequencer/yelta_sequencer.vvp`), which
+`ip/yelta_sequencer.spice` bridges at its pins, and `flow/netlist_to_spice.py` writes it as the
+kit's standard cells in SPICE, `ip/yelta_sequencer_cells.spice`. The routed netlist rather than the
+synthesised one: it is what the layout holds, clock tree and port buffers included, so the SPICE
+cross-check simulates the cells as drawn. The flow script compares both committed files with what it
+makes now (`netlist_diff_lines`, `cells_spice_diff_lines`, 0 and 0 in the run above), and
+`python3 flow/sequencer_flow.py --update` rewrites them.
+
+`benches/sequencer.py` (`make sequencer-test`) runs two Icarus benches on the RTL and on the gate
+netlist: `benches/sequencer_tb.sv` against its reference model, PH and PHASE judged twice in each of
+1277 CLK cycles at 0.25, 1 and 2 MHz with EN's edges and the clock stopped high and low, and
+`benches/sequencer_reset_tb.sv`, three instances from power-up with EN rising and falling at 32
+phases of CLK, 50 ps pulses of EN, and the clock stopped at either level, failing on any x or z from
+1 ns on. From the run on commit 42f9500: 0 logic failures in 2554 judged cycles, 0 unknowns in
+561,886 samples, 70 of 70 EN rises with PH's first edge on the 33rd or 34th CLK edge. The planted
+fault `sequencer_sync_bypassed` (the counter released by EN without the synchroniser) reads 149
+logic failures and 35 misses on the RTL.
+
+`benches/chop_sequencer.sp` runs both routes side by side at tt, 77 CLK cycles at 1 MHz, with EN
+rising, falling while PH is high and rising again: each route makes the same three PH edges and
+three PHASE edges, each pair at most 0.45 ns apart (`signoff sim` of the bench
+at tt on commit 42f9500, in a configuration listing both subcircuits and the kit's cell SPICE as
+`signoff/chop.toml` is to). With both routes in one run it takes about 3 s a CLK cycle (3.7 and 4.1
+minutes in two runs of it), the cells in SPICE with the options of design review R16.
+
 ## Commands
 
 ```
@@ -397,6 +446,11 @@ make characterise      # the datasheet's benches at every locked corner; writes 
 make production-test   # the production bench and the limits' mismatch runs; writes doc/production_test.rst
 make production-powerdown  # the power-down screen's bench at every locked corner (part of production-test)
 make production-fault  # the same bench on a copy of the tree with o1_hold_missing applied (part of production-test)
+make sequencer         # build/sequencer/yelta_sequencer.vvp: the chopped variant's sequencer, its committed gate
+                       # netlist over the kit's cell Verilog, for ngspice's d_cosim
+make sequencer-test    # the sequencer's RTL and gate netlist against the bench's model, and the reset test
+make sequencer-flow    # the sequencer through the kit's stock OpenROAD flow: slack at slow and fast, violations,
+                       # cells, and the committed netlist and cell SPICE against what the flow makes now
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
@@ -417,17 +471,20 @@ devices, and the merged core has 38 MOS devices where Magic's has 362.
 - Python 3 with the packages in `tests/requirements.txt` (klayout, pytest, spicelib, numpy, scipy,
   matplotlib) for the layout scripts, the table scripts and the tests; `make layout` runs the layout
   scripts under `$PYTHON_EXE` where it is set.
+- Icarus Verilog (iverilog, vvp), Yosys and the kit's stock OpenROAD flow (ORFS at `$FLOW_HOME`,
+  default `/opt/orfs/flow`) for the chopped variant's sequencer.
 - GNU make.
 
 ## Tree
 
 | folder | contents |
 |---|---|
-| `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`) |
+| `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`); the sequencer's `yelta_sequencer.spice` (its gate netlist through d_cosim) and the generated `yelta_sequencer.v` (the routed gate netlist) and `yelta_sequencer_cells.spice` (the same as the kit's cells) |
+| `rtl/` | `yelta_sequencer.sv`, the chopped variant's sequencer |
 | `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `merge_fingers.py`, which merges the parallel fingers of Magic's extraction; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
-| `flow/` | `macro_pdn.tcl`, the OpenROAD script that places the abstract alone under a core and a macro power grid, and `macro_pdn.py`, which runs it and counts what is left unconnected (the bench `pdn` of `signoff/macro.toml`) |
-| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake, production_powerdown; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` and `netlist_table.py` |
+| `flow/` | `macro_pdn.tcl`, the OpenROAD script that places the abstract alone under a core and a macro power grid, and `macro_pdn.py`, which runs it and counts what is left unconnected (the bench `pdn` of `signoff/macro.toml`); the sequencer's flow: `config.mk`, `yelta_sequencer.sdc`, `pdn.tcl`, `make_tracks.tcl` and `fastroute.tcl` for ORFS, `sequencer_flow.py`, which runs it and `sequencer_sta.tcl`, and `netlist_to_spice.py`, which writes a gate netlist as the kit's cells in SPICE |
+| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake, production_powerdown; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` and `netlist_table.py`; the sequencer's Icarus benches `sequencer_tb.sv` and `sequencer_reset_tb.sv`, run by `sequencer.py`, and its cross-check deck `chop_sequencer.sp` |
 | `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
-| `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script and the production limits, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
+| `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script, the production limits and the sequencer's netlist scripts, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
 | `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst`, `light_decks.rst` and `netlist.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
