@@ -10,7 +10,8 @@ aseq_in [CLK EN] [dclk den] yelta_sequencer_in
 
 * the gate netlist ip/yelta_sequencer.v over the kit's cell Verilog, compiled by make sequencer;
 * the model yelta_sequencer_logic (d_cosim, Icarus) is defined at the top of every deck that
-* runs it, where signoff can give it the project's path. Inputs and outputs in the module's order
+* runs it, where signoff can give it the project's path, and so is d_cosim's own output delay, a
+* parameter of that model. Inputs and outputs in the module's order
 aseq [dclk den] [dph dphase] yelta_sequencer_logic
 
 * PH and PHASE swing between the rails (VSS is the decks' ground) with 100 ps edges, those of a
