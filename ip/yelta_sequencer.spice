@@ -14,9 +14,9 @@ aseq_in [CLK EN] [dclk den] yelta_sequencer_in
 * parameter of that model. Inputs and outputs in the module's order
 aseq [dclk den] [dph dphase] yelta_sequencer_logic
 
-* PH and PHASE swing between the rails (VSS is the decks' ground) with 100 ps edges, those of a
-* buf_1 output cell into a few fF; an unknown output shows at mid-rail, where every driver that
-* reads it is undecided, so that it cannot pass unnoticed
+* PH and PHASE swing between the rails (VSS is the decks' ground) with 100 ps ramps, 60 ps from 20
+* to 80%: the routed output cell (sg13g2_buf_1) takes 49 ps into 10 fF at tt. An unknown output
+* shows at mid-rail, where every driver that reads it is undecided, so that it cannot pass unnoticed
 aseq_out [dph dphase] [PH PHASE] yelta_sequencer_out
 .model yelta_sequencer_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p
 .ends yelta_sequencer
