@@ -6,18 +6,17 @@ yelta_chop cross-check: the sequencer through d_cosim against the same gate netl
 * one clock: xdut is yelta_chop, xc the same blocks wired as ip/yelta_chop.spice wires them with
 * yelta_sequencer_cells in place of yelta_sequencer. Each copy's OUT - REF is averaged over one
 * whole chop period between two rising edges of its own PHASE, and the edges of PH are compared.
-* The kit's cells need trap integration with these options to run at all (toolnotes: the default
-* and gear stopped with 'timestep too small' at a flop's inner node); they cost seconds a CLK
+* The kit's cells need trap integration with these options to run at all (design review R16: the
+* default and gear options stopped with 'timestep too small'); they cost seconds a CLK
 * cycle, so the run holds two rising edges of PHASE and no more.
 
 * the sequencer's gate netlist, compiled by make sequencer
 .model yelta_sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/yelta_sequencer.vvp"]
 
-* CLK 1 MHz as in the channel bench, from 11 us, once the supplies have settled: while VDD ramps
-* the bridges read CLK and EN against half the final VDD and the cells against half the ramping
-* one, so with the clock running from 0 the cells' copy began counting two cycles before the other
-* (on the stand-in sequencer of this bench's first run), which would hide the edges' own timing.
-* The bridge at +20 mV from the start
+* CLK 1 MHz as in the channel bench, from 11 us, once the supplies have settled, so that both copies
+* leave reset on the same CLK edge: while VDD ramps, the bridges compare CLK and EN with half the
+* final VDD and the cells with half the ramping one, so the two routes could leave reset a cycle or
+* two apart, which would hide the edges' own timing. The bridge at +20 mV from the start
 .param tclk=1u
 .param tstart=11u
 .csparam vhalf={vdd/2}
