@@ -4,21 +4,26 @@ yelta_chop cross-check: the sequencer through d_cosim against the same gate netl
 * the kit's standard cells in ngspice (yelta_sequencer_cells, written from it), with no mismatch.
 * Two copies of the channel in one netlist, each with its own supply, bridge and reference, on
 * one clock: xdut is yelta_chop, xc the same blocks wired as ip/yelta_chop.spice wires them with
-* yelta_sequencer_cells in place of yelta_sequencer. Each copy's OUT - REF is averaged over one
-* whole chop period between two rising edges of its own PHASE, and the edges of PH are compared.
-* The kit's cells need trap integration with these options to run at all (design review R16: the
-* default and gear options stopped with 'timestep too small'); they cost seconds a CLK
-* cycle, so the run holds two rising edges of PHASE and no more.
+* yelta_sequencer_cells in place of yelta_sequencer. Each copy's OUT - REF is averaged over the
+* half chop period from its own PH's first rising edge to its first falling one, and those edges
+* are compared. The kit's cells need trap integration with these options to run at all (design
+* review R16: the default and gear options stopped with 'timestep too small'), and cost seconds a
+* CLK cycle, so the run stops a cycle after PH's first fall: 67 cycles at CLK 2 MHz, the fastest
+* clock, which also makes the edges' timing count most.
 
 * the sequencer's gate netlist, compiled by make sequencer
 .model yelta_sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer/yelta_sequencer.vvp"]
 
-* CLK 1 MHz as in the channel bench, from 11 us, once the supplies have settled, so that both copies
-* leave reset on the same CLK edge: while VDD ramps, the bridges compare CLK and EN with half the
-* final VDD and the cells with half the ramping one, so the two routes could leave reset a cycle or
-* two apart, which would hide the edges' own timing. The bridge at +20 mV from the start
-.param tclk=1u
+* CLK 2 MHz from 11 us, once the supplies have settled, so that both copies leave reset on the
+* same CLK edge: while VDD ramps, the bridges compare CLK and EN with half the final VDD and the
+* cells with half the ramping one, so the two routes could leave reset a cycle or two apart, which
+* would hide the edges' own timing. The bridge at +20 mV from the start
+.param fclk_mhz=2
+.param tclk={1u/fclk_mhz}
 .param tstart=11u
+* to one CLK cycle past PH's first falling edge: 34 cycles to its first rise, 32 more to its fall
+.param tstop={tstart + 67*tclk}
+.csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 
 * the cells' copy of yelta_chop
@@ -68,33 +73,26 @@ xc vddc 0 inpc innc refc ibiasc tmc enc clk outc testc phasec chop_cells
 .option method=trap trtol=1 chgtol=1e-16 abstol=1e-10 vntol=1e-5
 .control
 save v(out) v(ref) v(phase) v(xdut.ph) i(vdd) v(outc) v(refc) v(phasec) v(xc.ph) i(vddc)
-tran 20n 112u
+tran 10n $&tstop
 
-* PH's edges, the first two rising and the first falling, of each copy against the other's
+* PH's first rising and falling edges, of each copy against the other's
 let ph_d = v(xdut.ph) - vhalf
 let ph_c = v(xc.ph) - vhalf
 meas tran rd1 when ph_d=0 rise=1
 meas tran rc1 when ph_c=0 rise=1
 meas tran fd1 when ph_d=0 fall=1
 meas tran fc1 when ph_c=0 fall=1
-meas tran rd2 when ph_d=0 rise=2
-meas tran rc2 when ph_c=0 rise=2
-let edge_ns = max(abs(rc1 - rd1), max(abs(fc1 - fd1), abs(rc2 - rd2)))*1e9
+let edge_ns = max(abs(rc1 - rd1), abs(fc1 - fd1))*1e9
 
-* OUT - REF over one whole chop period of each copy's own PHASE, between its first two rising edges
-* (the first comes about 35 CLK cycles after the supplies settle, the loop long settled)
-let phd = v(phase) - vhalf
-let phc = v(phasec) - vhalf
-meas tran d1 when phd=0 rise=1
-meas tran d2 when phd=0 rise=2
-meas tran c1 when phc=0 rise=1
-meas tran c2 when phc=0 rise=2
+* OUT - REF over the half chop period between each copy's own first rising and falling edges of
+* PH: it holds the rising edge and the loop's recovery from it, the only time at which the two
+* routes can differ (the first rise comes 17 us after the clock starts, the loop long settled)
 let vo_d = v(out) - v(ref)
 let vo_c = v(outc) - v(refc)
-meas tran out_d avg vo_d from=$&d1 to=$&d2
-meas tran out_c avg vo_c from=$&c1 to=$&c2
-meas tran idd_d avg i(vdd) from=$&d1 to=$&d2
-meas tran idd_c avg i(vddc) from=$&c1 to=$&c2
+meas tran out_d avg vo_d from=$&rd1 to=$&fd1
+meas tran out_c avg vo_c from=$&rc1 to=$&fc1
+meas tran idd_d avg i(vdd) from=$&rd1 to=$&fd1
+meas tran idd_c avg i(vddc) from=$&rc1 to=$&fc1
 let out_cosim_mv = 1000*out_d
 let out_cells_mv = 1000*out_c
 let out_diff_uv = 1e6*(out_c - out_d)
