@@ -39,13 +39,15 @@ $(addprefix sim-,$(BENCHES)): sim-%: tools merged
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
 # the CI check: the layouts and the macro's LEF from their scripts, the pytest cases, the own rule
-# scripts on the macro, then every configuration in signoff/: the drawn blocks, the macro, the channel
-test: layout lef merged unit rules
+# scripts on the macro, the sequencer's d_cosim model, then every configuration in signoff/: the
+# drawn blocks, the macro, the channel, and the chopped variant
+test: layout lef merged unit rules sequencer
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@test -s signoff/pending || echo "  none"
 	for config in $(CONFIGS); do signoff run signoff/$$config.toml || exit 1; done
 	signoff run $(CONFIG)
+	signoff run $(CHOP_CONFIG)
 
 tools:
 	@for tool in signoff ngspice magic; do \
