@@ -30,16 +30,24 @@ xmtb1_lower TB1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 xmtb2_upper DTB2 NB TB2 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 
-* power-down cuts, on at ENI = VDD, as in yelta_dda: two minimum-length 10 um switches in series
-* on the drain side of every tail unit, which hold the unit's drain near VSS while ENI = 0
-xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=10u l=0.13u
-xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=10u l=0.13u
-xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=10u l=0.13u
-xmsa2_lower KTA2 ENI DTA2 VSS sg13_lv_nmos w=10u l=0.13u
-xmsb1_upper SB ENI KTB1 VSS sg13_lv_nmos w=10u l=0.13u
-xmsb1_lower KTB1 ENI DTB1 VSS sg13_lv_nmos w=10u l=0.13u
-xmsb2_upper SB ENI KTB2 VSS sg13_lv_nmos w=10u l=0.13u
-xmsb2_lower KTB2 ENI DTB2 VSS sg13_lv_nmos w=10u l=0.13u
+* power-down cuts, on at ENI = VDD, as in yelta_dda: two minimum-length switches in series on the
+* drain side of every tail unit, which hold the unit's drain near VSS while ENI = 0.
+* 1.25 um, not yelta_dda's 10 um: their drop sets the tails' VDS against that of stage 2's sink.
+* MN7 sits under MN8 (L = 3 um), whose source rests 18.6 mV under the pairs' at tt, so MN7 draws
+* its 16 Un at 18.5 mV less VDS than the tails draw theirs, and O1 must rise over D1 for MP5 to
+* follow it: with 10 um cuts that is about 11 uV of the 24.5 uV of stage 2's demand on the input
+* (the rest is MP5's VSD, VDD - REF, over the mirror's), against -15 uV of MP5's gate current on
+* O1 net of the mirror's on D1, which leaves the 9.4 uV residual mean of yelta_dda (chop_residual,
+* no mismatch, tt). 1.25 um drops 14.5 mV at 5 uA, most of MN7's shortfall, and leaves the tails
+* 4 mV above MN7, whose share then offsets the rest of the gate current's
+xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsa2_lower KTA2 ENI DTA2 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsb1_upper SB ENI KTB1 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsb1_lower KTB1 ENI DTB1 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsb2_upper SB ENI KTB2 VSS sg13_lv_nmos w=1.25u l=0.13u
+xmsb2_lower KTB2 ENI DTB2 VSS sg13_lv_nmos w=1.25u l=0.13u
 
 * load, Up = 60/6 um at 10 uA: VSG near 0.49 V leaves the inputs 0.33 V of VDS.
 * Up is kept small because the gate tunnelling current of MP5 (N Up on O1) offsets the input.
