@@ -314,3 +314,18 @@ an asynchronous reset (``always_ff @(posedge gclk or negedge EN)``), act on EN's
 kit's cell models act on the reset's level and so held 0. A part powers up with EN undecided and
 then low, so the benches now hold EN unknown for the first 1 ns and then drive it low; both routes
 read 0 from then on, and the reset test fails on any x or z from 1 ns on.
+
+The chopped variant's residual offset
+-------------------------------------
+
+The residual row of ``signoff/chop.toml`` read 30.6 uV (|mean| + 3 sigma of 100 samples at tt,
+commit 5ebf689) against 25 uV: the spread alone fitted, the mean of 8.8 uV did not. Cause: not the
+chopper's switches (a tenth of CH_N's or CH_P's drop moves the mean by 0.3 uV), but yelta_dda's own
+systematic offset, which chopping cannot remove since stage 2 and the nodes D1 and O1 are not
+chopped: yelta_dda reads 9.2 uV in the same deck and yelta_dda_chop 9.4 uV (no mismatch, tt, commit
+06a956a). Of stage 2's demand, 24.5 uV at the input, about 12 uV is MP5's VSD (VDD - REF) over the
+mirror's and 11 uV MN7's VDS, 18.5 mV under the tails' as MN8 (L = 3 um) sits under the pairs'
+sources; MP5's gate current on O1 net of the mirror's on D1 takes -15 uV. Fix: the chopped DDA's
+tail cuts at 1.25 um, not 10 um, which lower the tails' VDS by 14.5 mV toward MN7's: 21.9 uV
+(chop_residual, 100 samples at tt, commit d2efbb4). Without mismatch the residual at fs_hot and
+ff_hot moves from 4.4 and -7.4 uV to -11.4 and -14.3 uV, where MP5's gate current outweighs stage 2.
