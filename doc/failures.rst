@@ -325,7 +325,11 @@ systematic offset, which chopping cannot remove since stage 2 and the nodes D1 a
 chopped: yelta_dda reads 9.2 uV in the same deck and yelta_dda_chop 9.4 uV (no mismatch, tt, commit
 06a956a). Of stage 2's demand, 24.5 uV at the input, about 12 uV is MP5's VSD (VDD - REF) over the
 mirror's and 11 uV MN7's VDS, 18.5 mV under the tails' as MN8 (L = 3 um) sits under the pairs'
-sources; MP5's gate current on O1 net of the mirror's on D1 takes -15 uV. Fix: the chopped DDA's
-tail cuts at 1.25 um, not 10 um, which lower the tails' VDS by 14.5 mV toward MN7's: 21.9 uV
-(chop_residual, 100 samples at tt, commit d2efbb4). Without mismatch the residual at fs_hot and
-ff_hot moves from 4.4 and -7.4 uV to -11.4 and -14.3 uV, where MP5's gate current outweighs stage 2.
+sources; MP5's gate current on O1 net of the mirror's on D1 takes -15 uV. Tried: the chopped DDA's
+tail cuts at 1.25 um, not 10 um, which lower the tails' VDS by 14.5 mV toward MN7's: 21.9 uV at tt
+(chop_residual, 100 samples, commit d2efbb4). Not kept: without mismatch the residual at fs_hot and
+ff_hot moved from 4.4 and -7.4 uV to -11.4 and -14.3 uV, the worst corner from 9.4 uV (tt) to
+14.3 uV (ff_hot), because a switch's drop does not track MN8's source level and MP5's gate current
+grows when hot; the goal stands at every corner. The fix lies mostly in stage 2, which ``yelta``
+shares: MP5 at the mirror's VSD and MN8's source at the pairs'; MP5's gate current would need its
+gate area copied on D1, about 16 pF more there. The row stays on the pending list.

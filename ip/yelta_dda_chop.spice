@@ -1,13 +1,12 @@
 * yelta_dda_chop: yelta_dda chopped at its gates and drains, PH = 0 phase 1, PH = VDD phase 2
 .subckt yelta_dda_chop VDD VSS NB INP INN FB REF O1 ENI PH
 
-* yelta_dda's devices and sizes, but for the tails' cuts (below). In phase 1 every chopper is
-* straight and this is yelta_dda: MA1 on INN and MB1 on FB drain into D1 through line L1, MA2 on INP
-* and MB2 on REF into O1 through L2, MP3 (P3) is the diode on D1 and MP4 (P4) drives O1. In phase 2
-* all four are swapped: MA1 on INP and MB1 on REF drain into O1, MA2 on INN and MB2 on FB into D1,
-* MP4 is the diode, MP3 drives O1, so INP and REF still pull O1 and stage 2 sees the same sign,
-* while the quad's and the mirror's mismatch turn sign with the phase. The mirror's gates stay on D1
-* in both phases
+* yelta_dda's devices and sizes. In phase 1 every chopper is straight and this is yelta_dda: MA1
+* on INN and MB1 on FB drain into D1 through line L1, MA2 on INP and MB2 on REF into O1 through
+* L2, MP3 (P3) is the diode on D1 and MP4 (P4) drives O1. In phase 2 all four are swapped: MA1 on
+* INP and MB1 on REF drain into O1, MA2 on INN and MB2 on FB into D1, MP4 is the diode, MP3
+* drives O1, so INP and REF still pull O1 and stage 2 sees the same sign, while the quad's and
+* the mirror's mismatch turn sign with the phase. The mirror's gates stay on D1 in both phases
 
 * pair A, Uin = 100/8 um at 5 uA: L = 8 um for gm/gds near 44 (A1 above 20),
 * W/L = 12.5 keeps the drains above SA by 0.2 V at fs_hot, 800 um2 for flicker and A_VT
@@ -31,31 +30,31 @@ xmtb1_lower TB1 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 xmtb2_upper DTB2 NB TB2 VSS sg13_lv_nmos w=30u l=10u ng=3
 xmtb2_lower TB2 NB VSS VSS sg13_lv_nmos w=30u l=10u ng=3
 
-* power-down cuts, on at ENI = VDD, as in yelta_dda: two minimum-length switches in series on the
-* drain side of every tail unit, which hold the unit's drain near VSS while ENI = 0.
-* 1.25 um, not yelta_dda's 10 um: their drop sets the tails' VDS against that of stage 2's sink.
-* MN7 sits under MN8 (L = 3 um), whose source rests 18.6 mV under the pairs' at tt, so MN7 draws
-* its 16 Un at 18.5 mV less VDS than the tails draw theirs, and O1 must rise over D1 for MP5 to
-* follow it. With 10 um cuts that is about 11 uV of stage 2's 24.5 uV demand on the input (the
-* rest is MP5's VSD, VDD - REF, over the mirror's), against -15 uV of MP5's gate current on O1 net
-* of the mirror's on D1: a residual mean of 9.4 uV, 9.2 uV with yelta_dda in the same deck; a
-* tenth of CH_N's or CH_P's drop moves it by 0.3 uV (copies of the chop_residual deck without
-* mismatch at tt, commit 06a956a). 1.25 um drops 14.5 mV at 5 uA, most of MN7's shortfall, and
-* leaves the tails 5.5 mV above MN7, whose share then offsets the rest of the gate current's: 0.55
-* uV without mismatch, and over 100 samples a mean of -0.08 uV, sigma 7.28 uV, |mean| + 3 sigma
-* 21.9 uV against 25 (chop_residual at tt, commit d2efbb4). Without mismatch the other corners
-* read -2.2 (ss_cold), -11.4 (fs_hot), 3.1 (ff_cold) and -14.3 uV (ff_hot), against 8.5, 4.4, 7.0
-* and -7.4 with 10 um: at fs_hot the cuts drop more than MN7's shortfall (8 mV more with 1 um),
-* and at ff_hot the gate current (-47 uV) outweighs stage 2. Narrower cuts leak less: 23.4 nA of
-* power-down current at tt, 23.8 with 10 um (chop_powerdown, commit d2efbb4 and 06a956a)
-xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsa2_lower KTA2 ENI DTA2 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsb1_upper SB ENI KTB1 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsb1_lower KTB1 ENI DTB1 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsb2_upper SB ENI KTB2 VSS sg13_lv_nmos w=1.25u l=0.13u
-xmsb2_lower KTB2 ENI DTB2 VSS sg13_lv_nmos w=1.25u l=0.13u
+* power-down cuts, on at ENI = VDD, as in yelta_dda: two minimum-length 10 um switches in series
+* on the drain side of every tail unit, which hold the unit's drain near VSS while ENI = 0. The
+* same switch at the same current density as each of MN7's 16 units in stage 2, so their drops,
+* 1.4 to 2 mV, are equal (design review R17).
+* They also set the residual offset's mean. That mean is yelta_dda's own systematic offset, which
+* chopping cannot remove since stage 2 and D1, O1 are not chopped: 9.4 uV here, 9.2 uV with
+* yelta_dda in the same deck, and a tenth of CH_N's or CH_P's drop moves it by 0.3 uV (copies of
+* the chop_residual deck without mismatch at tt, commit 06a956a). Stage 2 asks 24.5 uV of the
+* input: about 12 uV from MP5's VSD (VDD - REF) over the mirror's, 11 uV from MN7 drawing its 16 Un
+* at 18.5 mV less VDS than the tails (MN8, L = 3 um, rests its source under the pairs'); MP5's
+* gate current on O1, net of the mirror's on D1, takes -15 uV. 1.25 um cuts, dropping 14.5 mV,
+* lower the tails' VDS toward MN7's and brought tt's mean to -0.1 uV (|mean| + 3 sigma 21.9 uV,
+* chop_residual, 100 samples, commit d2efbb4), but the other corners' systematic residual went from
+* 8.5, 4.4, 7.0 and -7.4 uV (ss_cold, fs_hot, ff_cold, ff_hot) to -2.2, -11.4, 3.1 and -14.3 uV,
+* since a switch's drop does not track MN8's source level and the gate current grows when hot: the
+* worst corner from 9.4 uV (tt) to 14.3 uV (ff_hot) for a goal that stands at every corner, so not
+* kept (doc/failures.rst)
+xmsa1_upper SA ENI KTA1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa1_lower KTA1 ENI DTA1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa2_upper SA ENI KTA2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsa2_lower KTA2 ENI DTA2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb1_upper SB ENI KTB1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb1_lower KTB1 ENI DTB1 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb2_upper SB ENI KTB2 VSS sg13_lv_nmos w=10u l=0.13u
+xmsb2_lower KTB2 ENI DTB2 VSS sg13_lv_nmos w=10u l=0.13u
 
 * load, Up = 60/6 um at 10 uA: VSG near 0.49 V leaves the inputs 0.33 V of VDS.
 * Up is kept small because the gate tunnelling current of MP5 (N Up on O1) offsets the input.
