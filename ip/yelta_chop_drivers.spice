@@ -47,3 +47,25 @@ xms2bp S2B Q2 VDD VDD sg13_lv_pmos w=1u l=0.2u
 xms2n S2 S2B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xms2p S2 S2B VDD VDD sg13_lv_pmos w=1u l=0.2u
 .ends yelta_chop_driver
+
+* yelta_chop_driver_late: yelta_chop_driver with its NMOS gates one inverter later, for CH_N and CH_P
+.subckt yelta_chop_driver_late VDD VSS PH S1 S1B S2 S2B
+
+* S1 and S2 as in yelta_chop_driver; S1B and S2B from a third inverter on S1 and S2, so in each
+* switch set of a make-before-break chopper the NMOS turns on and off after the PMOS. Both sets
+* conduct through each edge, tying D1 to O1, and charge that a switch moves while the other set
+* still conducts is shared by the two nodes' capacitances (MP5's gate on O1, about four times the
+* mirror's gates on D1); only what the last device of the outgoing set leaves at turn-off stays with
+* the node that it came from. At VDD - 0.5 V the PMOS holds far more channel charge than the NMOS
+* (0.7 V against 0.5 V of gate drive, the NMOS's threshold raised by its body), so with the PMOS
+* last each edge carried charge from O1 to D1, which the loop held as input offset: 7.6 uV at CLK
+* 1 MHz beside the DC method (chop_dc_check, commit b0871ec). With the NMOS last, what stays is its
+* own small charge
+xdrv VDD VSS PH S1 S1E S2 S2E yelta_chop_driver
+
+* the third inverters, the output inverters' sizes: each drives the two NMOS gates of one set
+xml1n S1B S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xml1p S1B S1 VDD VDD sg13_lv_pmos w=1u l=0.2u
+xml2n S2B S2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xml2p S2B S2 VDD VDD sg13_lv_pmos w=1u l=0.2u
+.ends yelta_chop_driver_late

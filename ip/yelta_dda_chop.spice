@@ -101,7 +101,10 @@ xdrvb VDD VSS PH B1 B1B B2 B2B yelta_chop_driver
 * corners (drop_chn_mv of benches/chop_phases.sp, commit e29352a). L = 0.3 um for the reason of
 * CH_A. Make before break, so the tails always have a path: set 1 (phase 1) is on while S2 of its
 * driver is low, set 2 while S1 is low. Both sets on tie D1 to O1, so the overlap is held to gate
-* delays, a few ns an edge
+* delays, a few ns an edge. Each set's NMOS turns on and off after its PMOS (yelta_chop_driver_late):
+* the last device of the outgoing set keeps its channel charge at its own node, while what the
+* others move is shared between O1 and D1 through the overlap, and at this level the NMOS holds far
+* less than the PMOS
 xcn1n L1 N1 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcn1p L1 N1B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
 xcn2n L2 N1 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
@@ -110,11 +113,12 @@ xcn3n L1 N2 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcn3p L1 N2B O1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
 xcn4n L2 N2 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcn4p L2 N2B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
-xdrvn VDD VSS PH N2B N2 N1B N1 yelta_chop_driver
+xdrvn VDD VSS PH N2B N2 N1B N1 yelta_chop_driver_late
 
 * CH_P: MP3's and MP4's drains P3 and P4 to D1 and O1, the mirror's gates staying on D1, so the
 * load's mismatch is chopped too. The same 10 uA at the same level as CH_N, so CH_N's size
-* (drop_chp_mv 2.5 mV at fs_hot, 3.7 mV at ss_cold), and make before break for the same reason.
+* (drop_chp_mv 2.5 mV at fs_hot, 3.7 mV at ss_cold), make before break and the NMOS last for the
+* same reasons.
 * In power-down (PH = 0) set 1 ties P3 to D1 and P4 to O1, which the holds pull to VDD
 xcp1n P3 P1 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcp1p P3 P1B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
@@ -124,5 +128,5 @@ xcp3n P3 P2 O1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcp3p P3 P2B O1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
 xcp4n P4 P2 D1 VSS sg13_lv_nmos w=24u l=0.3u ng=4
 xcp4p P4 P2B D1 VDD sg13_lv_pmos w=24u l=0.3u ng=4
-xdrvp VDD VSS PH P2B P2 P1B P1 yelta_chop_driver
+xdrvp VDD VSS PH P2B P2 P1B P1 yelta_chop_driver_late
 .ends yelta_dda_chop
