@@ -314,3 +314,27 @@ an asynchronous reset (``always_ff @(posedge gclk or negedge EN)``), act on EN's
 kit's cell models act on the reset's level and so held 0. A part powers up with EN undecided and
 then low, so the benches now hold EN unknown for the first 1 ns and then drive it low; both routes
 read 0 from then on, and the reset test fails on any x or z from 1 ns on.
+
+The chopper's edge kick into O1
+-------------------------------
+
+The DC check (``signoff sim signoff/chop.toml chop_dc_check --corner tt`` on commit b0871ec) read the
+running chopper 7.6 uV above the DC method at CLK 1 MHz and 15.2 uV at 2 MHz, against 2.5 uV: each
+edge of PH kicked O1 - D1 by about 6 mV and OUT by up to 5 mV, and growing with f_chop it read as
+charge into O1. Trial decks with PH from an ideal pulse, which read the same 7.6 uV, and one chopper
+at a time replaced by ideal switches (ngspice ``sw`` elements on the drivers' gates; not kept)
+located it: CH_A or CH_B ideal left 7.6 and 7.5 uV, CH_N or CH_P ideal 2.2 and 2.1 uV, both ideal
+0.7 uV. At reltol 1e-5 and a 5 ns largest step the figures moved by under 0.05 uV. Cause: CH_N and
+CH_P make before they break, so through each edge both sets tie D1 to O1, and the charge that a
+switch moves then is shared by the two nodes' capacitances (MP5's gate on O1 is about four times
+the mirror's gates on D1), while what the outgoing set's last device leaves at turn-off stays at its
+own node. Each set's NMOS switched first and its PMOS last, and at VDD - 0.5 V the PMOS holds most
+of the channel charge, so every edge moved charge from O1 to D1: D1 stepped up by 2.7 mV and O1 down
+by 0.4 mV, and the currents at the switches' O1 and D1 terminals, less their steady values, gave
+-22 fC into O1 and +5 fC into D1 over 60 ns. The 0.7 uV left with ideal switches is the overlap
+tying O1 to D1, which stage 2 holds 0.5 mV apart. Fix: each set's NMOS now turns on and off after
+its PMOS (``yelta_chop_driver_late``, a third inverter on each side), so the NMOS, with little
+channel charge at that level, is the last: 0.90 uV at 1 MHz and 1.76 uV at 2 MHz, of the other
+sign (``chop_dc_check`` on commit b35596c). The devices and the DC point are unchanged. In the same
+trial deck, 12/0.13 um switches with the old order read 1.2 uV but moved the DC method's offset by
+0.8 uV, a PMOS alone 5.2 uV, a 48 um NMOS 4.7 uV, and the new order with a 12 um NMOS 2.9 uV.

@@ -5,7 +5,8 @@
 * for the other side's last gate, S1 or S2 (the second of its inverter pair), to fall, so S1 and
 * S2 are never high together, nor S1B and S2B low together. A chopper gated S1/S1B (set 1) and
 * S2/S2B (set 2) breaks before it makes (CH_A, CH_B). A chopper gated the other way round, set 1's
-* NMOS on S2B and its PMOS on S2, set 2's on S1B and S1, makes before it breaks (CH_N, CH_P): one
+* NMOS on S2B and its PMOS on S2, set 2's on S1B and S1, makes before it breaks (CH_N and CH_P,
+* through yelta_chop_driver_late below, which takes S1B and S2B one inverter later): one
 * set is on while S2 is low, the other while S1 is low, and the two are never low together. Both
 * margins are the same delays: the NOR that turns a side on and that side's first inverter.
 * In power-down the sequencer's reset holds PH at 0, so every gate here is static and draws only
@@ -58,9 +59,13 @@ xms2p S2 S2B VDD VDD sg13_lv_pmos w=1u l=0.2u
 * mirror's gates on D1); only what the last device of the outgoing set leaves at turn-off stays with
 * the node that it came from. At VDD - 0.5 V the PMOS holds far more channel charge than the NMOS
 * (0.7 V against 0.5 V of gate drive, the NMOS's threshold raised by its body), so with the PMOS
-* last each edge carried charge from O1 to D1, which the loop held as input offset: 7.6 uV at CLK
-* 1 MHz beside the DC method (chop_dc_check, commit b0871ec). With the NMOS last, what stays is its
-* own small charge
+* last each edge moved charge from O1 to D1, which the loop held as input offset: 7.6 uV at CLK
+* 1 MHz and 15.2 uV at 2 MHz beside the DC method (chop_dc_check, commit b0871ec). With the NMOS
+* last, what stays is its own small charge: 0.90 uV at 1 MHz and 1.76 uV at 2 MHz, of the other
+* sign (chop_dc_check, commit b35596c). At DC every gate sits where it did, so the switches' drops
+* and the DC method's offset are unchanged (drop_chn_mv 2.50 mV and drop_chp_mv 2.53 mV at fs_hot,
+* benches/chop_phases.sp on commit b35596c); the make margin and overlap keep their delays, 0.53 ns
+* and 2.05 ns an edge at ss_cold (chop_drivers, commit b35596c)
 xdrv VDD VSS PH S1 S1E S2 S2E yelta_chop_driver
 
 * the third inverters, the output inverters' sizes: each drives the two NMOS gates of one set
