@@ -15,6 +15,8 @@ LEAVES = {"yelta_core": "core", "yelta_bias": "bias", "yelta_divider": "divider"
 # the folders whose uncommitted changes would make a generated page name a commit that did not
 # make it
 SOURCES = ("ip", "benches", "layout", "signoff")
+# ngspice's last line of a deck that ran its .control block to the end
+LAST_LINE = "Note: Simulation executed from .control section"
 
 
 class FigureError(Exception):
@@ -39,6 +41,18 @@ def read_figures(log):
     for name, text in FIGURE.findall(log.read_text(errors="replace")):
         figures[name] = finite(text, f"{log}: {name} =")
     return figures
+
+
+def complete(log):
+    """A log that ngspice wrote to its end, with no error line."""
+    if not log.is_file():
+        raise FigureError(f"{log} is missing")
+    lines = log.read_text(errors="replace").splitlines()
+    if not lines or lines[-1].strip() != LAST_LINE:
+        raise FigureError(f"{log} is cut short: its last line is not '{LAST_LINE}'")
+    errors = [line for line in lines if line.lower().lstrip().startswith("error")]
+    if errors:
+        raise FigureError(f"{log}: {errors[0].strip()}")
 
 
 def leaf_levels(folder):

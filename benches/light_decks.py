@@ -5,10 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from figures import FigureError, commit, grid, read_figures, sample_figures
+from figures import FigureError, commit, complete, grid, read_figures, sample_figures
 
-# ngspice's last line of a deck that ran its .control block to the end
-LAST_LINE = "Note: Simulation executed from .control section"
 CORNERS = ["tt", "ss_cold", "fs_hot", "ff_cold", "ff_hot"]
 
 
@@ -37,16 +35,6 @@ ROWS = [
     Row(("gain_spread",), "gain", ("transfer_ends", "benches/transfer_ends.sp"),
         ("transfer", "benches/transfer.sp"), ["gain_vv"], condition="tt", where="tt"),
 ]
-
-
-def complete(log):
-    """A log that ngspice wrote to its end, with no error line."""
-    lines = log.read_text(errors="replace").splitlines()
-    if not lines or lines[-1].strip() != LAST_LINE:
-        raise FigureError(f"{log} is cut short: its last line is not '{LAST_LINE}'")
-    errors = [line for line in lines if line.lower().lstrip().startswith("error")]
-    if errors:
-        raise FigureError(f"{log}: {errors[0].strip()}")
 
 
 def seconds(folder):
