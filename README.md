@@ -451,6 +451,7 @@ make sequencer         # build/sequencer/yelta_sequencer.vvp: the chopped varian
 make sequencer-test    # the sequencer's RTL and gate netlist against the bench's model, and the reset test
 make sequencer-flow    # the sequencer through the kit's stock OpenROAD flow: slack at slow and fast, violations,
                        # cells, and the committed netlist and cell SPICE against what the flow makes now
+make chop-seeds        # the chopped channel's transient over 8 mismatch seeds at tt beside the DC method; writes doc/chop_seeds.rst
 ```
 
 `make sim CORNER=ff_hot` runs the benches at another locked corner, and `JOBS=N` sets the cores of
@@ -487,4 +488,4 @@ devices, and the merged core has 38 MOS devices where Magic's has 362.
 | `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script, the production limits and the sequencer's netlist scripts, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
-| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst`, `light_decks.rst` and `netlist.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
+| `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst`, `light_decks.rst`, `netlist.rst` and `chop_seeds.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
