@@ -242,7 +242,7 @@ production-fault: tools
 # for d_cosim first), and each of its benches alone at CORNER (default tt) with sim-chop-NAME, for
 # bench chop_NAME (the residual's samples with CHOP_SAMPLES=N, none by default)
 CHOP_CONFIG := signoff/chop.toml
-CHOP_BENCHES := channel residual dc_check noise gain loop powerdown crosscheck drivers
+CHOP_BENCHES := channel residual dc_check noise gain loop powerdown crosscheck drivers phases
 CHOP_SAMPLES ?= 0
 .PHONY: chop $(addprefix sim-chop-,$(CHOP_BENCHES))
 

@@ -1,5 +1,4 @@
 yelta chop phases: input offset of the chopped channel with the chopper held in each phase, and the chopper switches' drops
-.include ip/core_chop.spice
 
 * the phase: PH held by a DC source, 0 (phase 1) and then VDD (phase 2); no logic acts in a DC run
 .param phase2=0

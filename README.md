@@ -22,6 +22,10 @@ test-mode block. `layout/yelta.py` places and wires them, and every bench of the
 the four leaves from Magic's extraction, with the parallel fingers of each device merged into one
 multi-finger device (`make merged`, `layout/merge_fingers.py`).
 
+A chopped variant, `yelta_chop`, chops the DDA at CLK/64 with the same stage 2, bias, divider and
+test-mode blocks, `yelta`'s pins plus CLK in and PHASE out, and a sequencer designed as logic; it
+works at typical on the schematic (its section below), and is not drawn.
+
 The datasheet is `doc/datasheet.rst`, with every figure marked model, schematic or extracted and
 the run that made it; the tester's sequence and limits are in `doc/production_test.rst`.
 
@@ -365,6 +369,96 @@ model_gain holds to 0.2% at every corner. Each block bench runs inside the chann
 on the extracted core where signoff gives it. `make model` adds the offset yield at the row's
 conditions beside 200 mismatch samples and writes `doc/model.rst` through `model/table.py`.
 
+## The chopped variant, `yelta_chop`
+
+`yelta_chop` chops the DDA at CLK/64 to take out its offset and its flicker noise, and keeps the
+same half-circuit stage 2, bias, divider and test-mode blocks as `yelta`, with `yelta`'s pins plus a
+clock in and the chopper's phase out. CH_A swaps INP and INN at pair A's gates and CH_B swaps FB and
+REF at pair B's gates; CH_N swaps the pairs' drain lines between D1 and O1, and CH_P swaps the
+mirror's drains MP3 and MP4 between D1 and O1, the mirror's gates staying on D1, so the input quad's
+and the load's mismatch both turn sign with the phase while stage 2 sees the same sign in both
+(`ip/yelta_dda_chop.spice`). Each chopper has its own driver beside it
+(`ip/yelta_chop_drivers.spice`), which breaks before it makes on CH_A and CH_B, so INP never meets
+INN nor FB REF, and makes before it breaks on CH_N and CH_P, so the tails always have a path. The
+phase comes from `yelta_sequencer`, logic designed in SystemVerilog and taken through the kit's
+OpenROAD flow (next section); in every transient run its routed gate netlist acts through ngspice's
+d_cosim. The variant is a schematic at this step: it is not drawn, and its rows run at tt (the
+drivers' at ss_cold, where they are slowest); the other corners are on the pending list.
+
+```
+           CH_A (bbm)                    CH_N (mbb)                 CH_P (mbb)
+ INP ──┐ ┌────╳────┐                 ┌─────╳─────┐  D1 (diode)  ┌─────╳─────┐
+ INN ──┴─┤ GA1 GA2 ├── pair A ──┬── L1, L2     D1, O1 ─────────── P3, P4 ── MP3, MP4 (gates on D1)
+         └─────────┘            │                   │
+ FB  ──┐ ┌────╳────┐            │                   └─ O1 ─> half-circuit stage 2 ─┬─ OUT
+ REF ──┴─┤ GB1 GB2 ├── pair B ──┘                        (as yelta's)              ├─ divider ─ TAP ─> FB
+         └─────────┘                                                                └─ TG_X ─ TEST
+           CH_B (bbm)            tails, cuts and holds as in yelta_dda
+ CLK ──> yelta_sequencer: CLK AND EN ─> 2-flop reset synchroniser ─> 6-bit counter ─> PH ─┬─> 4 drivers
+ EN  ──> yelta_bias (ENI) ──────────┘                                                     └─> PHASE
+```
+
+`.subckt yelta_chop VDD VSS INP INN REF IBIAS TM EN CLK OUT TEST PHASE`
+
+| pin | level | role |
+|---|---|---|
+| VDD, VSS, INP, INN, REF, IBIAS, TM, OUT, TEST | as in `yelta` | as in `yelta` |
+| EN | 0 or VDD, static | as in `yelta`; while low it also holds the sequencer in reset with PH at 0 and gates CLK off, so a running clock reaches no flop in power-down |
+| CLK | 0/VDD square wave, 1 MHz (0.25 to 2 MHz) | the converter's clock; the chopper runs at CLK/64, 15.6 kHz at 1 MHz |
+| PHASE | 0/VDD | the chopper's phase: the converter averages OUT over whole periods of it, from one rising edge to the next |
+
+OUT carries a square-wave ripple at CLK/64 (the first stage's offset, chopped) and a short kick at
+each edge of the phase; a converter that averages whole chop periods removes both. With CLK stopped
+the phase freezes, the offset returns to the unchopped figure and PHASE stops, which the converter
+can see.
+
+### Results at typical
+
+From `signoff run signoff/chop.toml` on commit e39bc96 (every row at tt, 1.2 V, 27 C, on the
+schematic; the drivers' rows at ss_cold, 1.08 V, -40 C, where they are slowest), with the sequencer's
+logic and flow benches of the same run. The chop rows are the project's own, not locked; `yelta`'s
+locked rows are untouched by this variant. Each row names its method.
+
+| row | method | limit or goal | at tt | unit | status |
+| --- | --- | --- | --- | --- | --- |
+| settled error of OUT against 10 Vin, bridge at +20 and -20 mV (function) | channel transient at CLK 1 MHz from power-up, sequencer through d_cosim, OUT averaged over whole chop periods marked by PHASE | at most 2 | 0.43 | mV | met |
+| closed-loop gain at CLK 1 MHz (gain_1mhz) | the same run, between the two levels | 9.9 to 10.1 | 10.012 | V/V | met |
+| closed-loop gain at CLK 0.25 and 2 MHz (gain) | the same bench at each clock | 9.9 to 10.1 | 9.998, 10.032 | V/V | met |
+| ripple at OUT, peak-to-peak within a chop period (printed) | the same run, no mismatch; mostly the kick of each phase edge | none | 22.2 | mV | printed |
+| residual input offset, mean +- 3 sigma of 100 samples (residual) | DC runs with the phase held at each level, the mean of the two phases' offsets (design review R16) | goal 25 (stretch 10) | 29.4 | uV | not met, on `signoff/pending` |
+| stage 2's share of it: mean, sigma (printed) | -(O1 - D1)/A1 at the null in the same runs | none | 24.0, 6.7 | uV | printed |
+| the rest, mostly MP5's gate current on O1: mean (printed) | the residual less stage 2's share | none | -15.1 | uV | printed |
+| the first stage's own offset, which chopping removes: sigma (printed) | half the phases' difference | none | 289 | uV | printed |
+| CH_B's charge into the tap, 2 f_chop dq R, at CLK 1 and 2 MHz (printed) | the drivers bench's charge an edge | none | 0.10, 0.19 | uV | printed |
+| the DC method against the chopper running (dc_check) | the residual's deck and one transient, bridge balanced, no mismatch, CLK 1 MHz | at most 2.5 | 0.90 | uV | met |
+| 0.1 to 10 Hz input noise at CLK 1 MHz (noise_1mhz) | estimate of design review R14 from .noise with the phase held: the first stage at f_chop and its odd harmonics, the rest integrated, 6.6 times rms | goal 1 | 0.86 | uVpp | met |
+| the same at CLK 0.25 and 2 MHz (printed) | the same | none | 1.02, 0.83 | uVpp | printed |
+| phase margin, gain 10, each phase frozen, bridge at -20, 0 and +20 mV (pm_gain10) | AC loop break with the phase held | at least 55 | 69.1 | deg | met |
+| phase margin, follower, TEST loaded, the same points (pm_follower) | the same | at least 50 | 86.9 | deg | met |
+| supply current with CLK running at 1 MHz (supply_current) | the channel transient, VDD plus the 5 uA into IBIAS | at most 200 | 105.1 | uA | met |
+| VDD + REF current in power-down with CLK running at 1 MHz (pd_current) | power-down transient, the sequencer's cells in SPICE beside the d_cosim run | at most 1000 (goal 100 at tt) | 29.1 | nA | met |
+| CH_N, CH_P switch drop in the input stack, either phase, at tt and fs_hot (drop_chn, drop_chp) | DC runs with the phase held, at the null | at most 5 | 2.63, 2.66 (2.50, 2.53 at fs_hot) | mV | met |
+| CH_A, CH_B break before make, least margin (break_cha, break_chb) | the drivers bench, one chop period, ss_cold | at least 0 | 0.649, 0.558 | ns | met |
+| CH_A, CH_B dead time, share of the period at CLK 2 MHz (dead_cha, dead_chb) | the same | at most 1 | 0.0067, 0.0050 | % | met |
+| CH_N, CH_P make before break, least margin (make_chn, make_chp) | the same | at least 0 | 0.533, 0.536 | ns | met |
+| CH_N, CH_P overlap, share of the period at CLK 2 MHz (overlap_chn, overlap_chp) | the same, 2.05 ns an edge | at most 0.15 | 0.0128, 0.0128 | % | met |
+| d_cosim against the cells in SPICE: OUT averaged over PH's first half period, PH's edges (crosscheck_out, crosscheck_edge) | two copies of the channel on one clock at CLK 2 MHz | at most 20 uV, 5 ns | under 0.1 (the print's resolution), 0.46 | uV, ns | met |
+| sequencer: logic failures in 2554 judged cycles, unknowns in 561,886 reset samples, reset misses in 70 EN rises | `benches/sequencer.py` (next section) | 0, 0, 0 | 0, 0, 0 | count | met |
+| sequencer flow: setup slack slow, hold slack fast, violations | `flow/sequencer_flow.py`, 5% derate at CLK 2 MHz | at least 0 | 448.45 ns, 0.076 ns, 0 | | met |
+
+The sequencer's cells draw 0.64 uA while the clock runs at 2 MHz (the cross-check, against the
+d_cosim copy, which draws none; not in the supply row) and 5.2 nA in power-down with the clock
+running (in the pd_current row). The rows at the other four corners are on the pending list
+(`chop-corners`): in trial decks the DC check reads +5.0 uV at ff_hot (commit b35596c), and without
+mismatch the residual's mean is 8.5, 4.4, 7.0 and -7.4 uV at ss_cold, fs_hot, ff_cold and ff_hot
+(the chop_residual deck on commit 06a956a). The residual's mean is `yelta_dda`'s own systematic
+offset set by stage 2, which is not chopped: its fix lies in stage 2, which `yelta` shares
+(`doc/failures.rst`, "The chopped variant's residual offset"). `make chop-seeds` runs the channel
+transient over eight mismatch seeds beside the DC method on the same seeds (`doc/chop_seeds.rst`).
+
+`make chop` runs `signoff/chop.toml` (it is also the last step of `make test`), `make sim-chop-NAME`
+one of its benches at `CORNER`, and `make chop-seeds` the seeds page.
+
 ## The chopped variant's sequencer
 
 `yelta_chop` chops its DDA at CLK/64; `rtl/yelta_sequencer.sv` makes the phase. CLK passes a plain
@@ -419,8 +513,8 @@ minutes in two runs of it), the cells in SPICE with the options of design review
 ```
 make sim               # every bench of the channel at tt, each printing its figures
 make test              # the CI check: the layouts, the merged netlists and the LEF, the pytest cases, the rule
-                       # scripts on the macro, the pending list, then signoff run on signoff/core.toml, bias.toml,
-                       # divider.toml, testmode.toml, macro.toml and yelta.toml
+                       # scripts on the macro, the sequencer's d_cosim model, the pending list, then signoff run on
+                       # signoff/core.toml, bias.toml, divider.toml, testmode.toml, macro.toml, yelta.toml and chop.toml
 make layout            # build/gds/: each leaf from layout/core.py, bias.py, divider.py and testmode.py,
                        # then the macro from layout/yelta.py
 make merged            # build/merged/: each leaf's extraction by Magic with every device's parallel fingers
@@ -446,6 +540,9 @@ make characterise      # the datasheet's benches at every locked corner; writes 
 make production-test   # the production bench and the limits' mismatch runs; writes doc/production_test.rst
 make production-powerdown  # the power-down screen's bench at every locked corner (part of production-test)
 make production-fault  # the same bench on a copy of the tree with o1_hold_missing applied (part of production-test)
+make chop              # signoff run on signoff/chop.toml, the chopped variant's rows at tt
+make sim-chop-channel  # one bench of signoff/chop.toml at CORNER (also residual, dc_check, noise, gain, loop,
+                       # powerdown, crosscheck, drivers, phases; CHOP_SAMPLES=N mismatch samples)
 make sequencer         # build/sequencer/yelta_sequencer.vvp: the chopped variant's sequencer, its committed gate
                        # netlist over the kit's cell Verilog, for ngspice's d_cosim
 make sequencer-test    # the sequencer's RTL and gate netlist against the bench's model, and the reset test
@@ -480,12 +577,12 @@ devices, and the merged core has 38 MOS devices where Magic's has 362.
 
 | folder | contents |
 |---|---|
-| `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`); the sequencer's `yelta_sequencer.spice` (its gate netlist through d_cosim) and the generated `yelta_sequencer.v` (the routed gate netlist) and `yelta_sequencer_cells.spice` (the same as the kit's cells) |
+| `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`); the chopped variant's `yelta_dda_chop` (the DDA with its four choppers), `yelta_chop_drivers` (`yelta_chop_driver` and `yelta_chop_driver_late`), `core_chop.spice` (`yelta_core_chop`) and `yelta_chop.spice` (`yelta_chop`); the sequencer's `yelta_sequencer.spice` (its gate netlist through d_cosim) and the generated `yelta_sequencer.v` (the routed gate netlist) and `yelta_sequencer_cells.spice` (the same as the kit's cells) |
 | `rtl/` | `yelta_sequencer.sv`, the chopped variant's sequencer |
 | `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `merge_fingers.py`, which merges the parallel fingers of Magic's extraction; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
 | `flow/` | `macro_pdn.tcl`, the OpenROAD script that places the abstract alone under a core and a macro power grid, and `macro_pdn.py`, which runs it and counts what is left unconnected (the bench `pdn` of `signoff/macro.toml`); the sequencer's flow: `config.mk`, `yelta_sequencer.sdc`, `pdn.tcl`, `make_tracks.tcl` and `fastroute.tcl` for ORFS, `sequencer_flow.py`, which runs it and `sequencer_sta.tcl`, and `netlist_to_spice.py`, which writes a gate netlist as the kit's cells in SPICE |
-| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake, production_powerdown; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` and `netlist_table.py`; the sequencer's Icarus benches `sequencer_tb.sv` and `sequencer_reset_tb.sv`, run by `sequencer.py`, and its cross-check deck `chop_sequencer.sp` |
-| `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), the locked `yelta.limits.toml` and the pending list |
+| `benches/` | ngspice decks of the channel: offset, transfer, loop, testmode, noise, supply, channel, production, powerdown, wake, production_powerdown; the light decks of the sampled rows: offset_chord (bench `offset`, the full sweep being `offset_sweep`), testmode_chord (bench `testmode`, the full one `testmode_sweep`) and transfer_ends (row gain_spread); of the leaves: core_offset, bias_level, divider_ratio, testmode_switch; of the studies: technique (with `conventional_stage2.spice`), noise_devices, ref_loop, startup, rails, overload; of the datasheet: rejection, common_mode, swing, settling, test_load, powerup; `plots/`, the decks that write the plots' raw files; `studies.toml`, `crossings.toml`, `plots.toml`, `recovery.toml` and `datasheet.toml`, configurations outside CI; `figures.py`, the shared reader of run logs; the gain-sensitivity command bench, `plots.py` and the table scripts of the make targets, among them `light_decks.py` and `netlist_table.py`; the sequencer's Icarus benches `sequencer_tb.sv` and `sequencer_reset_tb.sv`, run by `sequencer.py`, and its cross-check deck `chop_sequencer.sp`; the chopped variant's decks `chop_channel`, `chop_residual`, `chop_dc_check` (with its command `chop_dc_check.py`), `chop_noise` (with its post `chop_noise.py`), `chop_loop`, `chop_powerdown`, `chop_crosscheck`, `chop_drivers` (with its post `chop_injection.py`) and `chop_phases`, and the seeds page's `chop_seeds_pairing.py` and `chop_seeds_table.py` |
+| `signoff/` | `yelta.toml` (the channel), `core.toml`, `bias.toml`, `divider.toml` and `testmode.toml` (the drawn leaves), `macro.toml` (the whole macro with its LEF), `chop.toml` (the chopped variant and its sequencer), the locked `yelta.limits.toml` and the pending list |
 | `model/` | `yelta_model.py`, the error and noise model; `blocks.py`, its block benches (the command bench `model`); `table.py`, the page of `make model`; `rawfile.py`, the reader of ngspice raw files; `measure.py`, the measures of sweeps, loops, steps and noise |
 | `tests/` | pytest cases of the rule script, the table scripts, the reader, the measures, the model, the plot script, the production limits and the sequencer's netlist scripts, their own inputs written by `tests/cases/`; `faults/`, planted faults applied by signoff to a copy |
 | `doc/` | `datasheet.rst`, `production_test.rst`, `design_review.rst`, `failures.rst`, `gain_spread.rst`; the generated `model.rst`, `characterisation.rst`, `crossings.rst`, `technique.rst`, `light_decks.rst`, `netlist.rst` and `chop_seeds.rst`; `core_layout.png`, `yelta_layout.png` and the plots of `make plots` |
