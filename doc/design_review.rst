@@ -7,7 +7,8 @@ its failing case, its severity, the fix in the design (or the reason for none) a
 or run that shows it closed. Severity is high where a binding row of the specification would fail,
 medium where a margin or a plan target would, and low where only a stretch row or a document would.
 
-Unless a row names another run, the figures come from ``signoff run signoff/yelta.toml`` on commit
+R13 to R16 concern the chopped variant ``yelta_chop`` and name their own runs of
+``signoff/chop.toml``, on the schematic at tt. Unless a row names another run, the figures come from ``signoff run signoff/yelta.toml`` on commit
 2695ce3 (``bash .ci/run`` on a clean clone), whose benches simulate the drawn core from Magic's
 extraction with the bias, divider and test-mode blocks on their schematics. The corners are tt,
 ss_cold, fs_hot, ff_cold and ff_hot, in that order.
@@ -152,6 +153,79 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        ``make crossings`` on the tree of commit ee654b6 reads 58.98 dB of open-loop gain at
        ff_hot_low, its one miss of 81; the specification states that row at ss_cold only
        (67.9 dB), and the transfer error there is 0.90 mV
+   * - R13
+     - the chopped variant's 5 uV residual-offset goal cannot be met (plan)
+     - stage 2 follows the demodulator, so its residue is not chopped: its systematic part and MP5
+       against the mirror and MN7 against the tails, about 128 uV at O1 over A1 of 17 to 27, 5 to 8
+       uV sigma at the input, abs(mean) + 3 sigma 20 to 34 uV; CH_B's charge into the tap's 17.5 kohm,
+       2 f_chop dq R, 5.5 uV for 5 fC at CLK 2 MHz, over the goal alone
+     - medium
+     - the goal became 25 uV at every corner (stretch 10 uV), with CH_B's charge well under 1 fC.
+       CH_B is four 1.5/0.3 um CMOS switches with no dummies (half-width dummies raised the charge
+       by half: ``doc/failures.rst``); the residual is read by R16's DC method, each phase held,
+       and the deck prints stage 2's share, -(O1 - D1)/A1 at the null, and the rest beside it
+     - row ``residual`` of ``signoff/chop.toml`` (``signoff run`` on commit e39bc96, tt, 100
+       samples): abs(mean) + 3 sigma 29.4 uV, not met, on the pending list with its best figure; its
+       parts over the same samples: stage 2's share mean 24.0 uV, sigma 6.7 uV, the rest (mostly
+       MP5's gate current on O1) mean -15.1 uV, the first stage's own offset, which chopping
+       removes, sigma 289 uV. The spread fits under 25 uV; the mean is ``yelta_dda``'s own
+       systematic offset (9.2 uV with ``yelta_dda`` in the same deck). 1.25 um tail cuts read
+       21.9 uV at tt but moved fs_hot and ff_hot to -11.4 and -14.3 uV without mismatch and were
+       not kept (``doc/failures.rst``); the next step changes stage 2, which ``yelta`` shares: MP5
+       at the mirror's VSD and MN8's source at the pairs'. CH_B's charge: ``chb_dq_fc`` 0.12 to
+       0.27 fC an edge over the five corners (``benches/chop_drivers.sp``, commit e29352a), rows
+       ``chb_injection_1mhz`` and ``_2mhz`` 0.10 and 0.19 uV at tt (commit e39bc96)
+   * - R14
+     - the 0.5 uVpp low-frequency noise goal sits under the white floor, and the estimate missed
+       what is not chopped (plan)
+     - divider 17, input devices 17, loads 11 nV/rtHz: 0.55 uVpp at tt from the white floor alone;
+       the loads' flicker at f_chop adds, and stage 2's flicker over A1 is not chopped
+     - medium
+     - goal 1 uVpp at CLK 1 MHz, printed at 0.25 and 2 MHz. ``benches/chop_noise.sp`` runs .noise
+       with the phase held at each level and ``benches/chop_noise.py`` takes the first stage's
+       contributions (the DDA with its choppers and drivers) at f_chop and its odd harmonics,
+       folded with the square wave's weights,, and integrates from 0.1 to 10 Hz what is not chopped (the divider, TG_N, stage 2,
+       the bias and the test-mode block), each term printed
+     - row ``noise_1mhz`` (commit e39bc96, tt): 0.86 uVpp against 1 uVpp, 1.02 uVpp at CLK
+       0.25 MHz and 0.83 at 2 MHz, printed. Its terms (nV rms, 0.1 to 10 Hz): first stage, chopped,
+       106 at 1 MHz (33.7 nV/rtHz folded), not chopped 75.8 (divider 53.6, stage 2 53.0, TG_N
+       7.8); the same bench without chopping reads 4.49 uV rms
+   * - R15
+     - a 1% make-before-break overlap on CH_N and CH_P breaks the offset and gain budgets (plan)
+     - both switch sets on tie O1 to D1 through about 5.5 kohm: at full scale 0.3 uA for 2% of the
+       time, 40 uV at the input and a 0.2% gain error
+     - medium
+     - the overlap is set by gate delays alone: each chopper's driver (``ip/yelta_chop_drivers.spice``)
+       is two cross-coupled NORs whose weak series PMOS set how late a side turns on; CH_N and CH_P
+       take the driver's outputs crossed (make before break), CH_A and CH_B straight (break before
+       make)
+     - bench ``chop_drivers`` at ss_cold (commit e39bc96): CH_N and CH_P overlap 2.05 ns an edge,
+       0.0128% of the period at CLK 2 MHz in all (rows ``overlap_chn``, ``overlap_chp``, at most
+       0.15%), make margins 0.533 and 0.536 ns; CH_A and CH_B break margins 0.649 and 0.558 ns,
+       dead time 0.0067 and 0.0050%. CH_N and CH_P's NMOS now switch after their PMOS, which took
+       the edge kick's charge out of O1: the DC check, row ``dc_check``, 0.90 uV at CLK 1 MHz
+       against 7.6 before (``doc/failures.rst``, "The chopper's edge kick into O1")
+   * - R16
+     - the chopped rows could not run in CI as planned (plan)
+     - the channel's transient with a standard-cell divider costs about 2.5 s a CLK cycle and
+       stopped with 'timestep too small'; a residual sample by transient needs about 160 cycles, 20
+       samples at five corners 11 CPU hours; in a DC run with CLK static the phase is whatever the
+       solver leaves in free latches
+     - high
+     - the residual over mismatch from DC runs with the phase held at each level (no logic acts in
+       a DC run), averaged over the phases, and checked once against a transient without mismatch
+       (bench ``chop_dc_check``); every transient runs the sequencer's routed gate netlist through
+       d_cosim (Icarus over the kit's cell Verilog, ``ip/yelta_sequencer.spice``), the drivers and
+       switches as transistors; one transient at tt runs the same netlist as the kit's cells in
+       SPICE (``ip/yelta_sequencer_cells.spice``, written by ``flow/netlist_to_spice.py``) beside
+       the d_cosim copy (``benches/chop_crosscheck.sp``)
+     - ``signoff run signoff/chop.toml`` on commit e39bc96: ``dc_check`` 0.90 uV at CLK 1 MHz
+       (1.76 uV at 2 MHz, commit b35596c), against 2.5; ``crosscheck_out`` under 0.1 uV (the
+       print's resolution) and ``crosscheck_edge`` 0.46 ns, against 20 uV and 5 ns; the channel's
+       function row 0.43 mV against 2 mV. The whole configuration took 7.0 minutes on 6 cores and
+       19 CPU minutes (``/usr/bin/time``, commit b21df8a); CI_TIMES. ``make chop-seeds`` runs
+       the transient over eight mismatch seeds beside the DC method on the same draws
+       (``doc/chop_seeds.rst``)
    * - R17
      - in power-down the REF pin carries more than the whole 1 uA, and ``pd_current`` read the VDD
        pin alone

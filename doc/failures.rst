@@ -318,7 +318,7 @@ read 0 from then on, and the reset test fails on any x or z from 1 ns on.
 The chopped variant's residual offset
 -------------------------------------
 
-The residual row of ``signoff/chop.toml`` read 30.6 uV (|mean| + 3 sigma of 100 samples at tt,
+The residual row of ``signoff/chop.toml`` read 30.6 uV (abs(mean) + 3 sigma of 100 samples at tt,
 commit 5ebf689) against 25 uV: the spread alone fitted, the mean of 8.8 uV did not. Cause: not the
 chopper's switches (a tenth of CH_N's or CH_P's drop moves the mean by 0.3 uV), but yelta_dda's own
 systematic offset, which chopping cannot remove since stage 2 and the nodes D1 and O1 are not
