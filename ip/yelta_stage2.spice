@@ -10,8 +10,11 @@ xmp5 OUT O1 VDD VDD sg13_lv_pmos w=480u l=6u ng=48
 * devices' density, so S8 sits at the pair sources. L = 3 um, not Uin's 8 um: at OUT = REF - 200 mV
 * MN8 is in triode (VDS = VGS8 - 200 mV, 24 mV at ff_hot) and its channel loads OUT. At L = 8 um
 * (12800 um2 of gate) the gain-10 phase margin fell to 39 deg there; it follows the gate area,
-* and 1800 um2 keeps it clear of 55 deg. S8 still tracks the pair sources within mV (the row
-* sys_offset), and MN8's mismatch reaches the input only through MN7's VDS, divided by A1
+* and 1800 um2 keeps it clear of 55 deg. The shorter MN8 rests S8 15 to 21 mV under the pair
+* sources over the five corners (18.6 mV at tt; the chopped variant's residual deck on the
+* schematic, commit 06a956a), so MN7 draws its current at that much less VDS than the tails: about
+* 11 uV of systematic offset at tt, within the row sys_offset with the rest. MN8's mismatch reaches
+* the input only through MN7's VDS, divided by A1
 xmn8 OUT REF S8 VSS sg13_lv_nmos w=600u l=3u ng=60
 
 * MN7, 16 Un (two 30/10 um in series, 10/10 um fingers): the tails' stack and density, so
