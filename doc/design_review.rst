@@ -223,7 +223,8 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        (1.76 uV at 2 MHz, commit b35596c), against 2.5; ``crosscheck_out`` under 0.1 uV (the
        print's resolution) and ``crosscheck_edge`` 0.46 ns, against 20 uV and 5 ns; the channel's
        function row 0.43 mV against 2 mV. The whole configuration took 7.0 minutes on 6 cores and
-       19 CPU minutes (``/usr/bin/time``, commit b21df8a); CI_TIMES. ``make chop-seeds`` runs
+       19 CPU minutes (``/usr/bin/time``, commit b21df8a); the whole of ``bash .ci/run`` on a clean
+       clone of commit 9b5c772, with it, 11.3 minutes on 8 cores and 47.3 CPU minutes. ``make chop-seeds`` runs
        the transient over eight mismatch seeds beside the DC method on the same draws
        (``doc/chop_seeds.rst``)
    * - R17

@@ -72,7 +72,11 @@ bridge balanced, TEST - REF = Vos.
 
 From `bash .ci/run` on a clean clone of commit d042287 (2026-12-26, an empty HOME, 4.6 minutes on 8
 cores, 22.6 CPU minutes of user and system time): `signoff run` on `signoff/yelta.toml` and on the
-five drawn configurations, all ending SIGNOFF PASS, with `signoff/pending` empty. The commits after
+five drawn configurations, all ending SIGNOFF PASS, with `signoff/pending` empty then. The same
+check on a clean clone of commit 9b5c772 (11.3 minutes on 8 cores, 47.3 CPU minutes), which adds the
+chopped variant's configuration, again ended SIGNOFF PASS on `signoff/yelta.toml` and the five drawn
+configurations, and SIGNOFF OPEN on `signoff/chop.toml`, whose one miss, the residual offset, stands
+on the pending list with the variant's other corners (its section below). The commits after
 d042287 changed documents, device comments, the pages' generators, make targets and the supply
 bench's print of REF's current only; the same check on a clean clone of commit 624cd29 (5.1 minutes,
 27.5 CPU minutes) wrote the same `spec/values.csv` for every configuration. Every bench of `signoff/yelta.toml` simulates all four leaves (core, bias, divider,
@@ -386,16 +390,17 @@ d_cosim. The variant is a schematic at this step: it is not drawn, and its rows 
 drivers' at ss_cold, where they are slowest); the other corners are on the pending list.
 
 ```
-           CH_A (bbm)                    CH_N (mbb)                 CH_P (mbb)
- INP ──┐ ┌────╳────┐                 ┌─────╳─────┐  D1 (diode)  ┌─────╳─────┐
- INN ──┴─┤ GA1 GA2 ├── pair A ──┬── L1, L2     D1, O1 ─────────── P3, P4 ── MP3, MP4 (gates on D1)
-         └─────────┘            │                   │
- FB  ──┐ ┌────╳────┐            │                   └─ O1 ─> half-circuit stage 2 ─┬─ OUT
- REF ──┴─┤ GB1 GB2 ├── pair B ──┘                        (as yelta's)              ├─ divider ─ TAP ─> FB
-         └─────────┘                                                                └─ TG_X ─ TEST
-           CH_B (bbm)            tails, cuts and holds as in yelta_dda
- CLK ──> yelta_sequencer: CLK AND EN ─> 2-flop reset synchroniser ─> 6-bit counter ─> PH ─┬─> 4 drivers
- EN  ──> yelta_bias (ENI) ──────────┘                                                     └─> PHASE
+           CH_A (bbm)                     CH_N (mbb)                        CH_P (mbb)
+ INP ──┐  ┌─────────┐              L1, L2 ┌─────────┐ D1, O1          P3, P4 ┌─────────┐
+ INN ──┴──┤    X    ├── pair A ──┬────────┤    X    ├────────┬───────────────┤    X    ├── MP3, MP4: mirror,
+          └─────────┘            │        └─────────┘        │               └─────────┘   gates on D1
+ FB  ──┐  ┌─────────┐            │                           │
+ REF ──┴──┤    X    ├── pair B ──┘                           └─ O1 ─> half-circuit stage 2 ──┬── OUT
+          └─────────┘                                              (yelta's)                 ├── divider, TAP ─> FB
+           CH_B (bbm)        tails, cuts and holds as in yelta_dda                           └── TG_X ── TEST
+ CLK ──> yelta_sequencer: CLK AND ENI ─> 2-flop reset synchroniser ─> 6-bit counter ─> PH ─┬─> the four drivers
+ EN ───> yelta_bias ─> ENI ─────────┘                                                      └─> PHASE
+ bbm: break before make; mbb: make before break; X: the chopper's two switch sets, swapped with PH
 ```
 
 `.subckt yelta_chop VDD VSS INP INN REF IBIAS TM EN CLK OUT TEST PHASE`
@@ -414,7 +419,8 @@ can see.
 
 ### Results at typical
 
-From `signoff run signoff/chop.toml` on commit e39bc96 (every row at tt, 1.2 V, 27 C, on the
+From `signoff run signoff/chop.toml` on commit e39bc96, and again in `bash .ci/run` on a clean clone
+of commit 9b5c772 with the same figures and the switch drops' rows added (every row at tt, 1.2 V, 27 C, on the
 schematic; the drivers' rows at ss_cold, 1.08 V, -40 C, where they are slowest), with the sequencer's
 logic and flow benches of the same run. The chop rows are the project's own, not locked; `yelta`'s
 locked rows are untouched by this variant. Each row names its method.
@@ -556,7 +562,10 @@ the longer targets (default 4). `.ci/run` installs make and git where they are m
 Python packages of `tests/requirements.txt`, then calls `make test`. For the run above the whole of
 it took 4.6 minutes on 8 cores and 22.6 CPU minutes (user and system, `time bash .ci/run`); on the
 same machine the same check on a clean clone of commit d5af568, before the merged netlists and the
-light decks, took 17.4 minutes and 123.0 CPU minutes. A 2-core machine needs about 12 minutes.
+light decks, took 17.4 minutes and 123.0 CPU minutes. With `signoff/chop.toml` added, the check on
+a clean clone of commit 9b5c772 took 11.3 minutes on 8 cores and 47.3 CPU minutes, of which the
+chopped variant's configuration took about 7 minutes, most of it its cross-check with the cells in
+SPICE; a 2-core machine needs about 25 minutes.
 Most of the saving is the merged netlists: ngspice spends most of a short DC run setting up the
 devices, and the merged core has 38 MOS devices where Magic's has 362.
 
