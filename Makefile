@@ -255,15 +255,15 @@ $(addprefix sim-chop-,$(CHOP_BENCHES)): sim-chop-%: tools sequencer
 # the channel bench's transient over CHOP_SEEDS fixed-seed mismatch samples at tt (and once without),
 # the DC method's residual on the same seeds, the DC check, and benches/chop_seeds_pairing.py, which
 # shows from the decks that both benches draw the same mismatch for a seed; writes
-# doc/chop_seeds.rst. signoff sim exits 1 where a row misses over the DC run's few samples or
-# dc_check misses (signoff/pending); the table refuses a run that lacks a log, a figure or a seed
+# doc/chop_seeds.rst. signoff sim exits 1 where a row misses over the DC run's few samples (the
+# residual row, signoff/pending); the table refuses a run that lacks a log, a figure or a seed
 CHOP_SEEDS := 8
 .PHONY: chop-seeds
 
 chop-seeds: tools sequencer
 	signoff sim $(CHOP_CONFIG) chop_channel --corner tt --samples $(CHOP_SEEDS) -j $(JOBS) --out build/chop_seeds
 	signoff sim $(CHOP_CONFIG) chop_residual --corner tt --samples $(CHOP_SEEDS) -j $(JOBS) --out build/chop_seeds_dc || true
-	signoff sim $(CHOP_CONFIG) chop_dc_check --corner tt --samples 0 --out build/chop_seeds_dc_check || true
+	signoff sim $(CHOP_CONFIG) chop_dc_check --corner tt --samples 0 --out build/chop_seeds_dc_check
 	$(PYTHON) benches/chop_seeds_pairing.py build/chop_seeds build/chop_seeds_dc --samples $(CHOP_SEEDS) --work build/chop_seeds_pairing > build/chop_seeds_pairing.log
 	$(PYTHON) benches/chop_seeds_table.py build/chop_seeds --dc-run build/chop_seeds_dc --dc-check-run build/chop_seeds_dc_check \
 	  --pairing build/chop_seeds_pairing.log --samples $(CHOP_SEEDS) --command "make chop-seeds" --out doc/chop_seeds.rst

@@ -58,7 +58,7 @@ xdut vdd 0 inp inn ref ibias tm en clk out test phase yelta_chop
 
 .option method=gear reltol=1e-4
 .control
-save v(out) v(ref) v(inp) v(inn) v(phase) v(vdd) i(vdd) i(vpin)
+save v(out) v(ref) v(inp) v(inn) v(phase) v(vdd) i(vdd) i(vpin) i(vref)
 tran 20n $&tstop
 let vo = v(out) - v(ref)
 let vi = v(inp) - v(inn)
@@ -70,6 +70,7 @@ let idd = i(vpin) - i(vdd)
 let settled_error_mv = 0
 let ripple_mv = 0
 let idd_sum = 0
+let iref_sum = 0
 foreach level 1 2
   if $level = 1
     let tstep = tpos
@@ -94,6 +95,7 @@ foreach level 1 2
     meas tran vi_avg avg vi from=$&ta to=$&tb
     meas tran vo_pp pp v(out) from=$&ta to=$&tb
     meas tran idd_avg avg idd from=$&ta to=$&tb
+    meas tran iref_avg avg i(vref) from=$&ta to=$&tb
     let err_mv = 1000*(vo_avg - 10*vi_avg)
     let out_mv = 1000*vo_avg
     let in_mv = 1000*vi_avg
@@ -107,6 +109,7 @@ foreach level 1 2
     let settled_error_mv = max(settled_error_mv, abs(err_mv))
     let ripple_mv = max(ripple_mv, ripple_mv_each)
     let idd_sum = idd_sum + idd_avg
+    let iref_sum = iref_sum + iref_avg
   end
   * the gain from the second period of each level, the one furthest from its step
   if $level = 1
@@ -119,9 +122,14 @@ foreach level 1 2
 end
 
 * the figures: the worst error and ripple over the four periods, the gain between the levels, and
-* the supply current (VDD plus the 5 uA into IBIAS) over all four periods
+* the supply current (VDD plus the 5 uA into IBIAS, and REF where the IP draws from it) over all
+* four periods
 let gain_vv = (vo_pos - vo_neg)/(vi_pos - vi_neg)
-let idd_ua = 1e6*idd_sum/4
-print settled_error_mv ripple_mv gain_vv idd_ua
+* REF's pin: what the IP draws from the chip's reference buffer over the four periods (CH_B swaps
+* pair B's gates between FB and REF at each edge), counted in the supply current where it draws;
+* current that the IP pushes into REF came from VDD and counts there already
+let iref_ua = -1e6*iref_sum/4
+let idd_ua = 1e6*idd_sum/4 + iref_ua*(iref_ua gt 0)
+print settled_error_mv ripple_mv gain_vv idd_ua iref_ua
 .endc
 .end
