@@ -3,7 +3,7 @@ yelta_chop cross-check: the sequencer through d_cosim against the same gate netl
 * d_cosim (design review R16); this one transient at tt checks that against the same netlist as
 * the kit's standard cells in ngspice (yelta_sequencer_cells, written from it), with no mismatch.
 * Two copies of the channel in one netlist, each with its own supply, bridge and reference, on
-* one clock: xdut is yelta_chop, xc the same blocks wired as ip/yelta_chop.spice wires them with
+* one clock: xdut is yelta_chop, xc the same channel (yelta_chop_channel) with
 * yelta_sequencer_cells in place of yelta_sequencer. Each copy's OUT - REF is averaged over the
 * half chop period from its own PH's first rising edge to its first falling one, and those edges
 * are compared. The kit's cells need trap integration with these options to run at all (design
@@ -26,12 +26,9 @@ yelta_chop cross-check: the sequencer through d_cosim against the same gate netl
 .csparam tstop={tstop}
 .csparam vhalf={vdd/2}
 
-* the cells' copy of yelta_chop
+* the cells' copy of yelta_chop: its channel with yelta_sequencer_cells in place of yelta_sequencer
 .subckt chop_cells VDD VSS INP INN REF IBIAS TM EN CLK OUT TEST PHASE
-xbias VDD VSS IBIAS EN NB ENI yelta_bias
-xcore VDD VSS NB INP INN FB REF OUT TON TONB ENI PH yelta_core_chop
-xdivider OUT TAP REF VSS yelta_divider
-xtestmode VDD VSS TM TAP OUT FB TEST TON TONB yelta_testmode
+xchannel VDD VSS INP INN REF IBIAS TM EN OUT TEST ENI PH yelta_chop_channel
 xseq VDD VSS CLK ENI PH PHASE yelta_sequencer_cells
 .ends chop_cells
 

@@ -33,9 +33,9 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-* the channel as ip/yelta_chop.spice wires it, the sequencer's PH from vph. Zero-volt sources read
-* the charge into the core's inputs: FB (the divider's tap and TG_N in place), INP and INN reach
-* the DDA alone; REF also reaches stage 2 (MN8's gate, CT's free plate), which gives back what it
+* the blocks as ip/yelta_chop_channel.spice wires them, the sequencer's PH from vph. Zero-volt
+* sources read the charge into the core's inputs: FB (the divider's tap and TG_N in place), INP
+* and INN reach the DDA alone; REF also reaches stage 2 (MN8's gate, CT's free plate), which gives back what it
 * takes once O1 and OUT have returned, as they do here with no mismatch
 xbias vdd 0 ibias en nb eni yelta_bias
 xcore vdd 0 nb inpc innc fbc refc out ton tonb eni ph yelta_core_chop

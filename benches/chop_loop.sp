@@ -40,7 +40,7 @@ ctest test 0 10p
 * the phase as the sequencer's level at PH, from a source of its own
 vph ph 0 dc {phase2*vdd}
 
-* the top cell as ip/yelta_chop.spice wires it, the sequencer left out and FB cut: fbr the return
+* the blocks as ip/yelta_chop_channel.spice wires them and FB cut: fbr the return
 * from the test-mode switches, fbg the core's FB pin
 xbias vdd 0 ibias en nb eni yelta_bias
 xcore vdd 0 nb inp inn fbg ref out ton tonb eni ph yelta_core_chop

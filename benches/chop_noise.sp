@@ -45,25 +45,22 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-* the top cell as ip/yelta_chop.spice wires it, the sequencer left out: PH is held
-xbias vdd 0 ibias en nb eni yelta_bias
-xcore vdd 0 nb inp inn fb ref out ton tonb eni ph yelta_core_chop
-xdivider out tap ref 0 yelta_divider
-xtestmode vdd 0 tm tap out fb test ton tonb yelta_testmode
+* yelta_chop without its sequencer (yelta_chop_channel, as yelta_chop instantiates it): PH is held
+xchannel vdd 0 inp inn ref ibias tm en out test eni ph yelta_chop_channel
 
 * solver start as in benches/noise.sp
 .nodeset v(nb)=0.35
 * the drivers' gates at their levels in the phase held, so the solve starts with the right
 * switches on (benches/chop_phases.sp, doc/failures.rst); PH sets every gate, no latch of theirs
 * has a second state at DC
-.nodeset v(xcore.xdda.a1)={vdd*(1-phase2)} v(xcore.xdda.a1b)={vdd*phase2}
-+ v(xcore.xdda.a2)={vdd*phase2} v(xcore.xdda.a2b)={vdd*(1-phase2)}
-+ v(xcore.xdda.b1)={vdd*(1-phase2)} v(xcore.xdda.b1b)={vdd*phase2}
-+ v(xcore.xdda.b2)={vdd*phase2} v(xcore.xdda.b2b)={vdd*(1-phase2)}
-+ v(xcore.xdda.n1)={vdd*(1-phase2)} v(xcore.xdda.n1b)={vdd*phase2}
-+ v(xcore.xdda.n2)={vdd*phase2} v(xcore.xdda.n2b)={vdd*(1-phase2)}
-+ v(xcore.xdda.p1)={vdd*(1-phase2)} v(xcore.xdda.p1b)={vdd*phase2}
-+ v(xcore.xdda.p2)={vdd*phase2} v(xcore.xdda.p2b)={vdd*(1-phase2)}
+.nodeset v(xchannel.xcore.xdda.a1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.a1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.a2)={vdd*phase2} v(xchannel.xcore.xdda.a2b)={vdd*(1-phase2)}
++ v(xchannel.xcore.xdda.b1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.b1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.b2)={vdd*phase2} v(xchannel.xcore.xdda.b2b)={vdd*(1-phase2)}
++ v(xchannel.xcore.xdda.n1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.n1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.n2)={vdd*phase2} v(xchannel.xcore.xdda.n2b)={vdd*(1-phase2)}
++ v(xchannel.xcore.xdda.p1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.p1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.p2)={vdd*phase2} v(xchannel.xcore.xdda.p2b)={vdd*(1-phase2)}
 .option noopiter
 
 .control
@@ -83,39 +80,39 @@ foreach phase 0 1
   setplot noise1
 
   * stage 2: MP5, MN8, MN7 and its cut, RZ, the CT switches and the MIM capacitors' series resistance
-  let g_stage2 = onoise_n.xcore.xstage2.xmp5.nsg13_lv_pmos^2 + onoise_n.xcore.xstage2.xmn8.nsg13_lv_nmos^2
-  let g_stage2 = g_stage2 + onoise_n.xcore.xstage2.xmn7_upper.nsg13_lv_nmos^2 + onoise_n.xcore.xstage2.xmn7_lower.nsg13_lv_nmos^2
-  let g_stage2 = g_stage2 + onoise_n.xcore.xstage2.xms7_upper.nsg13_lv_nmos^2 + onoise_n.xcore.xstage2.xms7_lower.nsg13_lv_nmos^2
-  let g_stage2 = g_stage2 + onoise_n.xcore.xstage2.xrz.nr1^2
-  let g_stage2 = g_stage2 + onoise_n.xcore.xstage2.xsn1.nsg13_lv_nmos^2 + onoise_n.xcore.xstage2.xsp1.nsg13_lv_pmos^2
-  let g_stage2 = g_stage2 + onoise_n.xcore.xstage2.xsn2.nsg13_lv_nmos^2 + onoise_n.xcore.xstage2.xsp2.nsg13_lv_pmos^2
-  let g_stage2 = g_stage2 + onoise_r.xcore.xstage2.xcc.r1^2 + onoise_r.xcore.xstage2.xct1.r1^2 + onoise_r.xcore.xstage2.xct2.r1^2
-  let g_stage2 = g_stage2 + onoise_r.xcore.xstage2.xct3.r1^2 + onoise_r.xcore.xstage2.xct4.r1^2
+  let g_stage2 = onoise_n.xchannel.xcore.xstage2.xmp5.nsg13_lv_pmos^2 + onoise_n.xchannel.xcore.xstage2.xmn8.nsg13_lv_nmos^2
+  let g_stage2 = g_stage2 + onoise_n.xchannel.xcore.xstage2.xmn7_upper.nsg13_lv_nmos^2 + onoise_n.xchannel.xcore.xstage2.xmn7_lower.nsg13_lv_nmos^2
+  let g_stage2 = g_stage2 + onoise_n.xchannel.xcore.xstage2.xms7_upper.nsg13_lv_nmos^2 + onoise_n.xchannel.xcore.xstage2.xms7_lower.nsg13_lv_nmos^2
+  let g_stage2 = g_stage2 + onoise_n.xchannel.xcore.xstage2.xrz.nr1^2
+  let g_stage2 = g_stage2 + onoise_n.xchannel.xcore.xstage2.xsn1.nsg13_lv_nmos^2 + onoise_n.xchannel.xcore.xstage2.xsp1.nsg13_lv_pmos^2
+  let g_stage2 = g_stage2 + onoise_n.xchannel.xcore.xstage2.xsn2.nsg13_lv_nmos^2 + onoise_n.xchannel.xcore.xstage2.xsp2.nsg13_lv_pmos^2
+  let g_stage2 = g_stage2 + onoise_r.xchannel.xcore.xstage2.xcc.r1^2 + onoise_r.xchannel.xcore.xstage2.xct1.r1^2 + onoise_r.xchannel.xcore.xstage2.xct2.r1^2
+  let g_stage2 = g_stage2 + onoise_r.xchannel.xcore.xstage2.xct3.r1^2 + onoise_r.xchannel.xcore.xstage2.xct4.r1^2
 
   * the divider, R2 and R1: signal at FB, ahead of CH_B
-  let g_divider = onoise_n.xdivider.xr1.nr1^2 + onoise_n.xdivider.xr2a.nr1^2 + onoise_n.xdivider.xr2b.nr1^2
-  let g_divider = g_divider + onoise_n.xdivider.xr2c.nr1^2 + onoise_n.xdivider.xr2d.nr1^2 + onoise_n.xdivider.xr2e.nr1^2
-  let g_divider = g_divider + onoise_n.xdivider.xr2f.nr1^2 + onoise_n.xdivider.xr2g.nr1^2 + onoise_n.xdivider.xr2h.nr1^2
-  let g_divider = g_divider + onoise_n.xdivider.xr2i.nr1^2 + onoise_n.xdivider.xr2t.nr1^2
+  let g_divider = onoise_n.xchannel.xdivider.xr1.nr1^2 + onoise_n.xchannel.xdivider.xr2a.nr1^2 + onoise_n.xchannel.xdivider.xr2b.nr1^2
+  let g_divider = g_divider + onoise_n.xchannel.xdivider.xr2c.nr1^2 + onoise_n.xchannel.xdivider.xr2d.nr1^2 + onoise_n.xchannel.xdivider.xr2e.nr1^2
+  let g_divider = g_divider + onoise_n.xchannel.xdivider.xr2f.nr1^2 + onoise_n.xchannel.xdivider.xr2g.nr1^2 + onoise_n.xchannel.xdivider.xr2h.nr1^2
+  let g_divider = g_divider + onoise_n.xchannel.xdivider.xr2i.nr1^2 + onoise_n.xchannel.xdivider.xr2t.nr1^2
 
   * TG_N, in series with FB ahead of CH_B; the rest of the test-mode block (decode, pull-down, the
   * off gates TG_T and TG_X)
-  let g_tg_n = onoise_n.xtestmode.xtnn.nsg13_lv_nmos^2 + onoise_n.xtestmode.xtnp.nsg13_lv_pmos^2
-  let g_testmode = onoise_n.xtestmode.xttn.nsg13_lv_nmos^2 + onoise_n.xtestmode.xttp.nsg13_lv_pmos^2
-  let g_testmode = g_testmode + onoise_n.xtestmode.xtxn.nsg13_lv_nmos^2 + onoise_n.xtestmode.xtxp.nsg13_lv_pmos^2
-  let g_testmode = g_testmode + onoise_n.xtestmode.xmi1n.nsg13_lv_nmos^2 + onoise_n.xtestmode.xmi1p.nsg13_lv_pmos^2
-  let g_testmode = g_testmode + onoise_n.xtestmode.xmi2n.nsg13_lv_nmos^2 + onoise_n.xtestmode.xmi2p.nsg13_lv_pmos^2
-  let g_testmode = g_testmode + onoise_n.xtestmode.xmpd1.nsg13_lv_nmos^2 + onoise_n.xtestmode.xmpd2.nsg13_lv_nmos^2
-  let g_testmode = g_testmode + onoise_n.xtestmode.xmpd3.nsg13_lv_nmos^2 + onoise_n.xtestmode.xmpd4.nsg13_lv_nmos^2
+  let g_tg_n = onoise_n.xchannel.xtestmode.xtnn.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xtnp.nsg13_lv_pmos^2
+  let g_testmode = onoise_n.xchannel.xtestmode.xttn.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xttp.nsg13_lv_pmos^2
+  let g_testmode = g_testmode + onoise_n.xchannel.xtestmode.xtxn.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xtxp.nsg13_lv_pmos^2
+  let g_testmode = g_testmode + onoise_n.xchannel.xtestmode.xmi1n.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xmi1p.nsg13_lv_pmos^2
+  let g_testmode = g_testmode + onoise_n.xchannel.xtestmode.xmi2n.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xmi2p.nsg13_lv_pmos^2
+  let g_testmode = g_testmode + onoise_n.xchannel.xtestmode.xmpd1.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xmpd2.nsg13_lv_nmos^2
+  let g_testmode = g_testmode + onoise_n.xchannel.xtestmode.xmpd3.nsg13_lv_nmos^2 + onoise_n.xchannel.xtestmode.xmpd4.nsg13_lv_nmos^2
 
   * the bias: the diode, the filter and the EN decode; through NB it reaches the tails (common
   * mode) and MN7 (stage 2, not chopped)
-  let g_bias = onoise_n.xbias.xmn0_upper.nsg13_lv_nmos^2 + onoise_n.xbias.xmn0_lower.nsg13_lv_nmos^2
-  let g_bias = g_bias + onoise_n.xbias.xrf.nr1^2 + onoise_r.xbias.xcf.r1^2 + onoise_n.xbias.xmcl.nsg13_lv_nmos^2
-  let g_bias = g_bias + onoise_n.xbias.xmi1n.nsg13_lv_nmos^2 + onoise_n.xbias.xmi1p.nsg13_lv_pmos^2
-  let g_bias = g_bias + onoise_n.xbias.xmi2n.nsg13_lv_nmos^2 + onoise_n.xbias.xmi2p.nsg13_lv_pmos^2
-  let g_bias = g_bias + onoise_n.xbias.xmpd1.nsg13_lv_nmos^2 + onoise_n.xbias.xmpd2.nsg13_lv_nmos^2
-  let g_bias = g_bias + onoise_n.xbias.xmpd3.nsg13_lv_nmos^2 + onoise_n.xbias.xmpd4.nsg13_lv_nmos^2
+  let g_bias = onoise_n.xchannel.xbias.xmn0_upper.nsg13_lv_nmos^2 + onoise_n.xchannel.xbias.xmn0_lower.nsg13_lv_nmos^2
+  let g_bias = g_bias + onoise_n.xchannel.xbias.xrf.nr1^2 + onoise_r.xchannel.xbias.xcf.r1^2 + onoise_n.xchannel.xbias.xmcl.nsg13_lv_nmos^2
+  let g_bias = g_bias + onoise_n.xchannel.xbias.xmi1n.nsg13_lv_nmos^2 + onoise_n.xchannel.xbias.xmi1p.nsg13_lv_pmos^2
+  let g_bias = g_bias + onoise_n.xchannel.xbias.xmi2n.nsg13_lv_nmos^2 + onoise_n.xchannel.xbias.xmi2p.nsg13_lv_pmos^2
+  let g_bias = g_bias + onoise_n.xchannel.xbias.xmpd1.nsg13_lv_nmos^2 + onoise_n.xchannel.xbias.xmpd2.nsg13_lv_nmos^2
+  let g_bias = g_bias + onoise_n.xchannel.xbias.xmpd3.nsg13_lv_nmos^2 + onoise_n.xchannel.xbias.xmpd4.nsg13_lv_nmos^2
 
   * the bench's own resistors: REF's 50 ohm (signal at pair B's reference gate), and those at the
   * pins and loads

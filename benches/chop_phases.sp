@@ -32,30 +32,27 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-* the channel as ip/yelta_chop.spice wires it, the sequencer's PH from vph
-xbias vdd 0 ibias en nb eni yelta_bias
-xcore vdd 0 nb inp inn fb ref out ton tonb eni ph yelta_core_chop
-xdivider out tap ref 0 yelta_divider
-xtestmode vdd 0 tm tap out fb test ton tonb yelta_testmode
+* yelta_chop without its sequencer (yelta_chop_channel, as yelta_chop instantiates it), PH from vph
+xchannel vdd 0 inp inn ref ibias tm en out test eni ph yelta_chop_channel
 
 * solver start as in benches/offset.sp: NB at a diode's VGS, gmin stepping first, so that a cold
 * start cannot reach the false point with NB run away (doc/failures.rst)
 .nodeset v(nb)=0.35
 * the drivers' gates at their levels in the phase held, so the solve starts with the right
 * switches on (no latch of theirs has a second state at DC: PH sets every gate)
-.nodeset v(xcore.xdda.a1)={vdd*(1-phase2)} v(xcore.xdda.a1b)={vdd*phase2}
-+ v(xcore.xdda.a2)={vdd*phase2} v(xcore.xdda.a2b)={vdd*(1-phase2)}
-+ v(xcore.xdda.b1)={vdd*(1-phase2)} v(xcore.xdda.b1b)={vdd*phase2}
-+ v(xcore.xdda.b2)={vdd*phase2} v(xcore.xdda.b2b)={vdd*(1-phase2)}
-+ v(xcore.xdda.n1)={vdd*(1-phase2)} v(xcore.xdda.n1b)={vdd*phase2}
-+ v(xcore.xdda.n2)={vdd*phase2} v(xcore.xdda.n2b)={vdd*(1-phase2)}
-+ v(xcore.xdda.p1)={vdd*(1-phase2)} v(xcore.xdda.p1b)={vdd*phase2}
-+ v(xcore.xdda.p2)={vdd*phase2} v(xcore.xdda.p2b)={vdd*(1-phase2)}
+.nodeset v(xchannel.xcore.xdda.a1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.a1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.a2)={vdd*phase2} v(xchannel.xcore.xdda.a2b)={vdd*(1-phase2)}
++ v(xchannel.xcore.xdda.b1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.b1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.b2)={vdd*phase2} v(xchannel.xcore.xdda.b2b)={vdd*(1-phase2)}
++ v(xchannel.xcore.xdda.n1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.n1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.n2)={vdd*phase2} v(xchannel.xcore.xdda.n2b)={vdd*(1-phase2)}
++ v(xchannel.xcore.xdda.p1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.p1b)={vdd*phase2}
++ v(xchannel.xcore.xdda.p2)={vdd*phase2} v(xchannel.xcore.xdda.p2b)={vdd*(1-phase2)}
 .option reltol=1e-6 vntol=1e-10 noopiter
 .control
 save v(out) v(ref) v(inp) v(inn)
-+ v(xcore.xdda.d1) v(xcore.o1) v(xcore.xdda.l1) v(xcore.xdda.l2) v(xcore.xdda.p3)
-+ v(xcore.xdda.p4) v(xcore.xdda.sa) v(xcore.xdda.sb)
++ v(xchannel.xcore.xdda.d1) v(xchannel.xcore.o1) v(xchannel.xcore.xdda.l1) v(xchannel.xcore.xdda.l2) v(xchannel.xcore.xdda.p3)
++ v(xchannel.xcore.xdda.p4) v(xchannel.xcore.xdda.sa) v(xchannel.xcore.xdda.sb)
 
 * in each phase: the null of OUT - REF by the chord of offset_chord's grid (1 mV steps of vin,
 * first over +-1 mV, then +-4 mV), and at the null the drop of each switch that is on (10 uA in
@@ -86,14 +83,14 @@ foreach ph 1 2
           echo vos_ph{$ph}_uv = $&fig
           set vos_{$ph} = $&fig
           * the node voltages at the null, by the same chord
-          let d1 = v(xcore.xdda.d1)[k] + f*(v(xcore.xdda.d1)[k+1] - v(xcore.xdda.d1)[k])
-          let o1 = v(xcore.o1)[k] + f*(v(xcore.o1)[k+1] - v(xcore.o1)[k])
-          let l1 = v(xcore.xdda.l1)[k] + f*(v(xcore.xdda.l1)[k+1] - v(xcore.xdda.l1)[k])
-          let l2 = v(xcore.xdda.l2)[k] + f*(v(xcore.xdda.l2)[k+1] - v(xcore.xdda.l2)[k])
-          let p3 = v(xcore.xdda.p3)[k] + f*(v(xcore.xdda.p3)[k+1] - v(xcore.xdda.p3)[k])
-          let p4 = v(xcore.xdda.p4)[k] + f*(v(xcore.xdda.p4)[k+1] - v(xcore.xdda.p4)[k])
-          let sa = v(xcore.xdda.sa)[k] + f*(v(xcore.xdda.sa)[k+1] - v(xcore.xdda.sa)[k])
-          let sb = v(xcore.xdda.sb)[k] + f*(v(xcore.xdda.sb)[k+1] - v(xcore.xdda.sb)[k])
+          let d1 = v(xchannel.xcore.xdda.d1)[k] + f*(v(xchannel.xcore.xdda.d1)[k+1] - v(xchannel.xcore.xdda.d1)[k])
+          let o1 = v(xchannel.xcore.o1)[k] + f*(v(xchannel.xcore.o1)[k+1] - v(xchannel.xcore.o1)[k])
+          let l1 = v(xchannel.xcore.xdda.l1)[k] + f*(v(xchannel.xcore.xdda.l1)[k+1] - v(xchannel.xcore.xdda.l1)[k])
+          let l2 = v(xchannel.xcore.xdda.l2)[k] + f*(v(xchannel.xcore.xdda.l2)[k+1] - v(xchannel.xcore.xdda.l2)[k])
+          let p3 = v(xchannel.xcore.xdda.p3)[k] + f*(v(xchannel.xcore.xdda.p3)[k+1] - v(xchannel.xcore.xdda.p3)[k])
+          let p4 = v(xchannel.xcore.xdda.p4)[k] + f*(v(xchannel.xcore.xdda.p4)[k+1] - v(xchannel.xcore.xdda.p4)[k])
+          let sa = v(xchannel.xcore.xdda.sa)[k] + f*(v(xchannel.xcore.xdda.sa)[k+1] - v(xchannel.xcore.xdda.sa)[k])
+          let sb = v(xchannel.xcore.xdda.sb)[k] + f*(v(xchannel.xcore.xdda.sb)[k+1] - v(xchannel.xcore.xdda.sb)[k])
           * phase 1: L1 to D1, L2 to O1, P3 to D1, P4 to O1; phase 2 the other way
           if $ph = 1
             let dn1 = d1 - l1
