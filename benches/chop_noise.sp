@@ -49,7 +49,7 @@ ctest test 0 10p
 xchannel vdd 0 inp inn ref ibias tm en out test eni ph yelta_chop_channel
 
 * solver start as in benches/noise.sp
-.nodeset v(nb)=0.35
+.nodeset v(xchannel.nb)=0.35
 * the drivers' gates at their levels in the phase held, so the solve starts with the right
 * switches on (benches/chop_phases.sp, doc/failures.rst); PH sets every gate, no latch of theirs
 * has a second state at DC

@@ -37,7 +37,7 @@ xchannel vdd 0 inp inn ref ibias tm en out test eni ph yelta_chop_channel
 
 * solver start as in benches/offset.sp: NB at a diode's VGS, gmin stepping first, so that a cold
 * start cannot reach the false point with NB run away (doc/failures.rst)
-.nodeset v(nb)=0.35
+.nodeset v(xchannel.nb)=0.35
 * the drivers' gates at their levels in the phase held, so the solve starts with the right
 * switches on (no latch of theirs has a second state at DC: PH sets every gate)
 .nodeset v(xchannel.xcore.xdda.a1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.a1b)={vdd*phase2}

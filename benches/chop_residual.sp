@@ -44,8 +44,11 @@ xcl out 0 cap_cmim w=36.5u l=36.5u
 rtest test 0 1g
 ctest test 0 10p
 
-* yelta_chop without its sequencer (yelta_chop_channel, as yelta_chop instantiates it): PH is held
-xchannel vdd 0 inp inn ref ibias tm en out test eni ph yelta_chop_channel
+* the blocks as ip/yelta_chop_channel.spice wires them, PH held; FB is a net of this deck, for cfb
+xbias vdd 0 ibias en nb eni yelta_bias
+xcore vdd 0 nb inp inn fb ref out ton tonb eni ph yelta_core_chop
+xdivider out tap ref 0 yelta_divider
+xtestmode vdd 0 tm tap out fb test ton tonb yelta_testmode
 
 * solver start as in benches/offset.sp: NB at a diode's VGS, gmin stepping first, so that a cold
 * start cannot reach the false point with NB run away (doc/failures.rst)
@@ -53,18 +56,18 @@ xchannel vdd 0 inp inn ref ibias tm en out test eni ph yelta_chop_channel
 * the drivers' gates at their levels in the phase held, so the solve starts with the right
 * switches on (benches/chop_phases.sp, doc/failures.rst); PH sets every gate, no latch of theirs
 * has a second state at DC
-.nodeset v(xchannel.xcore.xdda.a1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.a1b)={vdd*phase2}
-+ v(xchannel.xcore.xdda.a2)={vdd*phase2} v(xchannel.xcore.xdda.a2b)={vdd*(1-phase2)}
-+ v(xchannel.xcore.xdda.b1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.b1b)={vdd*phase2}
-+ v(xchannel.xcore.xdda.b2)={vdd*phase2} v(xchannel.xcore.xdda.b2b)={vdd*(1-phase2)}
-+ v(xchannel.xcore.xdda.n1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.n1b)={vdd*phase2}
-+ v(xchannel.xcore.xdda.n2)={vdd*phase2} v(xchannel.xcore.xdda.n2b)={vdd*(1-phase2)}
-+ v(xchannel.xcore.xdda.p1)={vdd*(1-phase2)} v(xchannel.xcore.xdda.p1b)={vdd*phase2}
-+ v(xchannel.xcore.xdda.p2)={vdd*phase2} v(xchannel.xcore.xdda.p2b)={vdd*(1-phase2)}
+.nodeset v(xcore.xdda.a1)={vdd*(1-phase2)} v(xcore.xdda.a1b)={vdd*phase2}
++ v(xcore.xdda.a2)={vdd*phase2} v(xcore.xdda.a2b)={vdd*(1-phase2)}
++ v(xcore.xdda.b1)={vdd*(1-phase2)} v(xcore.xdda.b1b)={vdd*phase2}
++ v(xcore.xdda.b2)={vdd*phase2} v(xcore.xdda.b2b)={vdd*(1-phase2)}
++ v(xcore.xdda.n1)={vdd*(1-phase2)} v(xcore.xdda.n1b)={vdd*phase2}
++ v(xcore.xdda.n2)={vdd*phase2} v(xcore.xdda.n2b)={vdd*(1-phase2)}
++ v(xcore.xdda.p1)={vdd*(1-phase2)} v(xcore.xdda.p1b)={vdd*phase2}
++ v(xcore.xdda.p2)={vdd*phase2} v(xcore.xdda.p2b)={vdd*(1-phase2)}
 .option reltol=1e-6 vntol=1e-10 noopiter
 
 .control
-save v(out) v(ref) v(inp) v(inn) v(fb) v(xchannel.xcore.o1) v(xchannel.xcore.xdda.d1)
+save v(out) v(ref) v(inp) v(inn) v(fb) v(xcore.o1) v(xcore.xdda.d1)
 
 * each phase: OUT - REF = G (vdiff + vos) fitted by least squares over vdiff of -1, 0 and +1 mV
 * (the transfer's curvature over +-1 mV is far under 0.1 uV at the input), and the first stage's
@@ -80,7 +83,7 @@ foreach phase 0 1
   dc vin -0.5m 0.5m 0.5m
   let x = v(inp) - v(inn)
   let y = v(out) - v(ref)
-  let q = v(xchannel.xcore.o1) - v(xchannel.xcore.xdda.d1)
+  let q = v(xcore.o1) - v(xcore.xdda.d1)
   let xm = mean(x)
   let ym = mean(y)
   let qm = mean(q)
@@ -98,7 +101,7 @@ foreach phase 0 1
   set vos_{$phase} = $&vos
   set q_{$phase} = $&qnull
   ac lin 1 1 1
-  let a1_vv = real((v(xchannel.xcore.o1) - v(xchannel.xcore.xdda.d1))/(v(inp) - v(inn)))
+  let a1_vv = real((v(xcore.o1) - v(xcore.xdda.d1))/(v(inp) - v(inn)))
   echo a1_ph{$phase}_vv = $&a1_vv
   set a1_{$phase} = $&a1_vv
 end

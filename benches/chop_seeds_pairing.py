@@ -10,10 +10,11 @@ each with its run's cells.spice and .spiceinit, in a copy whose .control block o
 expanded netlist (`listing e`); the residual's deck is listed again after its own alterparam and
 reset, as its second phase runs. Then it compares every parameter of each device that holds a
 drawn one (DRAWN: delvto and factuo of a MOS device, nsmm_rsh, nsmm_w and nsmm_l of a resistor,
-scale of a MIM capacitor, beside their drawn w and l), with the channel's instance prefix xdut.
-taken off. Devices with no drawn parameter (the sequencer's d_cosim, the benches' own sources) are
-left out. As a check that the comparison tells seeds apart, seed k's channel deck is also compared
-with the next seed's DC deck.
+scale of a MIM capacitor, beside their drawn w and l), with the channel bench's instance prefix
+xdut.xchannel. taken off, since the DC deck instantiates the same four blocks at its top level.
+Devices with no drawn parameter (the sequencer's d_cosim, the benches' own sources) are left out.
+As a check that the comparison tells seeds apart, seed k's channel deck is also compared with the
+next seed's DC deck.
 
 Prints, per seed k: seedK_devices (drawn devices in both decks), seedK_differing (of those, the
 ones whose parameters differ), seedK_channel_only and seedK_dc_only (drawn devices in one deck
@@ -30,7 +31,7 @@ from pathlib import Path
 
 DRAWN = ("delvto", "factuo", "nsmm_rsh", "nsmm_w", "nsmm_l", "scale")
 CHANNEL, DC = "chop_channel", "chop_residual"
-PREFIX = "xdut."
+PREFIX = "xdut.xchannel."
 CONTROL = re.compile(r"(?ims)^\.control\b.*?^\.endc\b")
 ENTRY = re.compile(r"^\s*\d+ : (.*)$", re.M)
 PARAMETER = re.compile(r"(\w+)=\s*(\S+)")

@@ -72,10 +72,10 @@ x2 a b cell
 
 
 def channel_deck(seed):
-    """As the channel bench: the cells inside xdut, and a source that draws nothing."""
-    return (f"* channel\n.option seed={seed}\n.include cells.spice\n.subckt top a b\nxbias a b pair\n"
-            f"xcore a b pair\n.ends top\nvclk a 0 pulse(0 1 0 1n 1n 1u 2u)\nxdut a 0 top\n"
-            f".control\ntran 1n 2n\n.endc\n.end\n")
+    """As the channel bench: the cells inside xdut's channel, and a source that draws nothing."""
+    return (f"* channel\n.option seed={seed}\n.include cells.spice\n.subckt channel a b\nxbias a b pair\n"
+            f"xcore a b pair\n.ends channel\n.subckt top a b\nxchannel a b channel\n.ends top\n"
+            f"vclk a 0 pulse(0 1 0 1n 1n 1u 2u)\nxdut a 0 top\n.control\ntran 1n 2n\n.endc\n.end\n")
 
 
 def dc_deck(seed, extra=False):

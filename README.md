@@ -441,7 +441,8 @@ locked rows are untouched by this variant. Each row names its method.
 | the same at CLK 0.25 and 2 MHz (printed) | the same | none | 1.02, 0.83 | uVpp | printed |
 | phase margin, gain 10, each phase frozen, bridge at -20, 0 and +20 mV (pm_gain10) | AC loop break with the phase held | at least 55 | 69.1 | deg | met |
 | phase margin, follower, TEST loaded, the same points (pm_follower) | the same | at least 50 | 86.9 | deg | met |
-| supply current with CLK running at 1 MHz (supply_current) | the channel transient, VDD plus the 5 uA into IBIAS | at most 200 | 105.1 | uA | met |
+| supply current with CLK running at 1 MHz (supply_current) | the channel transient, VDD plus the 5 uA into IBIAS, and REF where the IP draws from it (1 nA) | at most 200 | 105.1 | uA | met |
+| the same with the sequencer's cells at CLK 2 MHz added (goal supply_with_sequencer_ua) | the supply row plus the cross-check's cells copy less its d_cosim copy (row seq_supply, 0.64 uA) | at most 200 | 105.8 | uA | met |
 | VDD + REF current in power-down with CLK running at 1 MHz (pd_current) | power-down transient, the sequencer's cells in SPICE beside the d_cosim run | at most 1000 (goal 100 at tt) | 29.1 | nA | met |
 | CH_N, CH_P switch drop in the input stack, either phase, at tt and fs_hot (drop_chn, drop_chp) | DC runs with the phase held, at the null | at most 5 | 2.63, 2.66 (2.50, 2.53 at fs_hot) | mV | met |
 | CH_A, CH_B break before make, least margin (break_cha, break_chb) | the drivers bench, one chop period, ss_cold | at least 0 | 0.649, 0.558 | ns | met |
@@ -453,10 +454,10 @@ locked rows are untouched by this variant. Each row names its method.
 | sequencer flow: setup slack slow, hold slack fast, violations | `flow/sequencer_flow.py`, 5% derate at CLK 2 MHz | at least 0 | 448.45 ns, 0.076 ns, 0 | | met |
 
 The sequencer's cells draw 0.64 uA while the clock runs at 2 MHz (the cross-check, against the
-d_cosim copy, which draws none; not in the supply row) and 5.2 nA in power-down with the clock
-running (in the pd_current row). The rows at the other four corners are on the pending list
+d_cosim copy, which draws none; added to the supply row by the goal above) and 5.2 nA in
+power-down with the clock running (in the pd_current row). The rows at the other four corners are on the pending list
 (`chop-corners`): in trial decks the DC check reads +5.0 uV at ff_hot (commit b35596c), and without
-mismatch the residual's mean is 8.5, 4.4, 7.0 and -7.4 uV at ss_cold, fs_hot, ff_cold and ff_hot
+mismatch the residual is 8.5, 4.4, 7.0 and -7.4 uV at ss_cold, fs_hot, ff_cold and ff_hot
 (the chop_residual deck on commit 06a956a). The residual's mean is `yelta_dda`'s own systematic
 offset set by stage 2, which is not chopped: its fix lies in stage 2, which `yelta` shares
 (`doc/failures.rst`, "The chopped variant's residual offset"). `make chop-seeds` runs the channel
@@ -586,7 +587,7 @@ devices, and the merged core has 38 MOS devices where Magic's has 362.
 
 | folder | contents |
 |---|---|
-| `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`); the chopped variant's `yelta_dda_chop` (the DDA with its four choppers), `yelta_chop_drivers` (`yelta_chop_driver` and `yelta_chop_driver_late`), `core_chop.spice` (`yelta_core_chop`) and `yelta_chop.spice` (`yelta_chop`); the sequencer's `yelta_sequencer.spice` (its gate netlist through d_cosim) and the generated `yelta_sequencer.v` (the routed gate netlist) and `yelta_sequencer_cells.spice` (the same as the kit's cells) |
+| `ip/` | one subcircuit a file: `yelta_bias`, `yelta_dda`, `yelta_stage2`, `yelta_divider`, `yelta_testmode`, then `core.spice` (`yelta_core`) and `yelta.spice` (`yelta`); the chopped variant's `yelta_dda_chop` (the DDA with its four choppers), `yelta_chop_drivers` (`yelta_chop_driver` and `yelta_chop_driver_late`), `core_chop.spice` (`yelta_core_chop`), `yelta_chop_channel` (the four blocks without the sequencer, PH an input) and `yelta_chop.spice` (`yelta_chop`: the channel and the sequencer); the sequencer's `yelta_sequencer.spice` (its gate netlist through d_cosim) and the generated `yelta_sequencer.v` (the routed gate netlist) and `yelta_sequencer_cells.spice` (the same as the kit's cells) |
 | `rtl/` | `yelta_sequencer.sv`, the chopped variant's sequencer |
 | `layout/` | `draw.py`, the drawing primitives the scripts share; `core.py`, `bias.py`, `divider.py` and `testmode.py`, which draw the four leaves; `yelta.py`, which assembles the macro from their GDS; `lef.tcl`, Magic's script for the LEF; `merge_fingers.py`, which merges the parallel fingers of Magic's extraction; `plot.py`, which draws the pictures; `rules.py`, the project's own measure of the kit's rules LU.b and the wide-line spacing |
 | `flow/` | `macro_pdn.tcl`, the OpenROAD script that places the abstract alone under a core and a macro power grid, and `macro_pdn.py`, which runs it and counts what is left unconnected (the bench `pdn` of `signoff/macro.toml`); the sequencer's flow: `config.mk`, `yelta_sequencer.sdc`, `pdn.tcl`, `make_tracks.tcl` and `fastroute.tcl` for ORFS, `sequencer_flow.py`, which runs it and `sequencer_sta.tcl`, and `netlist_to_spice.py`, which writes a gate netlist as the kit's cells in SPICE |
