@@ -419,8 +419,9 @@ can see.
 
 ### Results at typical
 
-From `signoff run signoff/chop.toml` on commit e39bc96, and again in `bash .ci/run` on a clean clone
-of commit 9b5c772 with the same figures and the switch drops' rows added (every row at tt, 1.2 V, 27 C, on the
+From `signoff run signoff/chop.toml` on commit 8fefaaa, the same figures as on commit e39bc96 and
+in `bash .ci/run` on a clean clone of commit 9b5c772, with the switch drops, REF's share of the
+supply and the sequencer's own supply added since (every row at tt, 1.2 V, 27 C, on the
 schematic; the drivers' rows at ss_cold, 1.08 V, -40 C, where they are slowest), with the sequencer's
 logic and flow benches of the same run. The chop rows are the project's own, not locked; `yelta`'s
 locked rows are untouched by this variant. Each row names its method.
