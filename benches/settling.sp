@@ -4,11 +4,13 @@ yelta settling: bridge steps to +20 mV, -20 mV, -10 mV and back to -20 mV, OUT s
 .include ip/core.spice
 .include ip/yelta.spice
 
-* timing in closed-loop time constants: tau is 1/(2 pi f3) at the least bandwidth over the corners,
-* rounded up. Each level is held 40 tau and its final value is the mean of its last 10 tau
-.param tau=500n first=2u
-.param second={first + 40*tau} third={first + 80*tau} fourth={first + 120*tau}
-.param tstop={first + 160*tau}
+* timing: a step that ends near the low end disturbs the bias line NB, which recovers through the
+* bias filter with a time constant near 6 us when hot, slower than the loop's 500 ns. Each level is
+* held 60 us, 10 of those time constants, and its final value is the mean of its last 15 us; the
+* mean of the 15 us before that must lie within a tenth of the band of it, or the hold is too short
+.param hold=60u window=15u first=2u
+.param second={first + hold} third={first + 2*hold} fourth={first + 3*hold}
+.param tstop={first + 4*hold}
 
 * supply
 vdd vdd 0 {vdd}
@@ -45,23 +47,32 @@ xdut vdd 0 inp inn ref ibias tm en out test yelta
 * solver start as in the DC benches; a band of 0.1% of 200 mV asks reltol well under 1e-3
 .nodeset v(xdut.nb)=0.35
 .option method=gear reltol=1e-6 vntol=1e-10 noopiter
-.csparam first={first} second={second} third={third} fourth={fourth} tstop={tstop} tau={tau}
+.csparam first={first} second={second} third={third} fourth={fourth} tstop={tstop} window={window}
 .control
 save v(out) v(ref)
 tran 10n $&tstop
 let reading = v(out) - v(ref)
 
-* levels: before the first step, and the last 10 tau of each step
+* levels: before the first step, and the last window of each step; each level's window before
+* that, to see whether the level is still moving
 let rest_from = first - 1u
-let high_from = second - 10*tau
-let low_from = third - 10*tau
-let mid_from = fourth - 10*tau
-let end_from = tstop - 10*tau
+let high_from = second - window
+let low_from = third - window
+let mid_from = fourth - window
+let end_from = tstop - window
+let high_before = second - 2*window
+let low_before = third - 2*window
+let mid_before = fourth - 2*window
+let end_before = tstop - 2*window
 meas tran level_rest avg reading from=$&rest_from to=$&first
 meas tran level_high avg reading from=$&high_from to=$&second
 meas tran level_low avg reading from=$&low_from to=$&third
 meas tran level_mid avg reading from=$&mid_from to=$&fourth
 meas tran level_end avg reading from=$&end_from to=$&tstop
+meas tran before_high avg reading from=$&high_before to=$&high_from
+meas tran before_low avg reading from=$&low_before to=$&low_from
+meas tran before_mid avg reading from=$&mid_before to=$&mid_from
+meas tran before_end avg reading from=$&end_before to=$&end_from
 
 * each step's band is 0.1% of its size; the error is masked to 0 outside the step's own interval,
 * so the last crossing of the band is where OUT enters it for good. A failed meas keeps its old
@@ -86,22 +97,38 @@ meas tran tail_rise max err_rise from=$&high_from to=$&second
 meas tran tail_fall max err_fall from=$&low_from to=$&third
 meas tran tail_up max err_up from=$&mid_from to=$&fourth
 meas tran tail_down max err_down from=$&end_from to=$&tstop
+* the drift of each final value: its window's mean against the mean of the window before
+let drift_rise = abs(level_high - before_high)
+let drift_fall = abs(level_low - before_low)
+let drift_up = abs(level_mid - before_mid)
+let drift_down = abs(level_end - before_end)
+let drift_rise_uv = 1e6*drift_rise
+let drift_fall_uv = 1e6*drift_fall
+let drift_up_uv = 1e6*drift_up
+let drift_down_uv = 1e6*drift_down
+print drift_rise_uv drift_fall_uv drift_up_uv drift_down_uv
+let moving = (drift_rise >= band_rise/10) + (drift_fall >= band_fall/10)
+let moving = moving + (drift_up >= band_up/10) + (drift_down >= band_down/10)
 if entered_rise < first or entered_fall < second or entered_up < third or entered_down < fourth
   echo "error: OUT never crosses its band after a step"
 else
   if tail_rise >= band_rise or tail_fall >= band_fall or tail_up >= band_up or tail_down >= band_down
-    echo "error: OUT leaves its band within the last 10 tau of a step: the hold is too short"
+    echo "error: OUT leaves its band within the last window of a step: the hold is too short"
   else
-    let settle_rise_us = 1e6*(entered_rise - first)
-    let settle_fall_us = 1e6*(entered_fall - second)
-    let settle_up_us = 1e6*(entered_up - third)
-    let settle_down_us = 1e6*(entered_down - fourth)
-    let step_rise_mv = 1000*(level_high - level_rest)
-    let step_fall_mv = 1000*(level_low - level_high)
-    let step_up_mv = 1000*(level_mid - level_low)
-    let step_down_mv = 1000*(level_end - level_mid)
-    print settle_rise_us settle_fall_us settle_up_us settle_down_us
-    print step_rise_mv step_fall_mv step_up_mv step_down_mv
+    if moving > 0
+      echo "error: a final value moves by a tenth of its band or more between the last two windows: the hold is too short"
+    else
+      let settle_rise_us = 1e6*(entered_rise - first)
+      let settle_fall_us = 1e6*(entered_fall - second)
+      let settle_up_us = 1e6*(entered_up - third)
+      let settle_down_us = 1e6*(entered_down - fourth)
+      let step_rise_mv = 1000*(level_high - level_rest)
+      let step_fall_mv = 1000*(level_low - level_high)
+      let step_up_mv = 1000*(level_mid - level_low)
+      let step_down_mv = 1000*(level_end - level_mid)
+      print settle_rise_us settle_fall_us settle_up_us settle_down_us
+      print step_rise_mv step_fall_mv step_up_mv step_down_mv
+    end
   end
 end
 .endc
