@@ -135,8 +135,10 @@ Settling
 
 ``benches/settling.sp``, normal mode. The bridge steps from balance to +20 mV, to -20 mV, to -10 mV
 and back to -20 mV with 10 ns edges, so that two steps end at the low end of the range (OUT = REF -
-200 mV), where MN8 runs in triode. The time runs from the start of each edge until OUT - REF stays
-within 0.1% of the step about its final value.
+200 mV), where MN8 runs in triode. Each level is held 60 us. The time runs from the start of each
+edge until OUT - REF stays within 0.1% of the step about its final value, the mean of the level's
+last 15 us; a run fails where that mean still moves by a tenth of the band or more against the mean
+of the 15 us before it.
 
 {table(runs, "settling", corners)}
 
