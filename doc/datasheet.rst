@@ -568,22 +568,26 @@ Settling
 
 The bridge steps from balance to +20 mV, to -20 mV, to -10 mV and back to -20 mV with 10 ns edges,
 into the 2 pF load, so that two steps end at the low end of the range (OUT = REF - 200 mV), where
-MN8 runs in triode. The time runs from the start of each edge until OUT - REF stays within 0.1% of
-the step about its final value.
+MN8 runs in triode. Each level is held 60 us. The time runs from the start of each edge until
+OUT - REF stays within 0.1% of the step about its final value, the mean of the level's last 15 us.
 
 =======  ================  ==================  ==================  ==================  =========  ==============
 corner   0 to +20 mV (us)  +20 to -20 mV (us)  -20 to -10 mV (us)  -10 to -20 mV (us)  level      run
 =======  ================  ==================  ==================  ==================  =========  ==============
-tt       1.91              1.67                1.62                2.00                extracted  [characterise]
+tt       1.90              1.67                1.61                2.05                extracted  [characterise]
 ss_cold  1.63              1.45                1.34                1.51                extracted  [characterise]
-fs_hot   2.83              3.11                4.61                5.22                extracted  [characterise]
-ff_cold  1.36              1.45                1.38                1.49                extracted  [characterise]
-ff_hot   2.04              2.84                4.21                4.73                extracted  [characterise]
+fs_hot   2.82              3.21                5.90                6.44                extracted  [characterise]
+ff_cold  1.36              1.46                1.38                1.49                extracted  [characterise]
+ff_hot   2.03              2.85                4.92                5.35                extracted  [characterise]
 =======  ================  ==================  ==================  ==================  =========  ==============
 
-The steps near the low end settle slowest hot (5.2 us at fs_hot for the 100 mV step that ends at
--200 mV), where MN8's triode lowers stage 2's gain (design review R12). An ADC that samples 6 us or
-more after a full-scale step sees the 0.1% band at every corner.
+The two 100 mV steps between OUT = REF - 200 mV and REF - 100 mV settle slowest hot, where MN8's
+triode lowers stage 2's gain (design review R12) and the step disturbs the bias line NB, which
+recovers with a time constant near 6 us (fs_hot): there they take longer than the full-scale step,
+6.44 us at fs_hot against its 3.21 us. Magic's netlist, a device for each finger, reads the same two steps 0.7 us slower when hot,
+6.64 and 7.19 us at fs_hot and 5.62 and 6.04 us at ff_hot, and every other step within 0.15 us of
+the table (run [settling-fingers]). An ADC that samples 6 us or more after a full-scale step sees
+the 0.1% band at every corner; after a 100 mV step that ends at -200 mV it waits 7.2 us at fs_hot.
 
 Supply current
 --------------
@@ -602,11 +606,13 @@ ff_hot   106.70       106.65     1.30               extracted  [characterise]
 =======  ===========  =========  =================  =========  ==============
 
 The supply row reads 105.2 uA at tt (extracted, run [signoff]), 35 to 39 us after a 1 us supply
-ramp, before the bias filter has settled. REF draws nothing from the chip's reference buffer in
-normal mode: the divider pushes 0.3 to 1.6 nA into it at the five corners (``iref_ua`` of the
-supply bench, extracted, ``bash .ci/run`` on a clean clone of commit 624cd29, whose rows read as in
-[signoff]), and that current came from VDD. After power-up the supply current and OUT settle in 35.4
-to 48.5 us (extracted, run [production]).
+ramp, before the bias filter has settled. With the bridge balanced, REF draws nothing from the
+chip's reference buffer in normal mode: the divider pushes 0.3 to 1.6 nA into it at the five corners
+(``iref_ua`` of the supply bench, extracted, ``bash .ci/run`` on a clean clone of commit 624cd29,
+whose rows read as in [signoff]), and that current came from VDD. Away from balance REF carries the
+divider's current (OUT - REF)/(R1 + R2) both ways, about 1.0 uA at OUT - REF = +-200 mV with
+R1 + R2 = 195 kohm, so the reference buffer must both sink and source it. After power-up the supply
+current and OUT settle in 35.4 to 48.5 us (extracted, run [production]).
 
 Power-down and wake
 -------------------
@@ -738,7 +744,10 @@ key                    run                                                      
 [model]                ``make model`` on commit cd2824e (``doc/model.rst``); its channel           model
                        figures are extracted
 [plots]                ``make plots JOBS=2`` on commit cd2824e                                     extracted
-[characterise]         ``make characterise`` on commit cd2824e (``doc/characterisation.rst``)      extracted
+[characterise]         ``make characterise`` on commit 736559e (``doc/characterisation.rst``)      extracted
+[settling-fingers]     ``signoff sim benches/datasheet.toml settling --corner tt,ss_cold,fs_hot,   extracted
+                       ff_cold,ff_hot --samples 0 -D netlists=build/extracted`` on commit
+                       50d3848, on Magic's netlist
 [gain-spread]          ``make gain-spread JOBS=2`` on commit 6894246                               extracted
 [gain-spread-magic]    ``make gain-spread`` on commit 9b03b7a, on Magic's netlist                  extracted
 [crossings]            ``make crossings`` on commit 6894246 (``doc/crossings.rst``)                extracted

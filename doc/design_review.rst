@@ -146,8 +146,9 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        at least 65.4 deg (ff_hot, -20 mV), follower at least 82.1 deg, open-loop gain at ss_cold
        67.9 dB, systematic offset at most 9.5 uV (tt); ``make technique`` on commit 768b24b: the
        half-circuit still removes 92.8 to 96.4% of the conventional stage's offset; ``make
-       characterise`` on the tree of commit ee654b6: the falling 400 mV step settles to 0.1% in
-       3.1 us at most (was 10.5), the 100 mV step that ends at -200 mV in 5.6 us (fs_hot);
+       characterise`` on commit 736559e: the falling 400 mV step settles to 0.1% in 3.2 us at
+       most (was 10.5), the 100 mV step that ends at -200 mV in 6.4 us (fs_hot, 7.2 us on Magic's
+       netlist);
        ``make recovery`` on commit fbfcd0a: OUT returns from VSS in 17.5 us at ff_hot (was 22).
        Left open: stage 2's gain at the -20 mV end stays low when hot (MN8 still in triode), so
        ``make crossings`` on the tree of commit ee654b6 reads 58.98 dB of open-loop gain at
@@ -285,6 +286,12 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
      - bench ``pdn`` of ``signoff/macro.toml`` (``flow/macro_pdn.py``, the kit's OpenROAD with
        ``pdngen`` and ``check_power_grid``): row ``pdn_unconnected`` 0 in the same CI run; area
        97,035 um2 against the limit of 120,000 and the goal of 100,000
+   * - R20
+     - the settling deck read its final value inside a 6 us tail
+     - hot steps ending at -200 mV: band entered early
+     - low
+     - 60 us holds; a guard on a moving final mean
+     - ``make characterise`` on commit 736559e
 
 Smaller points
 --------------

@@ -128,11 +128,13 @@ Power-down, from the same run, with EN low, the bridge at +20 mV and 5 uA into I
 | ff_cold | 58.1 | -0.2 | 58.1 | 0.0 | 28.4 |
 | ff_hot | 208.8 | 82.4 | 291.3 | -14.8 | 33.4 |
 
-In normal mode REF draws nothing from the chip's reference buffer: the divider pushes 0.3 to 1.6 nA
-into it at the five corners (`iref_ua` of the supply bench, the run on 624cd29), so the supply row's
-VDD and IBIAS are all that the IP draws. `pd_current` is the VDD pin's current plus what the REF pin
-draws from the chip's reference buffer;
-current that the IP pushes into REF (ff_cold's -0.2 nA) came from VDD and counts there already.
+In normal mode, with the bridge balanced, REF draws nothing from the chip's reference buffer: the
+divider pushes 0.3 to 1.6 nA into it at the five corners (`iref_ua` of the supply bench, the run on
+624cd29), so the supply row's VDD and IBIAS are all that the IP draws. Away from balance REF carries
+the divider's current (OUT - REF)/(R1 + R2) both ways, about 1.0 uA at OUT - REF = +-200 mV with
+R1 + R2 = 195 kohm, so the reference buffer must both sink and source it. `pd_current` is the VDD
+pin's current plus what the REF pin draws from the chip's reference buffer; current that the IP
+pushes into REF (ff_cold's -0.2 nA) came from VDD and counts there already.
 Before the cuts the same bench read 478 + 1117 nA at ff_hot and 36 + 73 nA at tt, and OUT sat
 198 mV under REF at ff_hot (design review R17). What remains at ff_hot is gate current and the
 decode's leakage: the weak pull-downs of EN and TM (four 0.3/10 um NMOS each with their gates at
@@ -275,8 +277,11 @@ core is 245.1 by 256.8 um (62,939 um2), within the plan's 250 by 250 um in width
   within 1 us in the follower. No run ends at a rail or away from the mode's gain.
 - The datasheet's benches outside CI (rejection, common-mode range, swing, settling with two steps
   that end at -200 mV, the follower against the capacitance on TEST, supply current in each mode):
-  `doc/characterisation.rst`, from `make characterise` on commit cd2824e. The slowest step is the
-  100 mV step that ends at -200 mV: 5.2 us at fs_hot to 0.1%.
+  `doc/characterisation.rst`, from `make characterise` on commit 736559e. The slowest step is the
+  100 mV step that ends at -200 mV: 6.44 us at fs_hot to 0.1%, and 7.19 us on Magic's netlist
+  (`signoff sim benches/datasheet.toml settling` at the five corners with
+  `-D netlists=build/extracted`, commit 50d3848); hot, it takes longer than the full-scale step
+  (3.21 us at fs_hot).
 - The production test: `doc/production_test.rst`, the tester's sequence from power-up (supply
   current, the offset read at TEST in test mode, the gain at two bridge points in normal mode, then
   the power-down screen: VDD and REF current with EN open and with EN low, and the wake), its
