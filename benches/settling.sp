@@ -4,10 +4,10 @@ yelta settling: bridge steps to +20 mV, -20 mV, -10 mV and back to -20 mV, OUT s
 .include ip/core.spice
 .include ip/yelta.spice
 
-* timing: a step that ends near the low end disturbs the bias line NB, which recovers through the
-* bias filter with a time constant near 6 us when hot, slower than the loop's 500 ns. Each level is
-* held 60 us, 10 of those time constants, and its final value is the mean of its last 15 us; the
-* mean of the 15 us before that must lie within a tenth of the band of it, or the hold is too short
+* timing: a step at the low end disturbs the bias line NB, which recovers with a time constant near
+* 6 us at fs_hot, slower than the closed loop's 500 ns. Each level is held 60 us, 10 of those time
+* constants, and its final value is the mean of its last 15 us; the mean of the 15 us before that
+* must lie within a tenth of the band of it, or the hold is too short
 .param hold=60u window=15u first=2u
 .param second={first + hold} third={first + 2*hold} fourth={first + 3*hold}
 .param tstop={first + 4*hold}

@@ -147,8 +147,8 @@ ss_cold, fs_hot, ff_cold and ff_hot, in that order.
        67.9 dB, systematic offset at most 9.5 uV (tt); ``make technique`` on commit 768b24b: the
        half-circuit still removes 92.8 to 96.4% of the conventional stage's offset; ``make
        characterise`` on commit 736559e: the falling 400 mV step settles to 0.1% in 3.2 us at
-       most (was 10.5), the 100 mV step that ends at -200 mV in 6.4 us (fs_hot, 7.2 us on Magic's
-       netlist);
+       most (was 10.5), the 100 mV step that ends at -200 mV in 6.4 us (fs_hot; 7.2 us on
+       Magic's netlist, the settling bench with ``-D netlists=build/extracted`` on commit 50d3848);
        ``make recovery`` on commit fbfcd0a: OUT returns from VSS in 17.5 us at ff_hot (was 22).
        Left open: stage 2's gain at the -20 mV end stays low when hot (MN8 still in triode), so
        ``make crossings`` on the tree of commit ee654b6 reads 58.98 dB of open-loop gain at
